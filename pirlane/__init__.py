@@ -1,0 +1,1 @@
+"""Pirlane design scripts: kit runner, measurements and loop equations."""

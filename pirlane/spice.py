@@ -1,0 +1,150 @@
+"""Kit runner for ngspice decks outside the sign-off command."""
+
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "pirlane.limits.toml"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    kit = Path(root) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise RuntimeError(f"no ihp-sg13g2 kit under {root}")
+    return kit
+
+
+def corners():
+    """Corners of the specification, by name."""
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def header(corner_name, temp=None):
+    """Model and parameter lines for one corner, as the sign-off runs use."""
+    corner = corners()[corner_name]
+    models = kit_root() / "libs.tech" / "ngspice" / "models"
+    process = corner["process"]
+    res = {"tt": "typ"}.get(process, corner.get("res", "typ"))
+    cap = {"tt": "typ"}.get(process, corner.get("cap", "typ"))
+    hbt = {"tt": "typ"}.get(process, corner.get("hbt", "typ"))
+    lines = [
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{res}",
+        f".lib {models}/cornerCAP.lib cap_{cap}",
+        f".lib {models}/cornerHBT.lib hbt_{hbt}",
+        f".lib {models}/cornerDIO.lib dio_{process}",
+        f".temp {corner['temp'] if temp is None else temp}",
+        f".param vdd={corner['vdd']}",
+    ]
+    for name, value in corner.get("params", {}).items():
+        lines.append(f".param {name}={value}")
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, folder, timeout_steps=None):
+    """Run one deck in batch mode in its own folder and return its output.
+
+    A run that ngspice reports as failed raises, so that no figure is read
+    from a half-finished simulation.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = kit_root()
+    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "run.sp").write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
+    result = subprocess.run(
+        ["ngspice", "-b", "run.sp"], cwd=folder, env=env,
+        capture_output=True, text=True)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    text = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(
+            r"simulation\(s\) aborted|Simulation interrupted|timestep too small|"
+            r"incomplete or empty netlist|measure .* failed", text, re.I):
+        raise RuntimeError(f"ngspice failed in {folder}; see run.log")
+    return result.stdout
+
+
+def figures(text):
+    """Every 'name = number' line of a run's output, last value kept."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def inline(path, seen=None, text=None):
+    """A deck's text with its relative .include lines replaced by the files they name."""
+    path = Path(path).resolve()
+    seen = set() if seen is None else seen
+    if text is None:
+        if path in seen:
+            return ""
+        seen.add(path)
+        text = path.read_text()
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"^\s*\.include\s+['\"]?([^'\"\s]+)", line, re.I)
+        if match and not match.group(1).startswith("/"):
+            lines.append(inline(path.parent / match.group(1), seen))
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def leaf_cells():
+    """Every leaf cell file in ip/, as the sign-off configuration lists them."""
+    with open(ROOT / "signoff" / "pirlane.toml", "rb") as handle:
+        table = tomllib.load(handle)
+    pattern = table["library"]["schematic"]
+    return [ROOT / pattern.format(cell=cell) for cell in table["library"]["cells"]]
+
+
+def bench_deck(bench, corner_name, temp=None, cells=None):
+    """A bench deck made whole for a run outside sign-off: models, cells, bench."""
+    bench = Path(bench).resolve()
+    title, _, body = bench.read_text().partition("\n")
+    stdcells = kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    seen = set()
+    parts = [title, header(corner_name, temp), f".include {stdcells}"]
+    for cell in (leaf_cells() if cells is None else cells):
+        if Path(cell).exists():
+            parts.append(inline(cell, seen))
+    parts.append(inline(bench, seen, text=body))
+    return "\n".join(parts)
+
+
+def main():
+    import argparse
+    parser = argparse.ArgumentParser(description="Run one bench at one corner outside sign-off.")
+    parser.add_argument("bench")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--cells", nargs="*", help="leaf cell files (default: every listed cell)")
+    parser.add_argument("--work", default="build/work/dev", help="run folder")
+    args = parser.parse_args()
+    deck = bench_deck(args.bench, args.corner, args.temp, args.cells)
+    temp = "" if args.temp is None else f"_{args.temp:g}"
+    folder = Path(args.work) / f"{Path(args.bench).stem}_{args.corner}{temp}"
+    print(f"running {args.bench} at {args.corner}{temp} in {folder}", flush=True)
+    text = run(deck, folder)
+    for name, value in figures(text).items():
+        print(f"{name} = {value:g}")
+
+
+if __name__ == "__main__":
+    main()
