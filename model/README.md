@@ -1,0 +1,85 @@
+# Loop model
+
+The loop is a type-2 charge-pump PLL. The pump (Icp) drives a second-order passive filter, in which
+R1 is in series with C1 and C2 is across both. The ring follows vctrl with a gain Kvco in Hz/V,
+through the pole of its own vbp loop, and the feedback divides by N. The detector samples the
+phase once per reference cycle, which is modelled as a delay of half a reference period.
+
+Two files describe this loop. `loop.py` holds the small-signal equations and `behavioural.spice`
+closes the same loop in time on behavioural blocks.
+
+## Loop equations
+
+`loop.py` gives the filter impedance, the open-loop gain, the unity-gain frequency and the phase
+margin, the static offset from pump mismatch, the reference spur from leakage or mismatch, and the
+closed-loop noise transfer from the reference, the pump and the oscillator to the output.
+
+Run it from the repository root:
+
+```
+build/venv/bin/python model/loop.py
+build/venv/bin/python model/loop.py --t-on-ps 440 --mismatch-pct 2
+```
+
+It prints the published design as a known answer and the Pirlane design point. The second form
+also prints the static offset and spur for a pump whose up source is stronger by the given percent
+over the given overlap.
+
+| Case | Icp | R1 | C1 | C2 | Kvco | N | Extras |
+|---|---|---|---|---|---|---|---|
+| Published design | 50 µA | 10 kΩ | 30 pF | 1.5 pF | 120 MHz/V | 5 | none |
+| Pirlane, mode 1, tt | 100 µA | 10 kΩ | 16 pF | 0.4 pF | 312.5 MHz/V | 10 | 4 ns sampling delay, vbp pole at 150 MHz |
+
+The published design comes from "A 3.3 V Low-Jitter Frequency Synthesizer for a Fast Ethernet
+Transceiver" (section 3.3), which states 65° of margin for these values. In its continuous-time
+form the script gives 1.87 MHz and 64.6°. The static offset is t_on·(Imax/Imin − 1), where Imax is
+the larger of the two pump currents (section 3.1 of the same paper). The spur estimate treats the
+ripple on vctrl as narrow-band FM, so each sideband is at β/2.
+
+The tests are in `tests/test_loop.py`:
+
+```
+build/venv/bin/python -m pytest -v tests/test_loop.py
+```
+
+## Behavioural loop
+
+`behavioural.spice` is a plain ngspice deck of the closed loop in mode 1 at typical. It needs no
+PDK and runs in about 15 s:
+
+```
+ngspice -b model/behavioural.spice
+```
+
+Each behavioural block has the ports of the transistor block it stands for, so that you can swap
+the blocks one at a time for the cells in `ip/`.
+
+| Subcircuit | Ports | Model |
+|---|---|---|
+| pfd_model | ref fb up dn vddl vss | Two XSPICE reset flops. The AND reset delay (treset, 400 ps) gives an up and dn overlap of about 440 ps |
+| lvl_model | in out outb vdda vddl vss | Complementary 2.5 V outputs with 30 ps edges |
+| cp_model | up upb dn dnb park ib vpark vctrl vdda vss | Steered sources of icp (100 µA), the up source scaled by 1 + mismatch. Park ties vctrl to vpark through 1 kΩ |
+| lpf_model | vctrl vss | Ideal R1, C1 and C2 |
+| vco_model | vctrl ph0 vdda vss | Phase integrator, 1.25 GHz at 1.2 V with 25% of that per volt, through the 150 MHz vbp pole. ph0 is a rail-to-rail square |
+| div_model | ck div5 out vddl vss | XSPICE divide by 2, then by 5 (div5 high) or 4 (div5 low) |
+
+The reference is a 125 MHz pulse from 0 to 1.2 V through 50 Ω. The run starts with vctrl and C1
+at their lock value (1.2 V) and the reference 0.5 ns ahead of the first feedback edge, and lasts
+1 µs. Edges are taken where ref and fb cross 0.6 V at the detector.
+
+| Figure | Meaning |
+|---|---|
+| init_err_ps | t_fb − t_ref at the first edge |
+| settle_ns | Time of the first reference edge after which every \|t_fb − t_ref\| stays within 20 ps |
+| lock_err_ps | Largest \|t_fb − t_ref\| over the last 16 reference cycles |
+| static_pe_ps | Mean t_fb − t_ref over the last 16 cycles |
+| up_on_ps, dn_on_ps | Mean time that each pump switch is on per cycle, over the same cycles |
+
+The deck stops with an error when the phase error is still outside 20 ps in the last 16 cycles.
+
+The pump mismatch is set to 2%, the pump's limit, so that the settled offset has a known value.
+Because the up source is the stronger one, its pulse is the shorter, and the feedback edge must
+lead the reference by t_on·0.02. You can check static_pe_ps against `loop.py --t-on-ps` with
+up_on_ps as the overlap. Note that XSPICE bridges see a crossing only at the next time point, so
+the detector and divider square up their inputs into 2 ps edges first. With a matched pump
+(`mismatch=0`) the settled error is about +0.3 ps, which is the size of the error that remains.
