@@ -1,0 +1,46 @@
+Detector failures
+=================
+
+These notes cover the reference buffer, the phase-frequency detector and the
+late check, with the cause and the fix of each failure met in
+``bench/detector.spice``.
+
+Reset overlap too long
+----------------------
+
+The first reset path was ``nand2_1`` followed by ``dlygate4sd1_1``.  It gave
+390 ps of overlap at ff and -40 C and 540 ps at tt, far over the 150 ps that
+the pump switches need.  The reset-to-Q delay of ``dfrbp_1`` is about 230 ps
+at ff on its own, so the delay cell only lengthened the overlap at every
+corner.  The nand2 now drives ``RESET_B`` directly, which gives 350 ps at ff
+and -40 C and 680 ps at ss.
+
+Skew read from unequal clock slopes
+-----------------------------------
+
+The bench drove ``fbclk`` with no wire load, while ``refclk`` carries the
+10 fF of ``refbuf``.  The slower reference edge crossed the flip-flop
+threshold late, and the bench read it as 9 ps of detector skew at tt.  A
+10 fF load on ``fbclk`` in the bench matches the slopes, and the skew is now
+under 2 ps at every corner.
+
+Late window short of 1 ns
+-------------------------
+
+With two ``dlygate4sd3_1`` cells the window was 0.6 to 0.7 ns at tt, 0.45 to
+0.5 ns at ff and 0.9 to 0.95 ns at ss.  A ``dlygate4sd1_1`` was added, which
+moves the window to 0.75 to 0.8 ns at tt, 0.55 to 0.6 ns at ff and 1.05 to
+1.15 ns at ss.  A longer chain would leave too little margin under the
+1.5 ns offset that must be flagged at ss.
+
+Bench measurement faults
+------------------------
+
+In an ngspice control block, ``<`` and ``>`` are read as redirection, so the
+first comparisons were silently wrong.  Use ``lt`` and ``gt``.  Vectors made
+with ``let`` after a ``tran`` belong to that run's plot and vanish at the
+next run, so the sweep keeps its totals in the ``const`` plot.
+
+At ss with a 3 ns offset the previous cycle's pulse ended just after the
+measurement window opened, and the fall was read before the rise.  Falling
+edges are now measured after their own rising edge.
