@@ -66,7 +66,9 @@ cp          up upb dn dnb park ib vpark vctrl vdda vss      up, dn, park CMOS 2.
 lpf         vctrl vss                                       R1 in series with C1, C2 across them
 ring_stage  inp inn outp outn vbn vbp b0 b0b b1 b1b b2      CML in and out; band bits CMOS 2.5 V,
             b2b vdda vss                                    b0 is the least significant
-ring_bias   vctrl ib vsw vbn vbp vdda vss                   vctrl 0.7 to 1.7 V, MOS gate only
+ring_bias   vctrl ib vsw settle vbn vbp vdda vss            vctrl 0.7 to 1.7 V, MOS gate only;
+                                                            settle (CMOS 2.5 V) bypasses the
+                                                            bias filters during the bias wait
 div2        ckp ckn qp qn ib vdda vss                       CML in from stage 0, CML out at half
                                                             the ring frequency
 div2load    ckp ckn ib vdda vss                             The input stage of div2 alone, a dummy

@@ -268,7 +268,7 @@ def _statements(text, title):
     # drop comments, then join continuation lines
     statements = []
     for line in lines:
-        line = line.split(";", 1)[0].rstrip()
+        line = re.split(r";|\s\$", line, maxsplit=1)[0].rstrip()
         stripped = line.strip()
         if not stripped or stripped.startswith("*"):
             continue

@@ -53,27 +53,27 @@ def header(corner_name, temp=None):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, timeout_steps=None):
+def run(deck, folder, name="run"):
     """Run one deck in batch mode in its own folder and return its output.
 
     A run that ngspice reports as failed raises, so that no figure is read
     from a half-finished simulation.
     """
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     kit = kit_root()
     shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text(deck)
+    (folder / f"{name}.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
     result = subprocess.run(
-        ["ngspice", "-b", "run.sp"], cwd=folder, env=env,
+        ["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
         capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     text = result.stdout + result.stderr
     if result.returncode != 0 or re.search(
             r"simulation\(s\) aborted|Simulation interrupted|timestep too small|"
-            r"incomplete or empty netlist|measure .* failed", text, re.I):
-        raise RuntimeError(f"ngspice failed in {folder}; see run.log")
+            r"incomplete or empty netlist|measure .* failed|meas \S+ .* failed", text, re.I):
+        raise RuntimeError(f"ngspice failed in {folder}; see {name}.log")
     return result.stdout
 
 

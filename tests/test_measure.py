@@ -338,6 +338,7 @@ XM1 outp outp vcc vcc sg13_hv_pmos w=1u l=0.45u
 X1 a b c d t1 vcc stage
 * XQ8 a b c d npn13G2
 XQt t1 bias 0 0 npn13g2 Nx=2
+XQd bias bias 0 0 npn13G2 $ diode, no parameters
 .ends
 Xring vdd vb ring
 XQtop q vb e 0 npn13G2
@@ -354,6 +355,7 @@ def test_npn_terminals_flat_names():
         ("xring.x1.xq1", "xring.d", "xring.t1"),
         ("xring.x1.xq2", "xring.c", "xring.t1"),
         ("xring.xqt", "xring.t1", "0"),
+        ("xring.xqd", "vb", "0"),
         ("xqtop", "q", "e"),
     ]
 
@@ -362,7 +364,7 @@ def test_npn_terminals_skips_title_when_asked():
     deck = "Xtal bench\n" + NETLIST
     with pytest.raises(ValueError):
         measure.npn_terminals(deck)
-    assert len(measure.npn_terminals(deck, title=True)) == 4
+    assert len(measure.npn_terminals(deck, title=True)) == 5
 
 
 @pytest.mark.parametrize("line", [

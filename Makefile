@@ -1,0 +1,42 @@
+# Pirlane build and checks
+
+PYTHON := build/venv/bin/python
+CORNER ?= tt
+
+.PHONY: all venv sizing test lock plots signoff check clean
+
+all: sizing
+
+venv: $(PYTHON)
+
+$(PYTHON):
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet --disable-pip-version-check numpy matplotlib pytest
+
+# kit device tables; the committed copies in sizing/tables must equal these
+sizing: $(PYTHON)
+	$(PYTHON) sizing/sweep.py --out build/sizing/tables --work build/sizing/runs
+
+test: $(PYTHON)
+	$(PYTHON) -m pytest tests -v
+
+# the closed loop on transistors at one corner, with its lock transient plot
+lock: $(PYTHON)
+	$(PYTHON) bench/loop.py --corner $(CORNER) --work build/lock/$(CORNER)
+	$(PYTHON) doc/plots/plot_lock.py build/lock/$(CORNER)/phase_error.csv doc/plots/lock_transient.png
+
+# tuning curves from a ring bench run at the typical corner
+plots: $(PYTHON)
+	$(PYTHON) -m pirlane.spice bench/ring.spice --corner tt --work build/plots
+	$(PYTHON) doc/plots/plot_tuning.py build/plots/ring_tt/run.log doc/plots/tuning_curves.png
+
+# every configuration in signoff/, whole; a failed run stops the build
+signoff: sizing
+	set -e; for config in signoff/pirlane.toml signoff/ring_stage.toml; do signoff run $$config; done
+
+check: test signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build/signoff build/sizing build/lock build/plots build/work
