@@ -218,7 +218,7 @@ def main():
         spur = PIRLANE.mismatch_spur_dbc(i_up, PIRLANE.icp, t_on, F_REF)
         print(f"pump mismatch of {args.mismatch_pct:g} % over {args.t_on_ps:g} ps")
         print(f"  static_pe_ps = {offset * 1e12:.2f}")
-        print(f"  spur_dbc = {spur:.1f}")
+        print(f"  spur_dbc = {spur:.2f}")
 
 
 if __name__ == "__main__":

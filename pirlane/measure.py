@@ -8,6 +8,12 @@ import numpy as np
 
 PHASES = 16
 
+# A reference period further than this from the median means a lost or added edge
+REFERENCE_SPREAD = 0.05
+
+# An output clock period further than this from the median means a lost or added edge
+CLOCK_SPREAD = 0.25
+
 # Kit subcircuits that are never defined in a cell file, with their node counts where known
 KIT_NODES = {
     "npn13g2": 4,
@@ -81,6 +87,18 @@ def _edges(edges, least, what="edges"):
     return edges
 
 
+def _regular(edges, spread, what):
+    spans = np.diff(edges)
+    period = float(np.median(spans))
+    off = np.flatnonzero(np.abs(spans / period - 1) > spread)
+    if off.size:
+        first = off[0]
+        raise ValueError(
+            f"{what} period of {spans[first]:.4g} s after the edge at {edges[first]:.4g} s, "
+            f"median {period:.4g} s; an edge is missing or extra")
+    return period
+
+
 def crossings(time, value, level, rising=True):
     """Times at which value crosses level, interpolated linearly between samples."""
     time, value = _trace(time, value)
@@ -101,25 +119,60 @@ def periods(edges):
 
 def period_jitter_pp(edges):
     """Largest period less the smallest."""
-    spans = np.diff(_edges(edges, 3))
+    edges = _edges(edges, 3)
+    _regular(edges, CLOCK_SPREAD, "clock")
+    spans = np.diff(edges)
     return float(spans.max() - spans.min())
 
 
-def phase_errors(ref_edges, fb_edges):
-    """Signed t_fb - t_ref for every reference edge with a feedback edge within half a period."""
+def phase_pairs(ref_edges, fb_edges, start=None):
+    """Reference edges of the judged span and the signed t_fb - t_ref at each of them.
+
+    The span holds the reference edges from start on, by default from half a period before the
+    first feedback edge, so a divider that starts late is not charged. Every reference edge in it
+    must have exactly one feedback edge within half a reference period.
+    """
     ref = _edges(ref_edges, 2, "reference edges")
     fb = _edges(fb_edges, 1, "feedback edges")
-    half = 0.5 * np.median(np.diff(ref))
+    half = 0.5 * float(np.median(np.diff(ref)))
 
-    # pair each reference edge with its nearest feedback edge
-    right = np.clip(np.searchsorted(fb, ref), 0, len(fb) - 1)
-    left = np.clip(right - 1, 0, len(fb) - 1)
-    nearest = np.where(np.abs(fb[left] - ref) <= np.abs(fb[right] - ref), fb[left], fb[right])
-    errors = nearest - ref
-    errors = errors[np.abs(errors) < half]
-    if len(errors) == 0:
-        raise ValueError("no feedback edge within half a reference period of any reference edge")
-    return errors
+    # take the reference edges of the span, which must be regular
+    if start is None:
+        start = fb[0] - half
+    judged = ref[ref >= start]
+    if len(judged) < 2:
+        raise ValueError(f"{len(judged)} reference edges after {start:.4g} s, at least 2 needed")
+    half = 0.5 * _regular(judged, REFERENCE_SPREAD, "reference")
+
+    # count the feedback edges in each reference edge's window
+    first = np.searchsorted(fb, judged - half, side="left")
+    count = np.searchsorted(fb, judged + half, side="left") - first
+    missing = judged[count == 0]
+    if missing.size:
+        raise ValueError(
+            f"{missing.size} reference edges have no feedback edge within half a period, "
+            f"the first at {missing[0]:.4g} s")
+    doubled = judged[count > 1]
+    if doubled.size:
+        raise ValueError(
+            f"{doubled.size} reference edges have more than one feedback edge within half a "
+            f"period, the first at {doubled[0]:.4g} s")
+
+    # Refuse feedback that runs on without a reference. One edge is allowed at each end, because
+    # the record may stop or start anywhere in a cycle.
+    after = int(np.count_nonzero(fb >= judged[-1] + half))
+    if after > 1:
+        raise ValueError(f"{after} feedback edges follow the last reference edge")
+    if judged[0] == ref[0]:
+        before = int(np.count_nonzero(fb < judged[0] - half))
+        if before > 1:
+            raise ValueError(f"{before} feedback edges come before the first reference edge")
+    return judged, fb[first] - judged
+
+
+def phase_errors(ref_edges, fb_edges, start=None):
+    """Signed t_fb - t_ref, one entry for every reference edge of the judged span."""
+    return phase_pairs(ref_edges, fb_edges, start)[1]
 
 
 def lock_error(errors, cycles=16):
@@ -137,7 +190,7 @@ def spur_dbc(edges, f_ref):
     edges = _edges(edges, 3)
     if not f_ref > 0:
         raise ValueError(f"reference frequency {f_ref} is not positive")
-    period = np.median(np.diff(edges))
+    period = _regular(edges, CLOCK_SPREAD, "clock")
 
     # keep a whole number of reference periods
     span = edges[-1] - edges[0] + period
@@ -162,17 +215,21 @@ def spur_dbc(edges, f_ref):
 
 
 def spacing_errors(phase_edges, period, tolerance=0.02):
-    """Mean of each adjacent phase spacing less period/16, k to k+1 at index k."""
+    """Mean of each adjacent phase spacing less the measured period over 16, k to k+1 at index k.
+
+    period is the nominal period, and a record further than tolerance from it is refused.
+    """
     if len(phase_edges) != PHASES:
         raise ValueError(f"{len(phase_edges)} phases given, {PHASES} needed")
+    if not period > 0:
+        raise ValueError(f"period {period} is not positive")
     phases = [_edges(edges, 2, f"edges of phase {k}") for k, edges in enumerate(phase_edges)]
-    step = period / PHASES
 
-    # Refuse a record off the nominal frequency, because the whole frequency error would be
-    # charged to the spacings (1/16 of the period error in each).
-    measured = np.median(np.diff(phases[0]))
+    # check the record against the nominal period
+    measured = float(np.median(np.diff(phases[0])))
     if abs(measured / period - 1) > tolerance:
         raise ValueError(f"phase 0 runs at a period of {measured:.4g} s, not {period:.4g} s")
+    step = measured / PHASES
 
     # find each phase's edge nearest its nominal place in every cycle of phase 0
     cycles = []
@@ -194,8 +251,10 @@ def spacing_errors(phase_edges, period, tolerance=0.02):
         raise ValueError(f"{len(whole)} whole cycles of 16 phases, 8 needed")
     if whole[-1] - whole[0] + 1 != len(whole):
         raise ValueError("a phase lost an edge inside the record")
+    # Judge against the period of the same cycles, so that a ring off frequency but evenly
+    # spaced reads zero. The sixteen spacings of a cycle add up to its period.
     spacings = np.diff(table[whole], axis=1)
-    return spacings.mean(axis=0) - step
+    return spacings.mean(axis=0) - spacings.sum(axis=1).mean() / PHASES
 
 
 def spacing_worst(phase_edges, period, tolerance=0.02):

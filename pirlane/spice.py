@@ -1,4 +1,4 @@
-"""Kit runner for ngspice decks outside the sign-off command."""
+"""Kit models and ngspice runs for the device sweeps."""
 
 import os
 import re
@@ -112,39 +112,3 @@ def leaf_cells():
         table = tomllib.load(handle)
     pattern = table["library"]["schematic"]
     return [ROOT / pattern.format(cell=cell) for cell in table["library"]["cells"]]
-
-
-def bench_deck(bench, corner_name, temp=None, cells=None):
-    """A bench deck made whole for a run outside sign-off: models, cells, bench."""
-    bench = Path(bench).resolve()
-    title, _, body = bench.read_text().partition("\n")
-    stdcells = kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    seen = set()
-    parts = [title, header(corner_name, temp), f".include {stdcells}"]
-    for cell in (leaf_cells() if cells is None else cells):
-        if Path(cell).exists():
-            parts.append(inline(cell, seen))
-    parts.append(inline(bench, seen, text=body))
-    return "\n".join(parts)
-
-
-def main():
-    import argparse
-    parser = argparse.ArgumentParser(description="Run one bench at one corner outside sign-off.")
-    parser.add_argument("bench")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--temp", type=float)
-    parser.add_argument("--cells", nargs="*", help="leaf cell files (default: every listed cell)")
-    parser.add_argument("--work", default="build/work/dev", help="run folder")
-    args = parser.parse_args()
-    deck = bench_deck(args.bench, args.corner, args.temp, args.cells)
-    temp = "" if args.temp is None else f"_{args.temp:g}"
-    folder = Path(args.work) / f"{Path(args.bench).stem}_{args.corner}{temp}"
-    print(f"running {args.bench} at {args.corner}{temp} in {folder}", flush=True)
-    text = run(deck, folder)
-    for name, value in figures(text).items():
-        print(f"{name} = {value:g}")
-
-
-if __name__ == "__main__":
-    main()

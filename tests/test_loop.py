@@ -7,7 +7,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,6 +20,10 @@ PUBLISHED_PM_DEG = 64.6
 UGB_TOLERANCE = 0.03
 PM_TOLERANCE_DEG = 1.0
 INPUTS = ("icp", "r1", "c1", "c2", "kvco", "n")
+
+# Pirlane pump with 2% mismatch over 440.4 ps of overlap, mode 1 at typical
+MISMATCH_T_ON = 440.4e-12
+MISMATCH_SPUR_DBC = -78.98
 
 
 def matches_published(candidate):
@@ -121,11 +124,37 @@ def test_noise_transfer_limits():
         2 * math.pi * design.n / design.icp, rel=1e-3)
 
 
-def test_noise_transfers_add_to_one():
-    design = loop.PIRLANE
-    f = np.geomspace(1e4, 1e9, 50)
-    total = design.reference_to_output(f) / design.n + design.oscillator_to_output(f)
-    assert np.allclose(total, 1)
+def second_order(design):
+    """Natural frequency in rad/s and damping of the textbook loop with C2 left out."""
+    omega_n = math.sqrt(design.icp * design.kvco / (design.n * design.c1))
+    return omega_n, omega_n * design.r1 * design.c1 / 2
+
+
+@pytest.mark.parametrize("scale", [1.0, 4.0])
+def test_noise_transfer_of_second_order_loop(scale):
+    # At the natural frequency G = -(1 + 2j zeta), so the oscillator sees 1 / (2 zeta) and the
+    # reference N sqrt(1 + 4 zeta^2) / (2 zeta). A C2 of 30 aF moves neither by 1e-5.
+    design = dataclasses.replace(loop.PUBLISHED, c2=30e-18, icp=scale * loop.PUBLISHED.icp)
+    omega_n, zeta = second_order(design)
+    f_n = omega_n / (2 * math.pi)
+    if scale == 1.0:
+        assert f_n == pytest.approx(1.00658e6, rel=1e-5)
+        assert zeta == pytest.approx(0.948683, rel=1e-5)
+    closed = math.sqrt(1 + 4 * zeta ** 2) / (2 * zeta)
+    assert abs(design.oscillator_to_output(f_n)) == pytest.approx(1 / (2 * zeta), rel=1e-4)
+    assert abs(design.reference_to_output(f_n)) == pytest.approx(design.n * closed, rel=1e-4)
+    assert abs(design.pump_to_output(f_n)) == pytest.approx(
+        2 * math.pi / design.icp * design.n * closed, rel=1e-4)
+
+
+def test_noise_transfer_phase_of_second_order_loop():
+    # 1 / (1 + G) = j / (2 zeta) and G / (1 + G) = 1 - j / (2 zeta) at the natural frequency
+    design = dataclasses.replace(loop.PUBLISHED, c2=30e-18)
+    omega_n, zeta = second_order(design)
+    f_n = omega_n / (2 * math.pi)
+    assert design.oscillator_to_output(f_n) == pytest.approx(1j / (2 * zeta), rel=1e-4)
+    assert design.reference_to_output(f_n) == pytest.approx(
+        design.n * (1 - 1j / (2 * zeta)), rel=1e-4)
 
 
 # reference spur
@@ -152,11 +181,15 @@ def test_leakage_spur_rises_20_db_per_decade():
 
 
 @pytest.mark.parametrize("i_up, i_down", [(102e-6, 100e-6), (100e-6, 102e-6)])
-def test_mismatch_spur_same_in_both_orders(i_up, i_down):
-    spur = loop.PIRLANE.mismatch_spur_dbc(i_up, i_down, 1e-9, loop.F_REF)
-    matched = loop.PIRLANE.mismatch_spur_dbc(102e-6, 100e-6, 1e-9, loop.F_REF)
-    assert spur == pytest.approx(matched, abs=1e-9)
-    assert spur < -40
+def test_mismatch_spur_known_answer(i_up, i_down):
+    spur = loop.PIRLANE.mismatch_spur_dbc(i_up, i_down, MISMATCH_T_ON, loop.F_REF)
+    assert spur == pytest.approx(MISMATCH_SPUR_DBC, abs=0.01)
+
+
+def test_mismatch_spur_scales_with_mismatch():
+    # twice the mismatch, twice the ripple charge: 6 dB more
+    spur = loop.PIRLANE.mismatch_spur_dbc(104e-6, 100e-6, MISMATCH_T_ON, loop.F_REF)
+    assert spur == pytest.approx(MISMATCH_SPUR_DBC + 6.0, abs=0.2)
 
 
 def test_matched_pump_has_no_spur():
@@ -202,10 +235,51 @@ def test_no_crossing_raises():
 
 
 # command line
-def test_command_line_prints_both_designs():
-    result = subprocess.run([sys.executable, str(ROOT / "model" / "loop.py")],
-                            capture_output=True, text=True, check=True)
-    lines = result.stdout.splitlines()
-    assert lines[0].startswith("published design")
-    assert sum(line.strip().startswith("ugb_mhz =") for line in lines) == 2
-    assert sum(line.strip().startswith("pm_deg =") for line in lines) == 2
+def run_script(*arguments):
+    return subprocess.run([sys.executable, str(ROOT / "model" / "loop.py"), *arguments],
+                          capture_output=True, text=True)
+
+
+def printed(text):
+    """Each section's figures by name, the section named by its first word."""
+    sections = {}
+    name = None
+    for line in text.splitlines():
+        if not line.startswith(" "):
+            name = line.split()[0]
+            sections[name] = {}
+        else:
+            key, value = line.split("=")
+            sections[name][key.strip()] = float(value)
+    return sections
+
+
+def test_command_line_prints_known_answers():
+    result = run_script("--t-on-ps", "440.4", "--mismatch-pct", "2")
+    assert result.returncode == 0, result.stderr
+    sections = printed(result.stdout)
+    published = sections["published"]
+    assert published["ugb_mhz"] == pytest.approx(PUBLISHED_UGB_HZ / 1e6, rel=UGB_TOLERANCE)
+    assert published["pm_deg"] == pytest.approx(PUBLISHED_PM_DEG, abs=PM_TOLERANCE_DEG)
+    assert published["zero_mhz"] == pytest.approx(0.531, abs=0.001)
+    pump = sections["pump"]
+    assert pump["static_pe_ps"] == pytest.approx(8.81, abs=0.005)
+    assert pump["spur_dbc"] == pytest.approx(MISMATCH_SPUR_DBC, abs=0.01)
+
+
+def test_command_line_with_weaker_up_source():
+    # 98 uA up against 100 uA down: t_on (100 / 98 - 1) = 8.99 ps
+    result = run_script("--t-on-ps", "440.4", "--mismatch-pct", "-2")
+    assert result.returncode == 0, result.stderr
+    assert printed(result.stdout)["pump"]["static_pe_ps"] == pytest.approx(8.99, abs=0.005)
+
+
+@pytest.mark.parametrize("arguments", [
+    ("--t-on-ps", "-5"),
+    ("--t-on-ps", "440", "--mismatch-pct", "-100"),
+    ("--t-on-ps", "x"),
+], ids=["negative_overlap", "no_up_current", "text"])
+def test_command_line_refuses_bad_input(arguments):
+    result = run_script(*arguments)
+    assert result.returncode != 0
+    assert "static_pe_ps" not in result.stdout

@@ -11,6 +11,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
 T_OUT = 800 * PS
 F_REF = 125e6
+T_REF = 8e-9
 
 
 def clock_edges(count, period=T_OUT, start=100 * PS):
@@ -106,11 +107,40 @@ def test_crossings_refuse_bad_trace(time, value):
 
 # periods
 
-def test_period_jitter_pp():
+def edges_of_periods(spans, start=100 * PS):
+    return start + np.concatenate([[0.0], np.cumsum(spans)])
+
+
+def test_periods_known_answer():
     edges = clock_edges(20)
     edges[7] += 2 * PS
     assert measure.periods(edges)[6] == pytest.approx(802 * PS)
-    assert measure.period_jitter_pp(edges) == pytest.approx(4 * PS)
+    assert measure.periods(edges)[7] == pytest.approx(798 * PS)
+
+
+@pytest.mark.parametrize("long_first", [True, False])
+def test_period_jitter_pp_unequal_deviations(long_first):
+    # one period 3 ps long and another 1 ps short: 4 ps peak to peak, never 6 or 8
+    spans = np.full(30, T_OUT)
+    long_at, short_at = (5, 17) if long_first else (17, 5)
+    spans[long_at] += 3 * PS
+    spans[short_at] -= 1 * PS
+    assert measure.period_jitter_pp(edges_of_periods(spans)) == pytest.approx(4 * PS, abs=1e-3 * PS)
+
+
+def test_period_jitter_pp_of_clean_clock_is_zero():
+    assert measure.period_jitter_pp(clock_edges(30)) == pytest.approx(0, abs=1e-6 * PS)
+
+
+@pytest.mark.parametrize("edit", ["missing", "extra"])
+def test_period_jitter_refuses_lost_or_added_edge(edit):
+    edges = clock_edges(30)
+    if edit == "missing":
+        edges = np.delete(edges, 12)
+    else:
+        edges = np.sort(np.append(edges, edges[12] + 0.5 * T_OUT))
+    with pytest.raises(ValueError):
+        measure.period_jitter_pp(edges)
 
 
 def test_period_jitter_refuses_short_or_unordered():
@@ -118,31 +148,113 @@ def test_period_jitter_refuses_short_or_unordered():
         measure.period_jitter_pp(clock_edges(2))
     with pytest.raises(ValueError):
         measure.periods(clock_edges(5)[::-1])
+    with pytest.raises(ValueError):
+        measure.period_jitter_pp(np.append(clock_edges(5), np.nan))
 
 
 # phase error
 
+def reference_edges(count=40):
+    return clock_edges(count, T_REF, start=2e-9)
+
+
+def settling_errors(count=40):
+    # a decaying, sign-changing error, so every entry differs from its neighbours
+    cycle = np.arange(count)
+    return 500 * PS * np.exp(-cycle / 6) * np.cos(cycle / 3) + 7 * PS
+
+
 def test_phase_error_sign():
-    ref = clock_edges(40, 8e-9)
+    ref = reference_edges()
     fb = ref + 30 * PS
     assert measure.phase_errors(ref, fb) == pytest.approx(np.full(40, 30 * PS))
     assert measure.phase_errors(fb, ref) == pytest.approx(np.full(40, -30 * PS))
 
 
-def test_phase_error_skips_unpaired_edges():
-    ref = clock_edges(10, 8e-9)
-    fb = ref[3:] - 1.5e-9
-    errors = measure.phase_errors(ref, fb)
-    assert len(errors) == 7
-    assert errors == pytest.approx(np.full(7, -1.5e-9))
+def test_phase_error_one_entry_per_reference_edge():
+    ref = reference_edges()
+    expected = settling_errors()
+    judged, errors = measure.phase_pairs(ref, ref + expected)
+    assert np.array_equal(judged, ref)
+    assert errors == pytest.approx(expected, abs=1e-6 * PS)
 
 
-def test_phase_error_refuses_no_pairs():
-    ref = clock_edges(10, 8e-9)
+@pytest.mark.parametrize("lead", [1.5e-9, -1.5e-9, -3.9e-9])
+def test_phase_error_starts_at_first_feedback_edge(lead):
+    # the divider starts three reference cycles late, either side of its reference edge
+    ref = reference_edges()
+    fb = ref[3:] + lead
+    judged, errors = measure.phase_pairs(ref, fb)
+    assert np.array_equal(judged, ref[3:])
+    assert errors == pytest.approx(np.full(37, lead))
+
+
+def test_phase_error_judges_from_given_start():
+    # a swallowed edge before the judged span is not charged
+    ref = reference_edges()
+    fb = np.delete(ref + 20 * PS, 5)
+    with pytest.raises(ValueError):
+        measure.phase_errors(ref, fb)
+    judged, errors = measure.phase_pairs(ref, fb, start=ref[10])
+    assert np.array_equal(judged, ref[10:])
+    assert errors == pytest.approx(np.full(30, 20 * PS))
+
+
+def edited_feedback(case):
+    ref = reference_edges()
+    fb = ref + settling_errors()
+    if case == "swallowed":
+        return ref, np.delete(fb, 25)
+    if case == "doubled":
+        return ref, np.sort(np.append(fb, fb[25] + 1.2e-9))
+    if case == "half_rate":
+        return ref, fb[::2]
+    if case == "double_rate":
+        return ref, np.sort(np.concatenate([fb, fb + 0.5 * T_REF]))
+    if case == "late":
+        fb[25] += 4.5e-9
+        return ref, fb
+    if case == "early":
+        fb[25] -= 4.5e-9
+        return ref, fb
+    if case == "feedback_stops":
+        return ref, fb[:30]
+    if case == "reference_stops":
+        return ref[:30], fb
+    if case == "reference_starts_late":
+        return ref[5:], fb
+    if case == "reference_edge_lost":
+        return np.delete(ref, 20), fb
+    raise AssertionError(case)
+
+
+@pytest.mark.parametrize("case", [
+    "swallowed", "doubled", "half_rate", "double_rate", "late", "early", "feedback_stops",
+    "reference_stops", "reference_starts_late", "reference_edge_lost"])
+def test_phase_error_refuses_lost_or_added_edge(case):
+    ref, fb = edited_feedback(case)
+    with pytest.raises(ValueError):
+        measure.phase_errors(ref, fb)
+
+
+def test_phase_error_lets_record_end_after_one_feedback_edge():
+    ref = reference_edges()
+    fb = np.append(ref, ref[-1] + T_REF) + 15 * PS
+    assert measure.phase_errors(ref, fb) == pytest.approx(np.full(40, 15 * PS))
+
+
+def test_phase_error_refuses_bad_input():
+    ref = reference_edges(10)
     with pytest.raises(ValueError):
         measure.phase_errors(ref, ref + 1e-6)
     with pytest.raises(ValueError):
         measure.phase_errors(ref, [])
+    with pytest.raises(ValueError):
+        measure.phase_errors(ref[:1], ref)
+    with pytest.raises(ValueError):
+        measure.phase_errors(ref, ref[::-1])
+    with pytest.raises(ValueError):
+        measure.phase_errors(ref, np.append(ref[:-1], np.nan))
 
 
 @pytest.mark.parametrize("worst", [-40 * PS, 40 * PS])
@@ -156,9 +268,13 @@ def test_lock_error_worst_of_last_cycles(worst, place):
     assert measure.lock_error(errors, cycles=17) == pytest.approx(400 * PS)
 
 
-def test_lock_error_refuses_short_record():
+def test_lock_error_refuses_short_or_garbled_record():
     with pytest.raises(ValueError):
         measure.lock_error(np.zeros(15))
+    errors = np.zeros(20)
+    errors[-3] = np.nan
+    with pytest.raises(ValueError):
+        measure.lock_error(errors)
 
 
 # reference spur
@@ -187,9 +303,30 @@ def test_spur_ignores_other_tones():
     assert measure.spur_dbc(edges, F_REF) < -90
 
 
+def test_spur_of_clean_clock_is_negligible():
+    assert measure.spur_dbc(modulated_clock(0.0, 16), F_REF) < -200
+
+
 def test_spur_refuses_short_record():
     with pytest.raises(ValueError):
         measure.spur_dbc(modulated_clock(0.01, 3.9), F_REF)
+
+
+@pytest.mark.parametrize("edit", ["missing", "extra"])
+def test_spur_refuses_lost_or_added_edge(edit):
+    edges = modulated_clock(0.01, 16)
+    if edit == "missing":
+        edges = np.delete(edges, 70)
+    else:
+        edges = np.sort(np.append(edges, edges[70] + 0.4 * T_OUT))
+    with pytest.raises(ValueError):
+        measure.spur_dbc(edges, F_REF)
+
+
+@pytest.mark.parametrize("f_ref", [0.0, -F_REF, np.nan])
+def test_spur_refuses_bad_reference_frequency(f_ref):
+    with pytest.raises(ValueError):
+        measure.spur_dbc(modulated_clock(0.01, 16), f_ref)
 
 
 # phase spacing
@@ -200,6 +337,22 @@ def test_spacing_known_answer():
     assert errors[6] == pytest.approx(5 * PS)
     assert errors[11] == pytest.approx(-5 * PS)
     assert measure.spacing_error(phases, T_OUT) == pytest.approx(5 * PS)
+
+
+@pytest.mark.parametrize("slow", [1.005, 1.01, 1.019, 0.981])
+def test_spacing_of_perfect_ring_off_frequency_is_zero(slow):
+    phases = ring_phases(12, np.zeros(16), period=slow * T_OUT)
+    assert measure.spacing_errors(phases, T_OUT) == pytest.approx(np.zeros(16), abs=1e-6 * PS)
+    assert measure.spacing_error(phases, T_OUT) == pytest.approx(0, abs=1e-6 * PS)
+
+
+@pytest.mark.parametrize("slow", [1.0, 1.019])
+def test_spacing_known_answer_off_frequency(slow):
+    phases = ring_phases(12, spacing_set({6: 5, 11: -5}), period=slow * T_OUT)
+    errors = measure.spacing_errors(phases, T_OUT)
+    assert errors[6] == pytest.approx(5 * PS, abs=1e-6 * PS)
+    assert errors[11] == pytest.approx(-5 * PS, abs=1e-6 * PS)
+    assert np.delete(errors, [6, 11]) == pytest.approx(np.zeros(14), abs=1e-6 * PS)
 
 
 def test_spacing_wraps_to_next_cycle():
@@ -240,6 +393,10 @@ def test_spacing_refuses_bad_input():
         measure.spacing_error(ring_phases(8, np.zeros(16)), T_OUT)
     with pytest.raises(ValueError):
         measure.spacing_error(phases, 2 * T_OUT)
+    with pytest.raises(ValueError):
+        measure.spacing_error(ring_phases(12, np.zeros(16), period=1.025 * T_OUT), T_OUT)
+    with pytest.raises(ValueError):
+        measure.spacing_error(phases, 0.0)
     gap = list(phases)
     gap[9] = np.delete(gap[9], 5)
     with pytest.raises(ValueError):
@@ -286,6 +443,14 @@ def test_average_power_two_supplies():
     assert tail == pytest.approx(20e-3 * 2.5 + 5e-3 * 1.2)
 
 
+def test_average_power_of_ripple_current():
+    # 12 mA with 5 mA of ripple over whole cycles, from 2.5 V: 30 mW
+    time = np.linspace(0, 8e-9, 8001)
+    current = -(12e-3 + 5e-3 * np.sin(2 * np.pi * 1.25e9 * time))
+    watts = measure.average_power(time, [current], [2.5], 0.0, 8e-9)
+    assert watts == pytest.approx(30e-3, rel=1e-6)
+
+
 def test_average_power_takes_voltage_traces():
     time = np.linspace(0, 1e-9, 11)
     volts = np.linspace(2.0, 3.0, 11)
@@ -304,6 +469,12 @@ def test_average_power_refuses_bad_window_or_sign():
         measure.average_power(time, [-current], [2.5], 0, 10e-9)
     with pytest.raises(ValueError):
         measure.average_power(time, [current], [], 0, 10e-9)
+    with pytest.raises(ValueError):
+        measure.average_power(time, [current[:-1]], [2.5], 0, 9e-9)
+    garbled = current.copy()
+    garbled[40] = np.nan
+    with pytest.raises(ValueError):
+        measure.average_power(time, [garbled], [2.5], 0, 10e-9)
 
 
 # zero crossing
