@@ -69,7 +69,12 @@ foreach tag 1250 600 1750 2200 1251
   end
   let per = 1/f
   let perc = 1/fc
+  * The phbuf self-bias takes about 25 ns and cml2cmos's about 100 ns, so phbuf is read at 30 ns
+  * or later.
   let tstop = 12*per
+  if tstop lt 30n
+    let tstop = 30n
+  end
   if tstop < 8*perc
     let tstop = 8*perc
   end
@@ -187,8 +192,8 @@ foreach tag 1250 600 1750 2200 1251
 
   * largest collector-emitter voltage of any npn, and the range of every lv node
   let vce = vector(4)
-  let vce[0] = vecmax(v(xbuf.cp) - v(xbuf.tail))
-  let vce[1] = vecmax(v(xbuf.cn) - v(xbuf.tail))
+  let vce[0] = vecmax(v(xbuf.c1p) - v(xbuf.t1))
+  let vce[1] = vecmax(v(xbuf.c2p) - v(xbuf.t2))
   let vce[2] = vecmax(v(xc2c.cp) - v(xc2c.tail))
   let vce[3] = vecmax(v(xc2c.cn) - v(xc2c.tail))
   let lvh = vector(8)
@@ -232,8 +237,8 @@ alter @ibp[dc] = 0
 alter @ibc[dc] = 0
 op
 let vces = vector(4)
-let vces[0] = v(xbuf.cp) - v(xbuf.tail)
-let vces[1] = v(xbuf.cn) - v(xbuf.tail)
+let vces[0] = v(xbuf.c1p) - v(xbuf.t1)
+let vces[1] = v(xbuf.c2p) - v(xbuf.t2)
 let vces[2] = v(xc2c.cp) - v(xc2c.tail)
 let vces[3] = v(xc2c.cn) - v(xc2c.tail)
 let vce_startup_v = vecmax(vces)

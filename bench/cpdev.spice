@@ -56,15 +56,9 @@ alter vdn_in dc = 0
 
 * mismatch, worst point with its sign
 let mismatch = 100 * (dc1.iup - idn) / ((dc1.iup + idn) / 2)
-let worst = vecmax(abs(mismatch))
-let signed = mismatch[0]
-let k = 0
-while k < length(mismatch)
-  if abs(mismatch[k]) = worst
-    let signed = mismatch[k]
-  end
-  let k = k + 1
-end
+let high = vecmax(mismatch)
+let low = vecmin(mismatch)
+let signed = high + (low - high) * (abs(low) gt abs(high))
 let iup_min = vecmin(dc1.iup) * 1e6
 let iup_max = vecmax(dc1.iup) * 1e6
 let idn_min = vecmin(idn) * 1e6
@@ -80,15 +74,9 @@ set iupmid = "$&imid"
 * dump offset with both currents in the dump
 dc vctrl 0.7 1.7 0.05
 let offset = (v(xcp.dump) - v(vctrl)) * 1e3
-let worst = vecmax(abs(offset))
-let signed = offset[0]
-let k = 0
-while k < length(offset)
-  if abs(offset[k]) = worst
-    let signed = offset[k]
-  end
-  let k = k + 1
-end
+let high = vecmax(offset)
+let low = vecmin(offset)
+let signed = high + (low - high) * (abs(low) gt abs(high))
 echo dump_offset_mv = $&signed
 
 * park with up held: no pump current may reach vctrl, which sits on vpark

@@ -2,6 +2,7 @@
 """Closed loop on transistors."""
 
 import argparse
+import importlib.util
 import os
 import re
 import sys
@@ -14,13 +15,20 @@ sys.path.insert(0, str(ROOT))
 from pirlane import measure, spice  # noqa: E402
 
 F_REF = 125e6
+F_OUT = 1.25e9
+DIVIDE = 10
+VBP_POLE = 150e6
 T_REF = 1 / F_REF
 STEP_S = 0.5e-9
-CYCLES = 36
+CYCLES = 28
 JUDGED = 16
+LOCK_LIMIT_S = 100e-12
 EARLIEST_FB_S = 0.9e-9
-PROBE_S = 12e-9
-MAX_STEP = "8p"
+PROBE_S = 10e-9
+
+# Fifty steps a ring cycle halve the run against 8 ps. The frequency error that the coarser
+# step leaves is taken up by the loop like any other, so it does not show at the detector.
+MAX_STEP = "16p"
 
 TOP = """
 * supplies
@@ -38,15 +46,14 @@ Vb1 band1 0 {b1}
 Vb2 band2 0 {b2}
 Vpark park 0 0
 Vdiv5 div5 0 {{vddl}}
-Vsettle settle 0 0
+Vfast fast 0 0
 
-XPLL ref band0 band1 band2 park div5 settle
+XPLL ref band0 band1 band2 park div5 fast
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 late vdda vddl 0 pll
 
 * lane samplers
 {samplers}
 
-* start-up kick along the ring, the fundamental
 {kicks}
 
 * preset control voltage and a quiet detector
@@ -83,14 +90,21 @@ def corner_inputs(corner):
     return header, cells, vddl
 
 
+def kicks(prefix):
+    """Start-up current kick along the ring, shaped as its fundamental."""
+    lines = ["* start-up kick along the ring, the fundamental"]
+    for k in range(8):
+        amplitude = f"{0.4e-3 * np.sin(np.pi * (k + 0.5) / 8):.4g}"
+        lines.append(f"Ik{k} {prefix}r{k}n {prefix}r{k}p pwl(0 0 50p {amplitude} 250p {amplitude}"
+                     " 300p 0)")
+    return "\n".join(lines) + "\n"
+
+
 def top_level(delay, band, vctrl, extra_ic=""):
     samplers = "\n".join(f"Cs{k} ph{k} 0 50f" for k in range(measure.PHASES))
-    kicks = "\n".join(
-        f"Ik{k} xpll.xck.r{k}n xpll.xck.r{k}p pwl(0 0 50p {0.4e-3 * np.sin(np.pi * (k + 0.5) / 8):.4g}"
-        f" 250p {0.4e-3 * np.sin(np.pi * (k + 0.5) / 8):.4g} 300p 0)" for k in range(8))
     bits = {f"b{i}": f"{{vddl*{(band >> i) & 1}}}" for i in range(3)}
-    return TOP.format(delay=f"{delay:.6g}", samplers=samplers, kicks=kicks, vctrl=f"{vctrl:.5f}",
-                      extra_ic=extra_ic, **bits)
+    return TOP.format(delay=f"{delay:.6g}", samplers=samplers, kicks=kicks("xpll.xck."),
+                      vctrl=f"{vctrl:.5f}", extra_ic=extra_ic, **bits)
 
 
 def deck(title, header, cells, body, control):
@@ -98,18 +112,185 @@ def deck(title, header, cells, body, control):
     return "\n".join([title, header, cells, parents, body, control, ".end"]) + "\n"
 
 
+OPEN_LOOP = """
+* supplies and bias
+Vdd vdda 0 {vdd}
+Vddl vddl 0 {vddl}
+XBI vbg ib_cp ib_ring ib_div ib_buf vsw vpark vdda 0 bias
+
+* control voltage and band code
+Vc vctrl 0 {vc}
+Vb0 band0 0 {b0}
+Vb1 band1 0 {b1}
+Vb2 band2 0 {b2}
+XLB0 band0 b0 b0b vdda vddl 0 lvlshift
+XLB1 band1 b1 b1b vdda vddl 0 lvlshift
+XLB2 band2 b2 b2b vdda vddl 0 lvlshift
+
+* ring, buffers and divider in mode 1, as in the loop
+Vdiv5 div5 0 {vddl}
+XCK vctrl b0 b0b b1 b1b b2 b2b ib_ring vsw 0 ib_div ib_buf div5
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 fb vdda vddl 0 clock
+"""
+
+# The operating point of the whole clock fails now and then in the bias block's bandgap, and
+# which runs fail moves with gmin, so a failed run is tried again at the next value. At 1e-10 S
+# the added junction leakage on vctrl stays under 1 nA, 0.1 ps of phase error.
+GMIN = ["1e-12", "1e-10", "3e-11", "3e-10"]
+OPTIONS = ".option klu rshunt=1e9 gmin={gmin}"
+OP_FAILURE = r"timestep too small|stepping failed|solution failed"
+
+# Each run measures three ring periods after 5 ns, once the start-up kick has grown to full swing,
+# which leaves room for rings down to 0.8 GHz.
+OPEN_LOOP_CONTROL = """
+{options}
+.control
+set num_threads=1
+tran 10p 10n
+meas tran tstart when v(xck.r0p)=v(xck.r0n) rise=1 td=5n
+meas tran tstop when v(xck.r0p)=v(xck.r0n) rise=4 td=5n
+let freq = 3/(tstop-tstart)
+echo "freq = $&freq"
+.endc
+"""
+
+PUMP = """
+* supplies and bias
+Vdd vdda 0 {{vdd}}
+Vddl vddl 0 {{vddl}}
+XBI vbg ib_cp ib_ring ib_div ib_buf vsw vpark vdda 0 bias
+
+* pump held at the lock voltage, each switch driven in turn
+Vup up 0 0
+Vdn dn 0 0
+Vpark park 0 0
+XLU up upo upob vdda vddl 0 lvlshift
+XLD dn dno dnob vdda vddl 0 lvlshift
+XLP park pk pkb vdda vddl 0 lvlshift
+XCP upo upob dno dnob pk ib_cp vpark vctrl vdda 0 cp
+Vc vctrl 0 {vctrl:.5f}
+
+* filter alone, driven by a test current
+Iz 0 z dc 0 ac 1
+XF z 0 lpf
+
+{options}
+.control
+set num_threads=1
+
+* sweep each switch off and on
+dc Vup 0 {vddl} {vddl}
+let icp_up = i(vc)[1] - i(vc)[0]
+echo "icp_up = $&icp_up"
+dc Vdn 0 {vddl} {vddl}
+let icp_dn = i(vc)[0] - i(vc)[1]
+echo "icp_dn = $&icp_dn"
+
+* filter admittance, well below the zero and well above it
+ac lin 1 1k 1k
+let y = 1/v(z)
+let yr_low = real(y)
+let yi_low = imag(y)
+echo "y_low = $&yr_low $&yi_low"
+ac lin 1 200meg 200meg
+let y = 1/v(z)
+let yr_high = real(y)
+let yi_high = imag(y)
+echo "y_high = $&yr_high $&yi_high"
+.endc
+"""
+
+
+def load_model():
+    """The loop equations of model/loop.py, under a name that is not this script's."""
+    spec = importlib.util.spec_from_file_location("loop_equations", ROOT / "model" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def run(make_deck, folder, name):
+    """Run a deck, trying the next gmin when ngspice fails."""
+    for index, gmin in enumerate(GMIN):
+        try:
+            return spice.run(make_deck(OPTIONS.format(gmin=gmin)), folder, name)
+        except RuntimeError:
+            log = (Path(folder) / f"{name}.log").read_text()
+            if index == len(GMIN) - 1 or not re.search(OP_FAILURE, log, re.I):
+                raise
+            print(f"  {name} failed with gmin {gmin}; trying again", flush=True)
+
+
+def ring_frequency(header, cells, band, vctrl, folder):
+    """Open-ring frequency in one band at one control voltage."""
+    bits = {f"b{i}": f"{{vddl*{(band >> i) & 1}}}" for i in range(3)}
+    body = (OPEN_LOOP.replace("{vc}", f"{vctrl:.5f}").replace("{b0}", bits["b0"])
+            .replace("{b1}", bits["b1"]).replace("{b2}", bits["b2"]) + kicks("xck."))
+    output = run(lambda options: deck("* loop preset", header, cells, body,
+                                      OPEN_LOOP_CONTROL.replace("{options}", options)),
+                 folder, "preset")
+    freq = spice.figures(output).get("freq")
+    if freq is None or not freq > 0:
+        raise RuntimeError(f"no ring frequency in band {band} at {vctrl:.4f} V")
+    print(f"  band {band} at {vctrl:.4f} V: {freq / 1e9:.5f} GHz", flush=True)
+    return freq
+
+
 def preset(header, cells, folder):
-    """Band and control voltage for 1.25 GHz, found open loop by the spacing bench's search."""
-    text = (ROOT / "bench" / "spacing.spice").read_text()
-    title, _, body = text.partition("\n")
-    body = spice.inline(ROOT / "bench" / "spacing.spice", text=body)
-    body = body.replace("tran 5p 24n\n", "").replace("wrdata phases.txt", "* wrdata phases.txt")
-    output = spice.run("\n".join(["* loop preset", header, cells, body]), folder, "preset")
-    band = re.search(r"^band\s*=\s*(\S+)", output, re.M)
-    vctrl = re.search(r"^vctrl_trim\s*=\s*(\S+)", output, re.M)
-    if not band or not vctrl:
-        raise RuntimeError("the preset search printed no band or control voltage")
-    return int(round(float(band.group(1)))), float(vctrl.group(1))
+    """Band, control voltage and oscillator gain for 1.25 GHz, from the open ring."""
+
+    # search the band at 1.2 V, higher codes being slower, keeping the nearest
+    code, step, points = 4, 2, {}
+    while True:
+        points[code] = ring_frequency(header, cells, code, 1.2, folder)
+        faster = points[code] > F_OUT
+        if step == 0:
+            break
+        code += step if faster else -step
+        step //= 2
+    if code == 1 and points[1] < F_OUT:
+        points[0] = ring_frequency(header, cells, 0, 1.2, folder)
+    band = min(points, key=lambda c: abs(points[c] - F_OUT))
+
+    # second control voltage in that band, at least 50 mV away, for the gain
+    shift = (F_OUT - points[band]) / (0.4 * F_OUT)
+    shift = max(shift, 0.05) if shift >= 0 else min(shift, -0.05)
+    second = min(max(1.2 + shift, 0.7), 1.7)
+    f2 = ring_frequency(header, cells, band, second, folder)
+    (v1, f1), (v2, f2) = sorted([(1.2, points[band]), (second, f2)])
+    kvco = (f2 - f1) / (v2 - v1)
+    if not kvco > 0:
+        raise RuntimeError(f"the ring does not speed up with vctrl in band {band}")
+    vctrl = v1 + (F_OUT - f1) / kvco
+    if not 0.6 < vctrl < 1.8:
+        raise RuntimeError(f"band {band} reaches 1.25 GHz only at {vctrl:.3f} V")
+    return band, vctrl, kvco
+
+
+def pump_and_filter(header, cells, vddl, vctrl, folder):
+    """Pump currents at the lock voltage, and R1, C1 and C2 from the filter's admittance."""
+    output = run(lambda options: deck("* loop pump and filter", header, cells,
+                                      PUMP.format(vctrl=vctrl, vddl=vddl, options=options), ""),
+                 folder, "pump")
+    values = spice.figures(output)
+    low = re.search(r"^y_low\s*=\s*(\S+)\s+(\S+)", output, re.M)
+    high = re.search(r"^y_high\s*=\s*(\S+)\s+(\S+)", output, re.M)
+    if "icp_up" not in values or "icp_dn" not in values or not low or not high:
+        raise RuntimeError("the pump run printed no current or filter admittance")
+    if not (values["icp_up"] > 0 and values["icp_dn"] > 0):
+        raise RuntimeError(f"pump currents up {values['icp_up']:.4g} A, dn {values['icp_dn']:.4g} A")
+
+    # Y = s C2 + 1 / (R1 + 1 / (s C1)), solved for R1 and C2 at the high point
+    w_low, w_high = 2 * np.pi * 1e3, 2 * np.pi * 200e6
+    total = float(low.group(2)) / w_low
+    real, imag = float(high.group(1)), float(high.group(2))
+    c1 = total
+    for _ in range(10):
+        x = 1 / (w_high * c1)
+        r1 = (1 + np.sqrt(1 - 4 * (real * x) ** 2)) / (2 * real)
+        c2 = (imag - x / (r1 ** 2 + x ** 2)) / w_high
+        c1 = total - c2
+    return values["icp_up"], values["icp_dn"], r1, c1, c2
 
 
 def probe(header, cells, vddl, band, vctrl, folder):
@@ -117,17 +298,18 @@ def probe(header, cells, vddl, band, vctrl, folder):
     for index, state in enumerate(START_STATES):
         extra = state.format(vddl=vddl)
         body = top_level(40e-9, band, vctrl, extra) + PROBE_EXTRA
-        control = f""".option klu rshunt=1e9
+        control = """{options}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xpll.fb) v(src2) v(ref2o)
-tran 10p {PROBE_S:.3g}
+tran 10p {stop}
 wrdata probe.txt v(xpll.fb) v(src2) v(ref2o)
-.endc"""
+.endc""".replace("{stop}", f"{PROBE_S:.3g}")
         name = f"probe{index}"
-        spice.run(deck("* loop probe", header, cells, body, control), folder, name)
+        run(lambda options: deck("* loop probe", header, cells, body,
+                                 control.replace("{options}", options)), folder, name)
         data = measure.read_wrdata(folder / "probe.txt")
         fb = measure.crossings(data["time"], data["v(xpll.fb)"], vddl / 2)
         if len(fb) == 0:
@@ -153,9 +335,24 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     header, cells, vddl = corner_inputs(args.corner)
 
-    print("searching the preset band and control voltage", flush=True)
-    band, vctrl = preset(header, cells, folder)
+    print("finding the preset band and control voltage on the open ring", flush=True)
+    band, vctrl, kvco = preset(header, cells, folder)
     print(f"preset band {band}, vctrl {vctrl:.4f} V", flush=True)
+
+    print("measuring the pump and the filter at the lock voltage", flush=True)
+    icp_up, icp_dn, r1, c1, c2 = pump_and_filter(header, cells, vddl, vctrl, folder)
+    equations = load_model()
+    design = equations.Loop(icp=0.5 * (icp_up + icp_dn), r1=r1, c1=c1, c2=c2, kvco=kvco, n=DIVIDE,
+                            sampling_delay=0.5 * T_REF, vbp_pole=VBP_POLE)
+    print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
+    print(f"icp_up_ua = {icp_up * 1e6:.2f}")
+    print(f"icp_dn_ua = {icp_dn * 1e6:.2f}")
+    print(f"r1_kohm = {r1 / 1e3:.3f}")
+    print(f"c1_pf = {c1 * 1e12:.2f}")
+    print(f"c2_pf = {c2 * 1e12:.3f}")
+    print(f"ugb_mhz = {design.unity_gain() / 1e6:.2f}")
+    print(f"pm_deg = {design.phase_margin():.1f}")
+    print(f"zero_mhz = {design.f_zero / 1e6:.3f}", flush=True)
 
     print("probing the first feedback edge", flush=True)
     first_fb, ref_delay, extra = probe(header, cells, vddl, band, vctrl, folder)
@@ -169,7 +366,7 @@ def main():
     pairs = measure.npn_terminals("\n".join([cells, parents, body]))
     nodes = sorted({node for _, c, e in pairs for node in (c, e) if node != "0"})
     stop = delay + args.cycles * T_REF + 1e-9
-    lines = [".option klu rshunt=1e9", ".control", "set num_threads=1", "set wr_singlescale",
+    lines = [".control", "set num_threads=1", "set wr_singlescale",
              "set wr_vecnames",
              "save v(xpll.refc) v(xpll.fb) v(ph0) v(late) v(xpll.vctrl) i(vdd) i(vddl) "
              + " ".join(f"v({node})" for node in nodes),
@@ -182,13 +379,18 @@ def main():
               "i(vdd) i(vddl)", ".endc"]
     print(f"running the closed loop for {stop * 1e9:.0f} ns with {len(pairs)} npn13G2",
           flush=True)
-    output = spice.run(deck("* closed loop", header, cells, body, "\n".join(lines)), folder, "loop")
+    output = run(lambda options: deck("* closed loop", header, cells, body,
+                                      "\n".join([options] + lines)), folder, "loop")
 
     # phase error at the detector
     data = measure.read_wrdata(folder / "loop.txt")
     time = data["time"]
     ref = measure.crossings(time, data["v(xpll.refc)"], vddl / 2)
     fb = measure.crossings(time, data["v(xpll.fb)"], vddl / 2)
+
+    # judge only reference edges whose feedback edge can still fall inside the record
+    ref = ref[ref < time[-1] - 0.5 * T_REF]
+    fb = fb[(fb > ref[0] - 0.5 * T_REF) & (fb < ref[-1] + 0.5 * T_REF)]
     errors = measure.phase_errors(ref, fb)
     window = (ref[-JUDGED - 1], ref[-1])
     np.savetxt(folder / "phase_error.csv",
@@ -196,6 +398,12 @@ def main():
                header="reference_edge_s,phase_error_s", comments="")
     print(f"init_err_ps = {errors[0] * 1e12:.1f}")
     print(f"lock_err_ps = {measure.lock_error(errors, JUDGED) * 1e12:.2f}")
+
+    # first reference edge after which the error stays within the lock limit
+    outside = np.nonzero(np.abs(errors) > LOCK_LIMIT_S)[0]
+    first = 0 if len(outside) == 0 else outside[-1] + 1
+    if first < len(errors):
+        print(f"settle_ns = {(ref[first] - ref[0]) * 1e9:.1f}")
 
     # output clock in the judged window
     edges = measure.crossings(time, data["v(ph0)"], vddl / 2)

@@ -5,9 +5,10 @@
 .param window=1.2
 .options method=trap reltol=1e-4
 
-* supplies
+* supplies, pump on its own meter
 Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
+Vmeter vdda vdda_cp 0
 
 * ib_cp and vpark stand-ins for the bias block
 Iib vdda ib 10u
@@ -24,72 +25,101 @@ Rfb fb_src fb_pad 50
 Xrefbuf ref_pad refclk vddl 0 refbuf
 Xfbbuf fb_pad fbclk vddl 0 refbuf
 
-* detector, drivers, pump, filter; park held low
+* detector with its late check, drivers, pump, filter; park held low
 Xpfd refclk fbclk up_lv dn_lv vddl 0 pfd
+Xlockchk refclk fbclk up_lv dn_lv late vddl 0 lockchk
+Xlogic late_b late vddl 0 sg13g2_inv_1
 Xlsup up_lv up upb vdda vddl 0 lvlshift
 Xlsdn dn_lv dn dnb vdda vddl 0 lvlshift
-Xcp up upb dn dnb 0 ib vpark pump_out vdda 0 cp
+Xcp up upb dn dnb 0 ib vpark pump_out vdda_cp 0 cp
 Vq pump_out vctrl 0
 Xlpf vctrl 0 lpf
-.ic v(vctrl)={window} v(xlpf.mid)={window}
+.ic v(vctrl)={window} v(xlpf.mid)={window} v(qsum)=0
+
+* charge meter, 1 V per pC
+* The simulator integrates this node under its own error control. Summing i(vq) with
+* meas integ afterwards read up to 0.2 fC of step noise a cycle at ff.
+Fq 0 qsum vq 1
+Cq qsum 0 1p
+Rq qsum 0 1g
 
 .control
 set num_threads=1
 
-* net charge into lpf per cycle, averaged over the last two of five cycles,
-* and the fb offset that brings it to zero by a secant search
+* net charge per cycle over cycles 3 and 4, and the fb offset that brings it to zero
+* by a secant search; the slope from no offset to the last one is the gain near lock
 set names = ( lo mid hi )
 set index = 1
 foreach point 0.7 1.2 1.7
   alterparam window = $point
-
-  * first guess: no offset
-  alterparam offset = 0
-  reset
-  tran 10p 40n
-  meas tran qrun integ i(vq) from=22n to=38n
-  let q = qrun / 2
   set xa = 0
-  set qa = "$&q"
+  set xb = 0
+  foreach run 1 2 3
+    alterparam offset = $xb
+    reset
+    tran 10p 40n
+    meas tran q1 find v(qsum) at=22n
+    meas tran q2 find v(qsum) at=38n
+    let q = (q2 - q1) * 0.5e-12
+    if $run eq 1
+      let x = -q / 150u
+      set q0 = "$&q"
+    else
+      let x = $xb - q * ($xb - $xa) / (q - $qa)
+      let gain = (q - $q0) / $xb * 1e6
+    end
+    set xa = "$xb"
+    set qa = "$&q"
+    set xb = "$&x"
+  end
+  * error read at the pfd inputs, so the refbuf copies add no skew of their own
+  let hl = v(vddl)[0] / 2
+  meas tran ref_edge when v(refclk)=$&hl rise=1 td=25n
+  meas tran fb_edge when v(fbclk)=$&hl rise=1 td=25n
+  let pe = (fb_edge - ref_edge + x - $xa) * 1e12
+  set pe_$names[$index] = "$&pe"
+  echo static_pe_$names[$index]_ps = $&pe
+  echo pump_gain_$names[$index]_ua = $&gain
 
-  * second guess: the offset that one nominal pump current would cancel
-  let x = -q / 93u
-  set xb = "$&x"
-  alterparam offset = $xb
-  reset
-  tran 10p 40n
-  meas tran qrun integ i(vq) from=22n to=38n
-  let q = qrun / 2
-  set qb = "$&q"
-
-  * one secant step
-  let x = $xb - $qb * ($xb - $xa) / ($qb - $qa)
-  set xc = "$&x"
-  alterparam offset = $xc
-  reset
-  tran 10p 40n
-  meas tran qrun integ i(vq) from=22n to=38n
-  let q = qrun / 2
-  set xa = "$xb"
-  set qa = "$qb"
-  set xb = "$xc"
-  set qb = "$&q"
-
-  * zero from the last two runs, in ps
-  let zero = ($xb - $qb * ($xb - $xa) / ($qb - $qa)) * 1e12
-  set zero_$names[$index] = "$&zero"
-  echo static_pe_$names[$index]_ps = $&zero
+  * overlap of the conducting switches, source-node steps and late, at the last offset
+  let h = v(vdda)[0] / 2
+  meas tran up_on when v(xcp.gup)=$&h fall=1 td=25n
+  meas tran up_off when v(xcp.gup)=$&h rise=1 td=25n
+  meas tran dn_on when v(dn)=$&h rise=1 td=25n
+  meas tran dn_off when v(dn)=$&h fall=1 td=25n
+  let overlap = (up_off - up_on + dn_off - dn_on - abs(up_on - dn_on) - abs(up_off - dn_off)) / 2 * 1e12
+  echo switch_overlap_$names[$index]_ps = $&overlap
+  meas tran xu_hi max v(xcp.xu) from=22n to=38n
+  meas tran xu_lo min v(xcp.xu) from=22n to=38n
+  meas tran xd_hi max v(xcp.xd) from=22n to=38n
+  meas tran xd_lo min v(xcp.xd) from=22n to=38n
+  let step = (xu_hi - xu_lo) * 1e3
+  echo up_source_step_$names[$index]_mv = $&step
+  let step = (xd_hi - xd_lo) * 1e3
+  echo dn_source_step_$names[$index]_mv = $&step
+  meas tran late_max max v(late) from=22n to=38n
+  let late_cycles = late_max gt v(vddl)[0] / 2
+  echo late_in_lock_$names[$index] = $&late_cycles
   let next = $index + 1
   set index = "$&next"
 end
 
+* power at the top of the window, pump and whole path
+meas tran i_cp avg i(vmeter) from=22n to=38n
+meas tran i_hv avg i(vdda) from=22n to=38n
+meas tran i_lv avg i(vddl) from=22n to=38n
+let cp_power = i_cp * v(vdda)[0] * 1e3
+let path_power = (-i_hv * v(vdda)[0] - i_lv * v(vddl)[0]) * 1e3
+echo cp_power_mw = $&cp_power
+echo path_power_mw = $&path_power
+
 * worst of the three, sign kept
-let worst = $zero_lo
-if abs($zero_mid) > abs(worst)
-  let worst = $zero_mid
+let worst = $pe_lo
+if abs($pe_mid) gt abs(worst)
+  let worst = $pe_mid
 end
-if abs($zero_hi) > abs(worst)
-  let worst = $zero_hi
+if abs($pe_hi) gt abs(worst)
+  let worst = $pe_hi
 end
 echo static_pe_ps = $&worst
 .endc

@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
-"""Ring bench figures from the band-end frequencies, the harmonic start and the band walk."""
+"""Ring bench figures from the band table, the band walk and the harmonic start."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -12,50 +11,185 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pirlane import measure  # noqa: E402
 
 BANDS = 8
-LEVEL = 0.6
+TABLE_START = 12e-9
+SEGMENT = 8e-9
+WINDOW = 3.5e-9
+WALK = (140e-9, 204e-9)
+KVCO_AT_GHZ = 1.25
+WINDOW_V = 1.0
+KIT_OTHERS = {"rhigh", "rsil", "cap_rfcmim", "npn13g2l", "npn13g2v", "pnpmpa"}
+
+# band and end of the control window in each 8 ns segment of the table
+ORDER = [(band, end) for band in range(BANDS)
+         for end in (("lo", "hi") if band % 2 == 0 else ("hi", "lo"))]
 
 
-def band_table(log):
-    """Frequencies by band and end of the control window, in GHz, from the deck's output."""
-    found = {}
-    for band, end, value in re.findall(r"^freq_b(\d)_(lo|hi) = (\S+)", log, re.M):
-        found[(int(band), end)] = float(value)
-    missing = [(b, e) for b in range(BANDS) for e in ("lo", "hi") if (b, e) not in found]
-    if missing:
-        raise ValueError(f"no frequency for band and end {missing}")
-    bad = {key: value for key, value in found.items() if not value > 0}
-    if bad:
-        raise ValueError(f"failed frequency measurement for {sorted(bad)}")
+def read_raw(path):
+    """Vectors of an ngspice binary raw file (one real plot) by lower-case name, v() removed."""
+    data = Path(path).read_bytes()
+    marker = b"Binary:\n"
+    cut = data.find(marker)
+    if cut < 0:
+        raise ValueError(f"{path}: not a binary raw file")
+    header = data[:cut].decode("latin-1").splitlines()
+    fields = {}
+    names = []
+    for number, line in enumerate(header):
+        if line.startswith("Variables:"):
+            count = int(fields["no. variables"])
+            for entry in header[number + 1:number + 1 + count]:
+                names.append(entry.split()[1].lower())
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+    if "complex" in fields.get("flags", ""):
+        raise ValueError(f"{path}: complex plot")
+    points = int(fields["no. points"])
+    table = np.frombuffer(data, dtype="<f8", count=points * len(names), offset=cut + len(marker))
+    table = table.reshape(points, len(names))
+    result = {}
+    for column, name in enumerate(names):
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        result[name] = table[:, column]
+    return result
+
+
+def kit_devices(netlist_text):
+    """Every kit device of a netlist as (instance, cell, flat nodes), expanded as ngspice names them."""
+    definitions = {}
+    top = []
+    stack = []
+    control = False
+    for tokens in measure._statements(netlist_text, True):
+        head = tokens[0]
+        if control:
+            control = head != ".endc"
+        elif head == ".control":
+            control = True
+        elif head == ".end":
+            break
+        elif head == ".subckt":
+            ports = [t for t in tokens[2:] if "=" not in t and t != "params:"]
+            stack.append((tokens[1], ports, []))
+        elif head == ".ends":
+            name, ports, body = stack.pop()
+            definitions[name] = (ports, body)
+        elif head.startswith("x"):
+            (stack[-1][2] if stack else top).append(tokens)
+    found = []
+
+    def expand(instances, prefix, nets):
+        for tokens in instances:
+            words = [t for t in tokens if t != "params:"]
+            first = next((i for i, t in enumerate(words) if "=" in t), len(words))
+            name, nodes, cell = words[0], words[1:first - 1], words[first - 1]
+
+            def flat(node):
+                if node in measure.GROUND:
+                    return "0"
+                return nets.get(node, prefix + node)
+            nodes = [flat(node) for node in nodes]
+            if cell in definitions and cell != "npn13g2":
+                ports, body = definitions[cell]
+                expand(body, prefix + name + ".", dict(zip(ports, nodes)))
+            elif (cell in measure.KIT_NODES or cell in KIT_OTHERS
+                  or cell.startswith(measure.KIT_PREFIXES)):
+                found.append((prefix + name, cell, nodes))
+            else:
+                raise ValueError(f"{prefix + name}: subckt {cell} is not defined")
+
+    expand(top, "", {})
     return found
 
 
-def overlap_pct(table):
-    """Least overlap of adjacent bands: top of the slower less bottom of the faster, over the latter."""
-    return min(100 * (table[(b + 1, "hi")] - table[(b, "lo")]) / table[(b, "lo")]
-               for b in range(BANDS - 1))
+def node(data, name):
+    if name == "0":
+        return 0.0
+    if name not in data:
+        raise KeyError(f"node {name} was not saved")
+    return data[name]
+
+
+def frequency(time, diff, start, stop):
+    """Mean frequency in GHz from the zero crossings of both signs inside start to stop."""
+    keep = (time >= start) & (time <= stop)
+    edges = np.sort(np.concatenate([measure.crossings(time[keep], diff[keep], 0.0, rising)
+                                    for rising in (True, False)]))
+    if len(edges) < 3:
+        raise ValueError(f"{len(edges)} crossings from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    return (len(edges) - 1) / (edges[-1] - edges[0]) / 2e9
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    log = (folder / "run.log").read_text()
-    table = band_table(log)
+    vddl = float(os.environ.get("SIGNOFF_VDDL", "1.2"))
+
+    # read the table and walk run
+    print("reading table.raw", file=sys.stderr)
+    data = read_raw(folder / "table.raw")
+    time = data["time"]
+    diff = data["xck.r0p"] - data["xck.r0n"]
+
+    # measure each band at both ends of the control window
+    table = {}
+    for segment, key in enumerate(ORDER):
+        stop = TABLE_START + (segment + 1) * SEGMENT
+        table[key] = frequency(time, diff, stop - WINDOW, stop)
+    for band in range(BANDS):
+        low, high = table[(band, "lo")], table[(band, "hi")]
+        print(f"freq_b{band}_lo = {low:.4f}")
+        print(f"freq_b{band}_hi = {high:.4f}")
+        print(f"tuning_b{band}_pct = {100 * (high - low) / low:.1f}")
     print(f"fmin_ghz = {min(table[(b, 'lo')] for b in range(BANDS)):.4f}")
     print(f"fmax_ghz = {max(table[(b, 'hi')] for b in range(BANDS)):.4f}")
-    print(f"overlap_pct = {overlap_pct(table):.2f}")
+    overlap = min(100 * (table[(b + 1, "hi")] - table[(b, "lo")]) / table[(b, "lo")]
+                  for b in range(BANDS - 1))
+    print(f"overlap_pct = {overlap:.2f}")
 
-    # the harmonic start must end at the fundamental of the same band and control voltage
+    # report Kvco of the band whose window centre lies nearest 1.25 GHz
+    reach = [b for b in range(BANDS) if table[(b, "lo")] <= KVCO_AT_GHZ <= table[(b, "hi")]]
+    if reach:
+        band = min(reach, key=lambda b: abs(table[(b, "lo")] + table[(b, "hi")] - 2 * KVCO_AT_GHZ))
+        kvco = 1e3 * (table[(band, "hi")] - table[(band, "lo")]) / WINDOW_V
+        print(f"kvco_band = {band}")
+        print(f"kvco_mhz_per_v = {kvco:.0f}")
+
+    # find the shortest pulse at any phase while band and control voltage move
+    walk = (time > WALK[0]) & (time <= WALK[1])
+    shortest = min(measure.pulse_min(time[walk], data[f"ph{k}"][walk], vddl / 2)
+                   for k in range(measure.PHASES))
+    print(f"min_pulse_ps = {shortest * 1e12:.1f}")
+
+    # scan every npn13G2 and sg13_lv device of the deck
+    netlist = (folder / "run.sp").read_text()
+    cells = folder / "cells.spice"
+    if cells.exists():
+        title, _, rest = netlist.partition("\n")
+        netlist = title + "\n" + cells.read_text() + "\n" + rest
+    devices = kit_devices(netlist)
+    npn = [(name, nodes) for name, cell, nodes in devices if cell == "npn13g2"]
+    low_voltage = [(name, nodes) for name, cell, nodes in devices if cell.startswith("sg13_lv_")]
+    if not npn or not low_voltage:
+        raise ValueError(f"{len(npn)} npn13G2 and {len(low_voltage)} sg13_lv devices found")
+    print(f"scanning {len(npn)} npn13G2 and {len(low_voltage)} sg13_lv devices", file=sys.stderr)
+    worst = max((float(np.max(node(data, n[0]) - node(data, n[2]))), name) for name, n in npn)
+    print(f"vce_max_v = {worst[0]:.3f}")
+    print(f"vce_max_device = {worst[1]}", file=sys.stderr)
+    worst = (0.0, "")
+    for name, nodes in low_voltage:
+        waves = [np.broadcast_to(node(data, n), time.shape) for n in nodes]
+        top = np.max(waves, axis=0) - np.min(waves, axis=0)
+        worst = max(worst, (float(np.max(top)), name))
+    print(f"lv_max_v = {worst[0]:.3f}")
+    print(f"lv_max_device = {worst[1]}", file=sys.stderr)
+
+    # the harmonic start must end at the fundamental of band 0 at the top of the window
     start = measure.read_wrdata(folder / "start.txt")
     edges = measure.crossings(start["time"], start["v(xck.r0p)"] - start["v(xck.r0n)"], 0.0)
     late = edges[edges > start["time"][-1] - 10e-9]
-    frequency = 1 / np.mean(measure.periods(late)) / 1e9
-    print(f"start_ratio = {frequency / table[(0, 'hi')]:.4f}")
-
-    # the shortest pulse at any phase while band and control voltage move
-    walk = measure.read_wrdata(folder / "walk.txt")
-    keep = walk["time"] > 2e-9
-    shortest = min(measure.pulse_min(walk["time"][keep], walk[f"v(ph{k})"][keep], LEVEL)
-                   for k in range(measure.PHASES))
-    print(f"min_pulse_ps = {shortest * 1e12:.1f}")
+    ratio = 1 / np.mean(measure.periods(late)) / 1e9 / table[(0, "hi")]
+    print(f"start_ratio = {ratio:.4f}")
 
 
 if __name__ == "__main__":

@@ -30,7 +30,11 @@ foreach v 0.7 1.2 1.7
   op
   let swing_mv = 1e3*(v(s0p) - v(s0n))
   let swing_err_mv = 1e3*(v(xb.rep) - v(xb.vswf))
+  let vce_tail_v = v(xs0.tail) - v(xs0.em)
+  let vce_replica_v = v(xb.rt) - v(xb.rte)
+  let vbn_room_v = v(vdda) - v(vbn)
   echo "vctrl $v: swing_mv $&swing_mv vbp $&v(vbp) swing_err_mv $&swing_err_mv"
+  echo "vctrl $v: em_v $&v(xs0.em) vce_tail_v $&vce_tail_v vce_replica_v $&vce_replica_v vbn_room_v $&vbn_room_v"
 end
 
 * closed-loop bandwidth from vctrl to vbp at the middle of the window

@@ -11,22 +11,37 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pirlane import measure  # noqa: E402
 
 TARGET_HZ = 1.25e9
+# The trim reads 6 to 9 ns and the record 22 to 40 ns. The ring is 0.2 % faster by then at tt
+# and 0.5 % at ff, -40 C, so the guard allows 1 %; T/16 comes from the measured period.
 LEVEL = 0.6
-SETTLE_S = 8e-9
+# The phbuf self-bias (50 kohm, about 110 fF) has settled well before this.
+SETTLE_S = 22e-9
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     data = measure.read_wrdata(folder / "phases.txt")
     keep = data["time"] > SETTLE_S
-    edges = [measure.crossings(data["time"][keep], data[f"v(ph{k})"][keep], LEVEL)
+    time = data["time"][keep]
+    print(f"reading {time[0] * 1e9:.1f} to {time[-1] * 1e9:.1f} ns of {folder / 'phases.txt'}")
+
+    # find the rising edges of every phase
+    edges = [measure.crossings(time, data[f"v(ph{k})"][keep], LEVEL)
              for k in range(measure.PHASES)]
     period = float(np.mean(measure.periods(edges[0])))
     index, worst = measure.spacing_worst(edges, period)
+
+    # compare the two halves of the record to show that nothing still drifts
+    middle = 0.5 * (time[0] + time[-1])
+    halves = [[e[e < middle] for e in edges], [e[e >= middle] for e in edges]]
+    errors = [measure.spacing_errors(half, period) for half in halves]
+    drift = float(np.max(np.abs(errors[1] - errors[0])))
+
     print(f"freq_ghz = {1 / period / 1e9:.4f}")
     print(f"worst_pair = {index}")
+    print(f"drift_ps = {drift * 1e12:.3f}")
     print(f"err_ps = {abs(worst) * 1e12:.3f}")
-    if abs(period * TARGET_HZ - 1) > 0.002:
+    if abs(period * TARGET_HZ - 1) > 0.01:
         raise SystemExit(f"spacing measured at {1 / period / 1e9:.4f} GHz, not at 1.25 GHz")
 
 

@@ -32,7 +32,7 @@ current of N times 10 uA is N units (``m=N``).  The lines carry no DC current.
 =========  ==================  ==============================================
 Line       Users               Notes
 =========  ==================  ==============================================
-ib_cp      cp                  Pump current 100 uA (10 units)
+ib_cp      cp                  93 uA at tt, cpdev bench, schematic
 ib_ring    ring_bias           Tail reference; filtered inside ring_bias
 ib_div     div2, div2load,     Divider and converter currents
            cml2cmos
@@ -62,12 +62,12 @@ lvlshift    in out outb vdda vddl vss                       ``in`` CMOS 1.2 V; `
                                                             ``in`` and ``outb`` is its
                                                             complement, both CMOS 2.5 V
 cp          up upb dn dnb park ib vpark vctrl vdda vss      up, dn, park CMOS 2.5 V (high is
-                                                            active); Icp 100 uA into vctrl
+                                                            active); Icp about 93 uA into vctrl
 lpf         vctrl vss                                       R1 in series with C1, C2 across them
 ring_stage  inp inn outp outn vbn vbp b0 b0b b1 b1b b2      CML in and out; band bits CMOS 2.5 V,
             b2b vdda vss                                    b0 is the least significant
-ring_bias   vctrl ib vsw settle vbn vbp vdda vss            vctrl 0.7 to 1.7 V, MOS gate only;
-                                                            settle (CMOS 2.5 V) bypasses the
+ring_bias   vctrl ib vsw fast vbn vbp vdda vss              vctrl 0.7 to 1.7 V, MOS gate only;
+                                                            fast (CMOS 2.5 V) bypasses the
                                                             bias filters during the bias wait
 div2        ckp ckn qp qn ib vdda vss                       CML in from stage 0, CML out at half
                                                             the ring frequency

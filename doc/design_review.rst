@@ -1,109 +1,236 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading and hand calculation,
-and a second reading of the plan and the specification added cases R1 to R5.
-Each finding is listed here with its failing case, the fix, and the test or run
-that covers it.  A test that is not built yet is named and marked as such, and
-its row or part stands in ``signoff/pending``.
+The plan was reviewed before any design work by reading and hand calculation.
+The first blocks were then read and run at tt, ss and ff, and a second reading
+of the plan added five cases. Each finding is listed here with its failing
+case, its severity, the fix or the reason for none, and the test or run that
+covers it. A test that is not built yet is named and marked as such, and its
+row or part stands in ``signoff/pending``.
 
-Serious findings
-----------------
+Severity is one of three grades. *Serious* means that a row of the
+specification would be missed or the loop would not lock. *Minor* means a
+missed margin, a missing check or a measurement that could pass a bad design.
+*Held* means that the case was checked and is already handled.
+
+Plan review
+-----------
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 30 35
+   :widths: 5 8 30 30 27
 
    * - Case
+     - Severity
      - Failing case
      - Fix
      - Covered by
    * - S1
-     - The bands miss 0.95 to 1.3 GHz at the slow hot and fast cold corners,
-       because the ring goes as 1/(R C) and the first band plan was set at
-       typical without wire loads.
-     - Band targets set on the loaded schematic at the corners, 50 fF of wire
-       on each ring output, band 7 at twice the node capacitance of band 0,
-       at least 25 % tuning a band.
+     - Serious
+     - The ring goes as 1/(R C) in rppd and cap_cmim, so a band plan set at
+       typical without wire loads misses 0.95 to 1.3 GHz at the slow hot and
+       fast cold corners.
+     - Band targets set at the corners on the schematic with at least 50 fF of
+       wire on each ring output. Band 7 carries about twice the node
+       capacitance of band 0, and every band tunes at least 25 % across the
+       control window.
      - Rows band_low, band_high and band_overlap (ring bench, -40 and 125 C at
        every corner).
    * - S2
-     - The band search can leave the lock point outside the control window.
-     - Logic: every step's count kept, nearer bracket chosen, end bands counted
-       once more, 25 % tuning a band.
-     - Logic bench cases at one count either side of each band (not built yet).
+     - Serious
+     - The band search can leave the lock point outside the control window,
+       and three binary steps never count band 0.
+     - Every step's count is kept, the bracketing band nearer 64 is chosen, an
+       end band is counted once more.
+     - Logic bench cases one count either side of each band and at bands 0
+       and 7 (not built yet).
    * - S3
-     - The lock detector accepts a slipping loop.
-     - Windows close on the falling reference edge, exactly 64 counts, lockchk
-       raises late after about 1 ns, timeout and calibration failure in the
-       logic.
-     - lockchk in the detector bench and row late_in_lock in the loop bench;
-       the logic cases are not built yet.
+     - Serious
+     - The lock detector accepts a slipping loop, since 64 plus or minus one
+       count holds at a 0.4 % offset.
+     - Windows close on the falling reference edge, exactly 64 counts to
+       assert and hold, lockchk raises late, and a timeout leads to one more
+       search and then calibration failure.
+     - Row late_in_lock (loop bench). The logic bench's 0.4 % case is not
+       built yet.
    * - S4
-     - Losing the reference freezes lock high.
-     - Watchdog in the feedback clock domain.
+     - Serious
+     - A lost reference freezes lock high while vctrl runs to its limit.
+     - A watchdog in the clk_fb domain parks the pump and clears lock.
      - Logic bench case with the reference stopped (not built yet).
    * - S5
-     - The ring's share of jitter does not follow from its own target.
-     - Ring at -95 dBc/Hz at 1 MHz at ss and 125 C; budget re-split.
-     - Row random_jitter with each source printed (model, not built yet).
+     - Serious
+     - The ring's jitter share did not follow from its own phase-noise
+       target.
+     - Ring at -95 dBc/Hz at 1 MHz at ss and 125 C, budget re-split to 3.0 ps.
+     - Row random_jitter with each source printed (noise budget, not built
+       yet).
    * - S6
+     - Serious
      - vsw and the tail reference reach the ring 12 to 21 times more steeply
-       than vctrl, unfiltered; vpark shares a string with them.
-     - Both filtered to 200 kHz inside ring_bias; vpark on its own follower.
-     - ring_bias schematic; bias bench (vpark output resistance); noise budget
-       line for the bias (model, not built yet).
+       than vctrl, unfiltered, and vpark shares their string.
+     - Both are filtered to 200 kHz inside ring_bias, with a bypass while
+       ``fast`` is high. vpark has its own follower in the bias block.
+     - ring_bias schematic and the ring bias bench; the noise budget line is
+       not built yet.
    * - S7
-     - Tuning passes through the vbp loop, whose pole can eat the phase
+     - Serious
+     - Tuning passes through the vbp loop, whose pole can take the phase
        margin.
-     - The vbp amplifier is budgeted and its bandwidth measured; it enters the
-       model.
-     - vbp step in the ring_bias bench; row phase_margin (model, not built
+     - The vbp amplifier is budgeted at 150 MHz or more and will be fitted
+       into the model.
+     - vbp step in the ring bias bench; row phase_margin (model, not built
        yet).
    * - S8
-     - The spacing budget ignores the kit's per-instance npn13G2 mismatch.
-     - Every phase-setting npn13G2 is four or more separate instances.
-     - Row spacing_mismatch (10 samples, mean + 3 sigma).
+     - Serious
+     - The spacing budget ignored the kit's per-instance npn13G2 mismatch.
+     - The first fix (four instances a side) doubled the spread of the
+       junction capacitance and was replaced by B1.
+     - Row spacing_mismatch.
    * - S9
-     - An npn13G2 with its collector on vdda and its emitter low exceeds the
-       1.6 V rating.
+     - Serious
+     - An npn13G2 with its collector on vdda and its emitter low can exceed
+       its 1.6 V rating.
      - Every npn13G2 held to 1.6 V at every corner and in start-up.
-     - Row hbt_vce (loop bench, every npn13G2); bias start-up bench.
-
-Minor findings
---------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 30 30 35
-
-   * - Case
-     - Failing case
-     - Fix
-     - Covered by
+     - Row hbt_vce (loop bench) and the vce_max_v figure of the ring bench,
+       which runs ff at 125 C and 2.625 V.
    * - M1
+     - Minor
      - A fixed detector overlap at every corner cannot be built from kit
        cells.
-     - A minimum overlap at ff and -40 C; about 2.5 times that at ss in the
-       budgets.
-     - Detector bench (overlap at each corner); row static_pe.
+     - A minimum overlap is set at ff and -40 C, and about 2.5 times that is
+       carried at ss in the budgets.
+     - Detector bench; row static_pe at every corner.
    * - M2
-     - One level-shifter crossing cannot serve both steering pairs.
+     - Minor
+     - One shifter crossing cannot serve both steering pairs, so a source
+       node floats at the low end of the window.
      - Make-before-break levels for each pair.
-     - Pump bench at both ends of the window.
+     - Pump bench at both ends and the middle of the window.
    * - M3
-     - The ring can oscillate in a harmonic mode.
+     - Minor
+     - Eight high-gain stages can also oscillate near three times the
+       fundamental.
      - The ring bench starts from a third-harmonic pattern.
      - Row harmonic_start (ring bench).
    * - M4
-     - No bench ramps the supplies.
-     - Start-up bench of bias, ring_bias and ring.
+     - Minor
+     - No bench ramps the supplies, so the bias wait is a guess.
+     - A start-up bench of bias, ring_bias and ring from a supply ramp.
      - Bias bench supply ramp; the joint start-up bench is not built yet.
    * - M5
+     - Minor
      - Kvco given in MHz/V puts the bandwidth outside its window in one mode.
-     - Kvco stated as a share of frequency per volt.
+     - Kvco is stated as relative tuning, so Kvco/N is the same in both
+       modes.
      - Rows ugb_low and ugb_high (model, not built yet).
    * - M6
+     - Minor
      - A whole CI run has no time margin.
      - The loop bench settles within 15 minutes a corner.
      - CI wall time in the README.
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - Held
+     - At ss the detector's reset overlap is about 1.25 ns, so a lock checker
+       that timed the overlap would raise late in perfect lock.
+     - lockchk samples up XOR dn, so the overlap never raises late.
+     - Row late_in_lock (loop bench) at every corner; detector bench.
+   * - R2
+     - Serious
+     - 200 kHz bias filters cannot settle in a 1.0 us bias wait, so the band
+       search would measure a drifting ring.
+     - ring_bias bypasses its filter resistors while ``fast`` is high (B3).
+     - Start-up bench and the model's cold lock (not built yet).
+   * - R3
+     - Serious
+     - The jitter estimate left out the V-to-I, replica and vbp amplifier,
+       whose noise reaches vbn and vbp unfiltered.
+     - Their own line in the jitter budget, from .noise of ring_bias.
+     - Noise budget (not built yet).
+   * - R4
+     - Serious
+     - A band chosen at one temperature extreme can run out of tuning at the
+       other, and a lasting loss of lock only set a sticky bit.
+     - Each band tunes over the search error plus the drift, and a loss
+       lasting 8 windows reruns the search.
+     - Ring bench band tuning at -40 and 125 C; logic and model cases (not
+       built yet).
+   * - R5
+     - Serious
+     - The corners never run 2.625 V at 125 C, where an HBT's collector to
+       emitter voltage is highest.
+     - The ring bench runs every process corner at both temperatures, so ff
+       runs at 2.625 V and 125 C.
+     - Figure vce_max_v of the ring bench.
+
+Review of the first blocks
+--------------------------
+
+These findings are repaired with the logic, model and corners work, except
+where the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - Serious
+     - The delay sigma between phbuf copies was 3.3 to 3.7 ps, which gives 16
+       to 18 ps on the spacing row with mismatch.
+     - One npn13G2 a side on every phase node, whose capacitance is set by
+       cap_cmim, rppd and wire. Buffer sigma budget 1.0 ps.
+     - Row spacing_mismatch.
+   * - B2
+     - Serious
+     - div45 held 1.54 V across lv devices at ff and -40 C.
+     - A precharge or DC path on each floating stack node.
+     - Figure lv_max_v of the ring bench; the divider bench's row is not
+       built yet.
+   * - B3
+     - Serious
+     - vsw and the swing filter settle 0.9 to 2.3 us after the supply ramp.
+     - ring_bias bypasses its filter resistors while ``fast`` is high.
+     - Start-up bench (not built yet).
+   * - B4
+     - Serious
+     - A bias-line unit carries 10 to 12.6 % more at vdda, which moves the
+       pump's match across the window.
+     - Cascoded pump sources.
+     - Rows static_pe and static_pe_mismatch at both ends and the middle of
+       the window.
+   * - B5
+     - Minor
+     - The lock error skipped unpaired reference edges.
+     - One phase error per reference edge, and an unpaired or doubled edge
+       fails.
+     - Unit tests of the phase error.
+   * - B6
+     - Minor
+     - The spacing error took T/16 from the nominal period.
+     - T/16 from the measured period.
+     - Unit test with a perfect ring 0.5 to 1.9 % slow.
+   * - M7 to M12
+     - Minor
+     - No dead-zone sweep, missing detector cases, benches read before their
+       self-bias settles, tests that cannot fail, missing wire loads, a .ic
+       in a leaf cell, and two ways of running a bench.
+     - Repaired as each block is touched.
+     - Pump, detector, buffer and divider benches; the tests.

@@ -1,10 +1,10 @@
 * oscillator, phase buffers and feedback divider
 .include ring.spice
-.subckt clock vctrl b0 b0b b1 b1b b2 b2b ib_ring vsw settle ib_div ib_buf div5
+.subckt clock vctrl b0 b0b b1 b1b b2 b2b ib_ring vsw fast ib_div ib_buf div5
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 fb vdda vddl vss
 
 * ring and its bias
-XB vctrl ib_ring vsw settle vbn vbp vdda vss ring_bias
+XB vctrl ib_ring vsw fast vbn vbp vdda vss ring_bias
 XR b0 b0b b1 b1b b2 b2b vbn vbp
 + r0p r0n r1p r1n r2p r2n r3p r3n r4p r4n r5p r5n r6p r6n r7p r7n vdda vss ring
 

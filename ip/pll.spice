@@ -1,6 +1,6 @@
 * whole pll
 .include clock.spice
-.subckt pll ref band0 band1 band2 park div5 settle
+.subckt pll ref band0 band1 band2 park div5 fast
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 late vdda vddl vss
 
 * bias
@@ -18,7 +18,7 @@ XLP park pk pkb vdda vddl vss lvlshift
 XLB0 band0 b0 b0b vdda vddl vss lvlshift
 XLB1 band1 b1 b1b vdda vddl vss lvlshift
 XLB2 band2 b2 b2b vdda vddl vss lvlshift
-XLS settle st stb vdda vddl vss lvlshift
+XLS fast st stb vdda vddl vss lvlshift
 
 * pump and filter
 XCP upo upob dno dnob pk ib_cp vpark vctrl vdda vss cp

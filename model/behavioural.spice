@@ -3,10 +3,11 @@
 * design point
 .param vdda_v=2.5 vddl_v=1.2
 .param fref=125meg
-.param icp=100u
+* pump, ring gain and lock voltage as measured by the loop bench at tt
+.param icp=93u
 * up source 2 % strong, the pump's limit, so that the settled offset has a known value
 .param mismatch=0.02
-.param f0=1.25g v0=1.2 gain=0.25
+.param f0=1.25g v0=1.14 gain=0.44
 .param fpole=150meg
 .param treset=400p
 
@@ -74,9 +75,9 @@ Bparked parked vss v=0.5*(1+tanh((v(park,vss)-0.5*v(vdda,vss))/0.1))
 
 * loop filter
 .subckt lpf_model vctrl vss
-R1 vctrl mid 10k $ 5 MHz unity gain with 100 uA and 25 %/V at N = 10
-C1 mid vss 16p $ zero near 1 MHz
-C2 vctrl vss 0.4p $ C1/40, ripple pole near 40 MHz
+R1 vctrl mid 7.4k $ 5.9 MHz unity gain with 93 uA and 550 MHz/V at N = 10
+C1 mid vss 21.6p $ zero at 1.0 MHz
+C2 vctrl vss 0.54p $ C1/40, ripple pole near 41 MHz
 .ends lpf_model
 
 * oscillator

@@ -18,6 +18,8 @@ CLOCK_SPREAD = 0.25
 KIT_NODES = {
     "npn13g2": 4,
     "rppd": 3,
+    "rhigh": 3,
+    "rsil": 3,
     "cap_cmim": 2,
     "sg13_lv_nmos": 4,
     "sg13_lv_pmos": 4,

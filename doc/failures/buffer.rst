@@ -64,32 +64,95 @@ of one plot are out of reach once the next ``tran`` has run. A failed measure
 then kept an empty ``td``. The bench now passes every number through ``set``
 variables, and prints each figure in the plot that made it.
 
-Delay spread with the kit's mismatch (not fixed)
-------------------------------------------------
+Delay spread with the kit's mismatch
+------------------------------------
 
-You can estimate the spread by running 4 buffers in one deck with the kit's
-mismatch libraries (``mos_tt_mismatch``, ``hbt_typ_mismatch``,
-``res_typ_mismatch``, ``cap_typ_mismatch``). Over 10 seeds at tt and 1.25 GHz
-with 60 ps input edges, the rising delay varies by 4.8 ps (one sigma, between
-buffers in the same run).
+The spread between buffers is measured in a scratch deck that holds 8 buffers
+with the kit's mismatch libraries (``mos_tt_mismatch``, ``hbt_typ_mismatch``,
+``res_typ_mismatch``, ``cap_typ_mismatch``). Each buffer is fed through 300 ohm
+from one antiphase source (0.3 V a side, 100 ps edges, 1.25 GHz) and drives
+50 fF. The rising delay of every buffer is averaged over 8 cycles, and the
+sigma between the buffers of one run is pooled over seeds 1 to 4 (32 buffers).
+Every figure is from the schematic with estimated wire loads, at tt and 27 C.
+Mismatch can be switched off device by device with the kit's ``mm_ok=0``
+instance parameter, which is how the parts below were separated.
 
-=======================================  ===========
-Mismatch left on                         Sigma (ps)
-=======================================  ===========
-Everything                               4.8
-npn13G2 only                             2.3
-sg13_lv inverters only                   2.5
-=======================================  ===========
+=====================================================  =========  ==========
+Attempt                                                Sigma, ps  Power, mW
+=====================================================  =========  ==========
+First cut, read at 12 ns (not settled)                 3.1        0.85
+Two CML stages, 2.8 k second load                      2.5        1.39
+The same, inverters split into 8 instances             about 2.0  1.39
+Second load 1 k, two inverters                         3.8        1.36
+Second load 1.6 k, three larger split inverters        1.5        1.44
+=====================================================  =========  ==========
 
-The npn part is not a Vbe effect. A 2.5 mV input offset moves the delay by
-0.26 ps (0.63 ps with 150 ps input edges), but the kit draws one area factor an
-instance, and that factor also scales the junction capacitances. One input
-instance made 10 % larger (Nx = 1.1) moves the rising delay by 1.2 ps, because
-the collector node is slow (2.6 kohm into about 20 fF, most of it the pair's own junctions). The inverter part comes from
-threshold and drive mismatch of 0.13 um devices on inputs that move at 5 to
-10 mV/ps.
+The last row is the present ``ip/phbuf.spice``, read at 24 ns. It misses the
+1.0 ps budget.
 
-Taken as 4.8 ps a buffer, the spread alone would put the mean + 3 sigma of the
-worst of 16 spacings at about 20 ps, against the specification's 7 ps. Meeting
-that row needs faster internal nodes (several times the current) or a
-different way to align the phases.
+The first cut's 3.1 ps split into 2.4 ps from the npn13G2 instances and 2.2 ps
+from the lv inverters. Moving to one emitter a side and a second CML stage
+that gives the inverters a 10 mV/ps edge left the npn part at 1.3 ps. Taking
+the parts one at a time showed that the input pair then adds only 0.09 ps,
+while the second pair adds 1.5 ps. An area factor 10 % larger on the second
+stage transistor that drives the tapped collector moved the delay by 1.4 ps
+at a 2.8 k load. The factor scales that transistor's own junction capacitance
+and the input capacitance it puts on the first stage's load, and the delay
+moves by that change times the load resistance. An emitter follower between
+the collector and the coupling capacitor did not help (1.45 ps), because the
+capacitance that moves is the transistor's own. A 1 k load cut it to 0.35 ps,
+and a 1 k first-stage load together with 1.6 k on the second stage keeps it
+near 0.5 ps within the power budget.
+
+The inverters' part comes mostly from the kit's length offset. Each lv
+instance draws a 2 nm length offset whatever its width, so a 0.13 um device
+carries 1.5 % of current mismatch that a wider device does not average.
+Splitting each inverter device into 8 separate instances took the inverters'
+part from 2.3 ps to 1.35 ps, and larger split devices took it to 1.2 ps. With
+only two inverters, the first one had to drive the output stage and its
+output slewed at 6.5 mV/ps, so the output stage's threshold mismatch added
+about 1 ps and the total rose to 3.8 ps. Three inverters are kept.
+
+The inverter self-bias was 150 kohm against 110 fF (16 ns), and a spacing
+read at 8 ns still drifted by 0.03 ps a cycle between ph0 and ph8 (spacing
+bench, tt, 27 C). The resistor is now 50 kohm, so the bias settles in about
+25 ns and the spacing bench reads from 22 to 40 ns.
+
+The remaining spread is about equal parts npn13G2 area draw on the
+collector loads and lv threshold and length mismatch at the first two
+inverters. Reaching 1.0 ps needs lower collector loads (more current than
+1.5 mW allows) or phase averaging between neighbouring buffers, which needs
+ports that ``phbuf`` does not have.
+
+Operating point of the spacing bench
+------------------------------------
+
+After the ring stage moved to one emitter a side, the spacing bench lost its
+operating point with KLU at tt, and without KLU it still failed at some
+control voltages of the trim (1.15 V in band 4). The bench now uses the
+default solver, takes every operating point at 1.2 V and ramps vctrl to the
+trimmed value from 0.5 to 1.5 ns. It starts the ring as the ring bench does
+(bias on its own supply, rails ramped below 0 C, div2 latch offsets), with the
+kick at 2.5 ns.
+
+Frequency guard at ff
+---------------------
+
+At ff and -40 C the spacing bench trimmed the ring to 1.2504 GHz between 6 and
+9 ns, but the ring ran at 1.2566 GHz between 22 and 40 ns, so the post
+script's 0.2 % guard refused the record (err_ps was 0.021 ps). The ring is
+still settling after the supply ramp at that corner, and the final run takes
+5 ps steps against the trim's 10 ps. The guard now allows 1 %, which is
+enough because T/16 is taken from the measured period of the same cycles.
+
+Spacing with mismatch (not met)
+-------------------------------
+
+With the present buffer, the spacing mismatch case (spacing bench, tt, 27 C,
+10 fixed-seed samples, schematic with estimated wire loads) gave err_ps of
+2.3 to 12.0 ps in the 8 samples that ran, a mean of 5.8 ps and a mean + 3
+sigma of 15 ps against 7 ps. Samples 6 and 10 lost the operating point of the
+very first run (band 4, vctrl 1.2 V), so the row was not measured. The
+buffer spread (1.5 ps) is the larger part of that figure. The lost operating
+points are a property of the whole clock deck under mismatch and still need
+a fix in the bench's start-up.

@@ -44,3 +44,17 @@ next run, so the sweep keeps its totals in the ``const`` plot.
 At ss with a 3 ns offset the previous cycle's pulse ended just after the
 measurement window opened, and the fall was read before the rise.  Falling
 edges are now measured after their own rising edge.
+
+Pump bench without the late check
+---------------------------------
+
+In the loop, ``up`` and ``dn`` drive the two shifters and ``lockchk``, but the
+pump bench first loaded them with the shifters alone, so its static phase error
+was read with a lighter load on the flop outputs than the loop has.
+``lockchk`` now sits in ``bench/pump.spice`` with a kit inverter on ``late``,
+and the bench prints ``late_in_lock_*`` at each point of the control window.
+Because ``lockchk`` samples ``up`` XOR ``dn``, the reset overlap, in which both
+are high, never raises ``late``: it stayed low at tt, at ss and 125 C (864 to
+889 ps of overlap at the pump switches) and at ff and -40 C, and at the
+crossings of ss with -40 C and ff with 125 C. These runs are of the schematic
+with its estimated wire loads.

@@ -45,7 +45,7 @@ build/venv/bin/python -m pytest -v tests/test_loop.py
 ## Behavioural loop
 
 `behavioural.spice` is a plain ngspice deck of the closed loop in mode 1 at typical. It needs no
-PDK and runs in about 15 s:
+PDK and runs in about 12 s:
 
 ```
 ngspice -b model/behavioural.spice
@@ -58,13 +58,17 @@ the blocks one at a time for the cells in `ip/`.
 |---|---|---|
 | pfd_model | ref fb up dn vddl vss | Two XSPICE reset flops. The AND reset delay (treset, 400 ps) gives an up and dn overlap of about 440 ps |
 | lvl_model | in out outb vdda vddl vss | Complementary 2.5 V outputs with 30 ps edges |
-| cp_model | up upb dn dnb park ib vpark vctrl vdda vss | Steered sources of icp (100 µA), the up source scaled by 1 + mismatch. Park ties vctrl to vpark through 1 kΩ |
-| lpf_model | vctrl vss | Ideal R1, C1 and C2 |
-| vco_model | vctrl ph0 vdda vss | Phase integrator, 1.25 GHz at 1.2 V with 25% of that per volt, through the 150 MHz vbp pole. ph0 is a rail-to-rail square |
+| cp_model | up upb dn dnb park ib vpark vctrl vdda vss | Steered sources of icp (93 µA), the up source scaled by 1 + mismatch. Park ties vctrl to vpark through 1 kΩ |
+| lpf_model | vctrl vss | Ideal R1, C1 and C2 (7.4 kΩ, 21.6 pF, 0.54 pF), the values of `ip/lpf.spice` |
+| vco_model | vctrl ph0 vdda vss | Phase integrator, 1.25 GHz at 1.14 V with 44% of that (550 MHz/V) per volt, through the 150 MHz vbp pole. ph0 is a rail-to-rail square |
 | div_model | ck div5 out vddl vss | XSPICE divide by 2, then by 5 (div5 high) or 4 (div5 low) |
 
+The pump current, the ring gain and the lock voltage are those that the loop bench
+(`bench/loop.py`) measures on the transistors at tt, 27 C: 92.9 µA up and 92.8 µA down at the lock
+voltage, and 550 MHz/V in band 3 at 1.14 V. Update them here when the bench reports new values.
+
 The reference is a 125 MHz pulse from 0 to 1.2 V through 50 Ω. The run starts with vctrl and C1
-at their lock value (1.2 V) and the reference 0.5 ns ahead of the first feedback edge, and lasts
+at their lock value (1.14 V) and the reference 0.5 ns ahead of the first feedback edge, and lasts
 1 µs. Edges are taken where ref and fb cross 0.6 V at the detector.
 
 | Figure | Meaning |
