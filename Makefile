@@ -25,10 +25,11 @@ lock: $(PYTHON)
 	$(PYTHON) bench/loop.py --corner $(CORNER) --work build/lock/$(CORNER)
 	$(PYTHON) doc/plots/plot_lock.py build/lock/$(CORNER)/phase_error.csv doc/plots/lock_transient.png
 
-# tuning curves from a ring bench run at the typical corner and 27 C
+# tuning curves from the ring bench at the typical corner, at both temperatures
 plots: $(PYTHON)
-	signoff sim signoff/pirlane.toml ring --corner tt --samples 0 --at temp=27
-	$(PYTHON) doc/plots/plot_tuning.py build/signoff/pirlane.sim.ring/spec/ring/tt_temp_27/run.log doc/plots/tuning_curves.png
+	signoff sim signoff/pirlane.toml ring --corner tt --samples 0
+	$(PYTHON) doc/plots/plot_tuning.py build/signoff/pirlane.sim.ring/spec/ring/tt_temp_-40/post.log \
+		build/signoff/pirlane.sim.ring/spec/ring/tt_temp_125/post.log doc/plots/tuning_curves.png
 
 # every configuration in signoff/, whole; a failed run stops the build
 signoff: sizing

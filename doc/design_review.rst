@@ -35,7 +35,9 @@ Plan review
        capacitance of band 0, and every band tunes at least 25 % across the
        control window.
      - Rows band_low, band_high and band_overlap (ring bench, -40 and 125 C at
-       every corner).
+       every corner). band_low is still open at ff and -40 C (0.995 GHz), and
+       the bands reach 3.6 GHz, so the plan's 2 to 1 capacitance ratio is not
+       met yet (2.7 to 1).
    * - S2
      - Serious
      - The band search can leave the lock point outside the control window,
@@ -79,8 +81,8 @@ Plan review
        margin.
      - The vbp amplifier is budgeted at 150 MHz or more and will be fitted
        into the model.
-     - vbp step in the ring bias bench; row phase_margin (model, not built
-       yet).
+     - vbp step in the ring bias bench, 101 MHz at ss and 125 C, still short
+       of 150 MHz (pending); row phase_margin (model, not built yet).
    * - S8
      - Serious
      - The spacing budget ignored the kit's per-instance npn13G2 mismatch.
@@ -179,9 +181,6 @@ Second reading of the plan
 Review of the first blocks
 --------------------------
 
-These findings are repaired with the logic, model and corners work, except
-where the table says otherwise.
-
 .. list-table::
    :header-rows: 1
    :widths: 5 8 30 30 27
@@ -195,42 +194,73 @@ where the table says otherwise.
      - Serious
      - The delay sigma between phbuf copies was 3.3 to 3.7 ps, which gives 16
        to 18 ps on the spacing row with mismatch.
-     - One npn13G2 a side on every phase node, whose capacitance is set by
-       cap_cmim, rppd and wire. Buffer sigma budget 1.0 ps.
-     - Row spacing_mismatch.
+     - One npn13G2 a side in the ring pair and in each phbuf stage, and the
+       inverters split into separate instances. The buffer sigma came down to
+       1.5 ps against a 1.0 ps budget, so the row is still open.
+     - Row spacing_mismatch (pending, about 15 ps).
    * - B2
      - Serious
      - div45 held 1.54 V across lv devices at ff and -40 C.
-     - A precharge or DC path on each floating stack node.
-     - Figure lv_max_v of the ring bench; the divider bench's row is not
-       built yet.
+     - Not repaired yet: a precharge or DC path on each floating stack node.
+     - Row lv_max of the ring bench (pending, 1.37 to 1.46 V at 125 C).
    * - B3
      - Serious
      - vsw and the swing filter settle 0.9 to 2.3 us after the supply ramp.
      - ring_bias bypasses its filter resistors while ``fast`` is high.
-     - Start-up bench (not built yet).
+     - Ring bench (fast high for the first 8 ns); the start-up bench is not
+       built yet.
    * - B4
      - Serious
      - A bias-line unit carries 10 to 12.6 % more at vdda, which moves the
        pump's match across the window.
-     - Cascoded pump sources.
+     - The pump sources were already cascoded. Up and dn match within 0.4 %
+       across 0.7 to 1.7 V at every corner (cpdev bench).
      - Rows static_pe and static_pe_mismatch at both ends and the middle of
-       the window.
+       the window (pump bench).
    * - B5
      - Minor
      - The lock error skipped unpaired reference edges.
-     - One phase error per reference edge, and an unpaired or doubled edge
-       fails.
+     - One phase error per reference edge, and an unpaired, doubled, late or
+       half-rate feedback edge fails.
      - Unit tests of the phase error.
    * - B6
      - Minor
      - The spacing error took T/16 from the nominal period.
      - T/16 from the measured period.
-     - Unit test with a perfect ring 0.5 to 1.9 % slow.
-   * - M7 to M12
+     - Unit test with a perfect ring 0.5, 1.0 and 1.9 % slow.
+   * - M7
      - Minor
-     - No dead-zone sweep, missing detector cases, benches read before their
-       self-bias settles, tests that cannot fail, missing wire loads, a .ic
-       in a leaf cell, and two ways of running a bench.
-     - Repaired as each block is touched.
-     - Pump, detector, buffer and divider benches; the tests.
+     - No dead-zone sweep through lvlshift and cp.
+     - A sweep of -20 to +20 ps in 1 ps steps shows the net charge linear
+       through zero at ff and -40 C and at ss and 125 C, so the pfd keeps no
+       delay cell in its reset path.
+     - Dead-zone deck in bench/ (a make-free run outside CI).
+   * - M8
+     - Minor
+     - The detector bench lacks 1.0 ns at ff, late clearing and a mismatch
+       run.
+     - Not built yet. The pump bench prints late in lock at every corner.
+     - Detector bench (not built yet).
+   * - M9
+     - Minor
+     - Buffer delays read before the inverter self-bias settled.
+     - A 50 kohm self-bias, and the spacing bench reads from 22 ns with a
+       drift figure.
+     - Spacing and buffer benches.
+   * - M10
+     - Minor
+     - Tests that cannot fail.
+     - Replaced by cases with known answers, including -78.98 dBc at 2 % and
+       440.4 ps.
+     - The tests.
+   * - M11
+     - Minor
+     - No wire loads inside phbuf and cml2cmos, and a .ic in div45.
+     - Wire loads added. The .ic in div45 is still in the leaf cell.
+     - Buffer bench; div45 not repaired yet.
+   * - M12
+     - Minor
+     - Two ways of running a bench.
+     - Benches run through ``signoff sim`` and ``signoff run``. The kit runner
+       keeps what the device sweeps and ``make lock`` need.
+     - The benches' declarations in the sign-off configuration.

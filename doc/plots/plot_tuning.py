@@ -1,33 +1,52 @@
 #!/usr/bin/env python3
-"""Tuning curves of the eight bands from a ring bench run."""
+"""Tuning curves of the eight bands from ring bench runs."""
 
 import re
 import sys
+from pathlib import Path
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 WINDOW = (0.7, 1.7)
+STYLES = ["-", "--", ":"]
+
+
+def band_ends(path):
+    found = {}
+    for band, end, value in re.findall(r"^freq_b(\d)_(lo|hi) = (\S+)", path.read_text(), re.M):
+        found[(int(band), end)] = float(value)
+    if len(found) != 16 or min(found.values()) <= 0:
+        raise SystemExit(f"{path}: expected 16 band-end frequencies, found {len(found)}")
+    return found
 
 
 def main():
-    source, target = sys.argv[1], sys.argv[2]
-    print(f"reading {source}")
-    found = {}
-    for band, end, value in re.findall(r"^freq_b(\d)_(lo|hi) = (\S+)", open(source).read(), re.M):
-        found[(int(band), end)] = float(value)
-    if len(found) != 16 or min(found.values()) <= 0:
-        raise SystemExit(f"{source}: expected 16 band-end frequencies, found {len(found)}")
+    *sources, target = sys.argv[1:]
+    if not sources:
+        raise SystemExit("usage: plot_tuning.py POST_LOG... PNG")
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for band in range(8):
-        axis.plot(WINDOW, [found[(band, "lo")], found[(band, "hi")]], marker="o", label=f"band {band}")
+    colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+
+    # one line style a run, one colour a band
+    for index, source in enumerate(map(Path, sources)):
+        print(f"reading {source}")
+        found = band_ends(source)
+        label = re.sub(r"^.*?_temp_", "", source.parent.name) + " C"
+        for band in range(8):
+            axis.plot(WINDOW, [found[(band, "lo")], found[(band, "hi")]],
+                      linestyle=STYLES[index % len(STYLES)], marker="o", markersize=3,
+                      color=colours[band % len(colours)],
+                      label=f"band {band}" if index == 0 else None)
+        axis.plot([], [], linestyle=STYLES[index % len(STYLES)], color="0.3", label=label)
+
     axis.axhspan(0.95, 1.3, color="0.9", zorder=0, label="0.95 to 1.3 GHz")
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("ring frequency (GHz)")
     axis.set_title("Band tuning at the ends of the control window, typical corner")
     axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7, ncol=3)
+    axis.legend(fontsize=6, ncol=3)
     figure.tight_layout()
     figure.savefig(target)
     print(f"wrote {target}")
