@@ -126,6 +126,17 @@ pulses are made in the phase buffers. That run used a phase buffer that changed 
 ring runs were in progress (152 npn13G2 and 829 sg13_lv devices in the deck, against 216
 and 157 in the ff and -40 C run), so the two results are not on the same buffer.
 
+Lowest band above 0.95 GHz at ff and -40 C (open)
+-------------------------------------------------
+
+The ring runs with the two-stage phase buffers of the final design reached 0.995 GHz at ff and
+-40 C in band 7 at 0.7 V, against 0.905 GHz with the earlier buffers (ring testbench, schematic
+with estimated wire loads, sign-off run of commit 9c59036). The new buffers load each ring output
+less, so every band moved up. The same runs reach 3.56 GHz in band 0, so the bands span about 2.7
+to 1 in frequency at a fixed vctrl, where the planned 2 to 1 capacitance ratio gives about 2 to 1. The fix is a fixed cap_cmim on every
+output and smaller band units, set so that band 7 reaches 0.88 GHz at ff and band 0 stays near
+1.75 GHz at typical, which also keeps the band walk's pulses over 250 ps. It is not made yet.
+
 Open items
 ----------
 
