@@ -65,9 +65,7 @@ startup: $(PYTHON)
 signoff: sizing
 	set -e; for config in signoff/pirlane.toml signoff/ring_stage.toml; do signoff run $$config; done
 
-# the tests run beside the sign-off, which takes over an hour
-check:
-	$(MAKE) --no-print-directory -j2 test signoff
+check: test signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -12,11 +12,9 @@ XMbp ibp ibp 0 0 sg13_hv_nmos w=2u l=1u m=4 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 Ibc 0 ibc 40u
 XMbc ibc ibc 0 0 sg13_hv_nmos w=2u l=1u m=4 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
-* phbuf: antiphase CML with 60 ps edges behind 300 ohm; Vos adds an input offset and Vcm a
-* common-mode dip
-Vp sp cm pulse({vdd} {vdd-0.3} 0.4n 60p 60p 0.34n 0.8n) ac 1
-Vn sn cm pulse({vdd-0.3} {vdd} 0.4n 60p 60p 0.34n 0.8n) ac 1 180
-Vcm cm 0 pulse(0 0 0 0.65n 0.4n 0 4n)
+* phbuf: antiphase CML with 60 ps edges behind 300 ohm; Vos adds an input offset
+Vp sp 0 pulse({vdd} {vdd-0.3} 0.4n 60p 60p 0.34n 0.8n) ac 1
+Vn sn 0 pulse({vdd-0.3} {vdd} 0.4n 60p 60p 0.34n 0.8n) ac 1 180
 Vos sp sp1 dc 0
 Rp sp1 inp 300
 Rn sn inn 300
@@ -54,7 +52,6 @@ set half = "$&half"
 set vcemax = 0
 set lvmax = 0
 set lvmin = 0
-set vbcmax = -1
 
 * Numbers pass between plots and into meas and alter as set variables, because vectors of an
 * earlier plot are out of reach after the next tran, and $& is not expanded inside a loop.
@@ -221,17 +218,6 @@ foreach tag 1250 600 1750 2200 1251
     let m = vecmax(vce)
     set vcemax = "$&m"
   end
-  * base-collector voltage of the input pair, once the coupling has settled
-  let vbcp = v(xbuf.bp) - v(xbuf.c1n)
-  let vbcn = v(xbuf.bn) - v(xbuf.c1p)
-  meas tran vbcpmax max vbcp from=$t0
-  meas tran vbcnmax max vbcn from=$t0
-  if vbcpmax > $vbcmax
-    set vbcmax = "$&vbcpmax"
-  end
-  if vbcnmax > $vbcmax
-    set vbcmax = "$&vbcnmax"
-  end
   if vecmax(lvh) > $lvmax
     let m = vecmax(lvh)
     set lvmax = "$&m"
@@ -241,47 +227,10 @@ foreach tag 1250 600 1750 2200 1251
     set lvmin = "$&m"
   end
 end
-
-* common-mode dips at 0.72 GHz
-* A band switch pulls the ring's common mode down by 0.2 V for about 1 ns (ring bench, ss, -40 C,
-* band 3 to 4 at vctrl 0.7 V). Both bases follow through the coupling capacitors and pull the
-* tail node down, while the collectors stay near vdda. Eight dips 2.875 periods apart fall at
-* every eighth of the period.
-let per = 4n/2.875
-let pw = per/2 - 60p
-let td = per/2
-let tstep = per/250
-set per = "$&per"
-set pw = "$&pw"
-set td = "$&td"
-set tstep = "$&tstep"
-alter @vp[pulse] = [ $hi $lo $td 60p 60p $pw $per ]
-alter @vn[pulse] = [ $lo $hi $td 60p 60p $pw $per ]
-alter @vcm[pulse] = [ 0 -0.2 8n 0.65n 0.4n 0 4n ]
-tran $tstep 40n 0
-let vced = vector(4)
-let vced[0] = vecmax(v(xbuf.c1p) - v(xbuf.t1))
-let vced[1] = vecmax(v(xbuf.c1n) - v(xbuf.t1))
-let vced[2] = vecmax(v(xbuf.c2p) - v(xbuf.t2))
-let vced[3] = vecmax(v(xbuf.c2n) - v(xbuf.t2))
-let phbuf_vce_dip_v = vecmax(vced)
-let vbcp = v(xbuf.bp) - v(xbuf.c1n)
-let vbcn = v(xbuf.bn) - v(xbuf.c1p)
-meas tran vbcpmax max vbcp from=8n
-meas tran vbcnmax max vbcn from=8n
-let phbuf_vbc_dip_v = vbcpmax + (vbcnmax - vbcpmax)*(vbcnmax gt vbcpmax)
-print phbuf_vce_dip_v phbuf_vbc_dip_v
-if phbuf_vce_dip_v > $vcemax
-  let m = phbuf_vce_dip_v
-  set vcemax = "$&m"
-end
-alter @vcm[pulse] = [ 0 0 0 0.65n 0.4n 0 4n ]
-
 let vce_max_v = $vcemax
 let lv_max_v = $lvmax
 let lv_min_v = $lvmin
-let phbuf_vbc_max_v = $vbcmax
-print vce_max_v lv_max_v lv_min_v phbuf_vbc_max_v
+print vce_max_v lv_max_v lv_min_v
 
 * start-up: supplies up and both bias lines still off
 alter @ibp[dc] = 0

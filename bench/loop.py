@@ -6,7 +6,6 @@ import importlib.util
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +13,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from pirlane import measure, spice  # noqa: E402
-from pirlane.spice import initial_conditions, read_point  # noqa: E402,F401
 
 F_REF = 125e6
 F_OUT = 1.25e9
@@ -28,25 +26,13 @@ LOCK_LIMIT_S = 100e-12
 EARLIEST_FB_S = 0.9e-9
 PROBE_S = 10e-9
 
-# Below 0 C the operating point of the powered clock fails, so one open clock's rails ramp from
-# zero in 2 ns behind a powered bias, in band 4 at 1.2 V, with the filter bypass held until 48 ns
-# and no kick. The state that it reaches at 70 ns starts every other deck powered: each ring
-# reading of the preset, and a 20 ns run that settles the clock at the preset band and control
-# voltage, whose state in turn starts the probe and the closed loop. By 70 ns the self-biased
-# inputs of cml2cmos and the phase buffers have settled, and vsw and ib_ring are within 0.02 mV
-# of their values at 100 ns after the release kick (a hand run of the cold start at ff). At 0 C
-# and above every deck starts from its own operating point.
-BASE_BAND = 4
-BASE_VCTRL = 1.2
-SETTLED_S = 70e-9
-RESETTLE_S = 20e-9
-
-# The settled clock's state is taken 1 ns after a falling feedback edge, found in its last 9 ns.
-# With the feedback high at the operating point the detector's dn flop comes up set, and in
-# the first run with a state taken at a fixed time its dn current pulled vctrl down by 330 mV
-# before the first reference edge at ff.
-STATE_WINDOW_S = 9e-9
-QUIET_S = 1e-9
+# Below 0 C the operating point of the powered clock fails, so the open clock's rails ramp from
+# zero in 2 ns behind a powered bias, with the filter bypass held until 8 ns and the kick at 9 ns.
+# The probe and the closed loop are never ramped. They start powered from the state that the open
+# clock reaches 60 ns after a cold start, once the self-biased inputs of cml2cmos and the phase
+# buffers have settled. At 0 C and above every deck is the powered one.
+COLD_START_S = 9e-9
+SETTLED_S = 60e-9
 
 # Fifty steps a ring cycle halve the run against 8 ps. The frequency error that the coarser
 # step leaves is taken up by the loop like any other, so it does not show at the detector.
@@ -172,13 +158,10 @@ XBI vbg ib_cp ib_ring ib_div ib_buf vsw vpark vdda 0 bias
 Vrampa vdda vdda_clock dc {vdd} pwl(0 {vdd} 2n 0)
 Vrampl vddl vddl_clock dc {vddl} pwl(0 {vddl} 2n 0)
 
-* filter bypass until 48 ns
+* filter bypass until 8 ns, as in the bias wait
 * The shifters sit on the clock's rails and every input rises with them. Band bits or a bypass
 * driven at full level into the unpowered clock leave no operating point at -40 C.
-* The ramp pulls vsw down, and the bias brings it back with a time
-* constant near 16 ns at -40 C. A bypass released before vsw and ib have settled leaves an error
-* that the 1 us filters then hold, so the bypass is held for as long as the ring bench waits.
-Vfast fast 0 dc 0 pwl(0 0 2n {vddl} 48n {vddl} 48.06n 0)
+Vfast fast 0 dc 0 pwl(0 0 2n {vddl} 8n {vddl} 8.06n 0)
 XLS fast st stb vdda_clock vddl_clock 0 lvlshift
 
 * control voltage and band code
@@ -197,10 +180,9 @@ XCK vctrl b0 b0b b1 b1b b2 b2b ib_ring vsw st ib_div ib_buf div5
 + clock
 
 * divider latch offset during the ramp
-* It starts div2 from a resolved state rather than its balanced point, and is gone before the
-* state is taken.
-Ioffm 0 xck.xd2.mp dc 2u pwl(0 2u 48n 2u 48.06n 0)
-Ioffs 0 xck.q2p dc 2u pwl(0 2u 48n 2u 48.06n 0)
+* It starts div2 from a resolved state rather than its balanced point, and is gone before the kick.
+Ioffm 0 xck.xd2.mp dc 2u pwl(0 2u 8n 2u 8.06n 0)
+Ioffs 0 xck.q2p dc 2u pwl(0 2u 8n 2u 8.06n 0)
 """
 
 # The operating point of the whole clock fails now and then in the bias block's bandgap, and
@@ -221,23 +203,6 @@ write {raw}
 # Nets of the open clock that the closed loop drives itself, or that lie outside the PLL
 UNPINNED = {"vdda", "vddl", "vdda_clock", "vddl_clock", "vctrl", "fb", "fast", "div5",
             "band0", "band1", "band2"}
-
-# Band and bypass shifters of the cold state, left to the operating point of a deck in another
-# band or with the bypass driven otherwise
-SHIFTERS = r"^(xlb\d\.|xls\.|b\db?$|st$|stb$)"
-
-# Plates of the open band capacitors, left to the operating point
-# Only subthreshold current holds them, so they are still far from their final values when the
-# state is taken. Pinned, each would relax for microseconds through the closed loop.
-SETTLING = r"^xck\.xr\.x\d\.c[012][pn]$"
-
-# Outputs of the ring bias's 1 us filters, with their sources
-# The preset reads the ring with the bypass held, so the loop starts them at their sources too.
-# At the operating point leakage through the 260 kohm resistors put vswf 2.1 mV and ibf 0.8 mV
-# below them at ff and -40 C, which left the ring slower than the preset had read it. The kit's
-# cap_cmim puts 55 mohm ahead of its capacitor, so each inner node (xcfs.1, xcfi.1) is set too.
-FILTERED = {"xck.xb.vswf": "vsw", "xck.xb.xcfs.1": "vsw",
-            "xck.xb.ibf": "ib_ring", "xck.xb.xcfi.1": "ib_ring"}
 
 # Each run measures three ring periods after 5 ns, once the start-up kick has grown to full swing,
 # which leaves room for rings down to 0.5 GHz, the slowest band at 1.2 V at ss.
@@ -308,6 +273,30 @@ def load(name, module_name):
     return module
 
 
+def read_point(path):
+    """Node voltages at the last point of an ascii raw file."""
+    lines = Path(path).read_text().splitlines()
+    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+    start = lines.index("Variables:") + 1
+    names = [lines[start + k].split()[1:3] for k in range(count)]
+    first = lines.index("Values:") + 1
+    numbers = " ".join(lines[first:]).split()
+    points = np.array(numbers, dtype=float).reshape(-1, count + 1)
+    values = points[-1, 1:]
+    nodes = {}
+    for (name, kind), value in zip(names, values):
+        node = re.fullmatch(r"v\((.*)\)", name)
+        if kind == "voltage" and node and "#" not in node.group(1):
+            nodes[node.group(1)] = value
+    return nodes
+
+
+def initial_conditions(nodes, title):
+    items = [f"v({node})={value:.9g}" for node, value in nodes.items()]
+    lines = [".ic " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
+    return f"* {title}\n" + "\n".join(lines) + "\n"
+
+
 def run(make_deck, folder, name, klu=True):
     """Run a deck, trying the next gmin when ngspice fails."""
     for index, gmin in enumerate(GMIN):
@@ -330,17 +319,16 @@ def open_loop(template, band, vctrl, at=0.0, kick=True):
     return body + kicks("xck.", at) if kick else body
 
 
-def ring_frequency(header, cells, temp, band, vctrl, folder, base=None):
-    """Open-ring frequency in one band at one control voltage, from the cold state below 0 C."""
-    body = open_loop(OPEN_LOOP, band, vctrl)
-    control = OPEN_LOOP_CONTROL
+def ring_frequency(header, cells, temp, band, vctrl, folder):
+    """Open-ring frequency in one band at one control voltage."""
     if cold(temp):
-        # Read the ring at the loop's step limit, with the filter outputs at their sources as the
-        # loop starts them. A finer step had made the ring 0.3% faster than the loop's at ff.
-        if base is None:
-            raise ValueError("a ring reading below 0 C needs the cold state")
-        body += initial_conditions(open_clock(base), "bias and clock as after a cold start")
-        control = control.replace("tran 10p 16n", f"tran 10p 16n 0 {MAX_STEP}")
+        body = open_loop(COLD_OPEN_LOOP, band, vctrl, COLD_START_S)
+        at = COLD_START_S * 1e9
+        control = (OPEN_LOOP_CONTROL.replace("tran 10p 16n", f"tran 10p {at + 16:.4g}n")
+                   .replace("td=5n", f"td={at + 5:.4g}n"))
+    else:
+        body = open_loop(OPEN_LOOP, band, vctrl)
+        control = OPEN_LOOP_CONTROL
     output = run(lambda options: deck("* loop preset", header, cells, body,
                                       control.replace("{options}", options)),
                  folder, "preset")
@@ -351,73 +339,24 @@ def ring_frequency(header, cells, temp, band, vctrl, folder, base=None):
     return freq
 
 
-def cold_state(header, cells, folder):
-    """Node voltages of the open clock 70 ns after a cold start in band 4 at 1.2 V."""
-    print("starting the open clock from zero rails", flush=True)
-
-    # Run at the loop's step limit. With 50 ps the supply ramp lost its time step near 2 ns at ff,
-    # with either solver. KLU once stopped this run at 15 ns in cml2cmos, at a 50 ps step. At the
-    # step limit it ran through at ff in about two thirds of the time and left the bias within
-    # microvolts of the default solver's state, so it goes first, with the default solver behind.
-    raw = "cold_state.raw"
-    step = f"10p {SETTLED_S:.4g} {SETTLED_S - 50e-12:.4g} {MAX_STEP}"
-    control = "{options}\n" + STATE_CONTROL.replace("{step}", step).replace("{raw}", raw)
-    body = open_loop(COLD_OPEN_LOOP, BASE_BAND, BASE_VCTRL, kick=False)
-
-    def make(options):
-        return deck("* loop cold state", header, cells, body, control.replace("{options}", options))
-
-    try:
-        run(make, folder, "cold_state")
-    except RuntimeError:
-        print("  the cold start failed with KLU; trying the default solver", flush=True)
-        run(make, folder, "cold_state", klu=False)
-    return read_point(Path(folder) / raw)
-
-
-def clock_state(header, cells, vddl, temp, band, vctrl, folder, base=None):
+def clock_state(header, cells, temp, band, vctrl, folder):
     """Initial conditions of the closed loop's bias and clock, none when it can start powered."""
     if not cold(temp):
         return ""
-    if base is None:
-        raise ValueError("the clock state below 0 C needs the cold state")
-    print(f"settling the clock in band {band} at {vctrl:.4f} V from the cold state", flush=True)
+    print("starting the open clock from zero rails", flush=True)
+
+    # Nothing switches before the kick, so a 50 ps step limit holds. KLU has stopped this run at
+    # 15 ns in cml2cmos, so it keeps the default solver.
     raw = "clock_state.raw"
-    step = f"10p {RESETTLE_S:.4g} {RESETTLE_S - STATE_WINDOW_S:.4g} {MAX_STEP}"
+    step = f"10p {SETTLED_S:.4g} {SETTLED_S - 50e-12:.4g} 50p"
     control = "{options}\n" + STATE_CONTROL.replace("{step}", step).replace("{raw}", raw)
-    body = (open_loop(OPEN_LOOP, band, vctrl, kick=False)
-            + initial_conditions(open_clock(base), "bias and clock as after a cold start"))
+    body = open_loop(COLD_OPEN_LOOP, band, vctrl, kick=False)
     run(lambda options: deck("* loop clock state", header, cells, body,
                              control.replace("{options}", options)),
         folder, "clock_state", klu=False)
 
-    times, nodes = spice.read_points(Path(folder) / raw)
-    index = quiet_point(times, nodes["fb"], vddl)
-    print(f"clock state taken at {times[index] * 1e9:.3f} ns", flush=True)
-    state = {node: float(values[index]) for node, values in nodes.items()}
-    return initial_conditions(inside_pll(state), "bias and clock at the preset")
-
-
-def quiet_point(times, fb, vddl):
-    """Index of the point QUIET_S after the last falling feedback edge that leaves room for it."""
-    falls = measure.crossings(times, fb, vddl / 2, rising=False)
-    falls = falls[falls + QUIET_S <= times[-1]]
-    if len(falls) == 0:
-        raise RuntimeError("no falling feedback edge in the settled clock's window")
-    return int(np.argmin(np.abs(times - (falls[-1] + QUIET_S))))
-
-
-def open_clock(nodes):
-    """The cold state's node voltages for a powered open clock in any band."""
-    pinned = {}
-    for node, value in nodes.items():
-        if (node in UNPINNED or re.search(r"\.d?t$", node) or re.search(SETTLING, node)
-                or re.search(SHIFTERS, node)):
-            continue
-        if node in FILTERED and FILTERED[node] in nodes:
-            value = nodes[FILTERED[node]]
-        pinned[node] = value
-    return pinned
+    nodes = read_point(Path(folder) / raw)
+    return initial_conditions(inside_pll(nodes), "bias and clock as after a cold start")
 
 
 def inside_pll(nodes):
@@ -427,35 +366,33 @@ def inside_pll(nodes):
     # went on heating through the closed loop and pulled its frequency down for 200 ns.
     pinned = {}
     for node, value in nodes.items():
-        if node in UNPINNED or re.search(r"\.d?t$", node) or re.search(SETTLING, node):
+        if node in UNPINNED or re.search(r"\.d?t$", node):
             continue
-        if node in FILTERED and FILTERED[node] in nodes:
-            value = nodes[FILTERED[node]]
         pinned[node if re.fullmatch(r"ph\d+", node) else f"xpll.{node}"] = value
     return pinned
 
 
-def preset(header, cells, temp, folder, base=None):
+def preset(header, cells, temp, folder):
     """Band, control voltage and oscillator gain for 1.25 GHz, from the open ring."""
 
     # search the band at 1.2 V, higher codes being slower, keeping the nearest
     code, step, points = 4, 2, {}
     while True:
-        points[code] = ring_frequency(header, cells, temp, code, 1.2, folder, base)
+        points[code] = ring_frequency(header, cells, temp, code, 1.2, folder)
         faster = points[code] > F_OUT
         if step == 0:
             break
         code += step if faster else -step
         step //= 2
     if code == 1 and points[1] < F_OUT:
-        points[0] = ring_frequency(header, cells, temp, 0, 1.2, folder, base)
+        points[0] = ring_frequency(header, cells, temp, 0, 1.2, folder)
     band = min(points, key=lambda c: abs(points[c] - F_OUT))
 
     # second control voltage in that band, at least 50 mV away, for the gain
     shift = (F_OUT - points[band]) / (0.4 * F_OUT)
     shift = max(shift, 0.05) if shift >= 0 else min(shift, -0.05)
     second = min(max(1.2 + shift, 0.7), 1.7)
-    f2 = ring_frequency(header, cells, temp, band, second, folder, base)
+    f2 = ring_frequency(header, cells, temp, band, second, folder)
     (v1, f1), (v2, f2) = sorted([(1.2, points[band]), (second, f2)])
     kvco = (f2 - f1) / (v2 - v1)
     if not kvco > 0:
@@ -534,9 +471,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     header, cells, vddl, temp = corner_inputs(args.corner)
 
-    base = cold_state(header, cells, folder) if cold(temp) else None
     print("finding the preset band and control voltage on the open ring", flush=True)
-    band, vctrl, kvco = preset(header, cells, temp, folder, base)
+    band, vctrl, kvco = preset(header, cells, temp, folder)
     print(f"preset band {band}, vctrl {vctrl:.4f} V", flush=True)
 
     print("measuring the pump and the filter at the lock voltage", flush=True)
@@ -554,17 +490,7 @@ def main():
     print(f"pm_deg = {design.phase_margin():.1f}")
     print(f"zero_mhz = {design.f_zero / 1e6:.3f}", flush=True)
 
-    # Time the model's blocks at the preset beside the transistor runs, since they need only the
-    # band and control voltage. A failure leaves agree_pct unprinted, as below.
-    pool = ThreadPoolExecutor(max_workers=1)
-    try:
-        agree = load("agree", "model_agree")
-        blocks = pool.submit(agree.block_figures, agree.fit.corner_inputs(args.corner), band,
-                             vctrl, folder / "agree" / "blocks")
-    except Exception as error:  # noqa: BLE001
-        agree, blocks = None, error
-
-    clock = clock_state(header, cells, vddl, temp, band, vctrl, folder, base)
+    clock = clock_state(header, cells, temp, band, vctrl, folder)
     print("probing the first feedback edge", flush=True)
     first_fb, ref_delay, extra = probe(header, cells, vddl, band, vctrl, clock, folder)
     delay = first_fb - STEP_S - ref_delay - 0.075e-9
@@ -649,19 +575,15 @@ def main():
     # A failure here leaves agree_pct unprinted, so that the transistor figures above still count
     print("running the model on the same step", flush=True)
     try:
-        if agree is None:
-            raise blocks
+        agree = load("agree", "model_agree")
         figures = dict(band=band, vctrl=vctrl, kvco=kvco, icp_up=icp_up, icp_dn=icp_dn, r1=r1,
                        c1=c1, c2=c2, ref_delay=ref_delay)
         lock = agree.lock_vctrl(time, data["v(xpll.vctrl)"], *window)
-        pct, _, _ = agree.loop_agreement(args.corner, figures, errors, lock, folder / "agree",
-                                         blocks=blocks.result())
+        pct, _, _ = agree.loop_agreement(args.corner, figures, errors, lock, folder / "agree")
     except Exception as error:  # noqa: BLE001
         print(f"agreement run failed: {error}", flush=True)
     else:
         print(f"agree_pct = {pct:.1f}", flush=True)
-    finally:
-        pool.shutdown(wait=True)
 
 
 if __name__ == "__main__":

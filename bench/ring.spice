@@ -92,9 +92,8 @@ Ik7 xck.r7n xck.r7p pwl(0 0 {settle+9.05n} {kick*sin(mode*pi*7.5/8)} {settle+9.2
 * is left out because its time step collapses in the divider latch at -40 C.
 .option rshunt=1e9
 
-* keep the netlist's node voltages only, for the Vce and terminal-voltage scans
-* The models' internal nodes are five sixths of all nodes and took each run to 4 GB.
-.save allv nointernals
+* keep node voltages only, for the Vce and terminal-voltage scans
+.save allv
 
 .control
 set num_threads=1

@@ -76,10 +76,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Stop at the first failed run. A sample whose operating point fails fails it in every later
-* run of the search and trim, which took each such sample about 12 minutes in CI.
-set strict_errorhandling
-
 * Numbers cross from one run to the next in set variables, because a reset drops the vectors.
 * search the band at vctrl 1.2 V as the logic does, keeping the code nearest 1.25 GHz
 set code = 4
@@ -99,7 +95,6 @@ while $pass lt 3
   if err lt $besterr
     set besterr = $&err
     set best = $code
-    set bestf = $&freq
   end
   let next = $code + $step*(2*(freq gt 1.25e9) - 1)
   set code = $&next
@@ -111,18 +106,11 @@ end
 alterparam code = $best
 echo "band = $best"
 
-* trim vctrl to 1.25 GHz by secant steps, from the search's reading of the chosen code at 1.2 V
-* The first step takes the ring's gain as 0.4 of its frequency a volt, near what the bands give.
+* trim vctrl to 1.25 GHz by secant steps from 1.2 V
 set vlast = 1.2
-set flast = $bestf
-let vnext = 1.2 + (1.25e9 - $bestf)/(0.4*$bestf)
-let vnext = vnext + (0.6 - vnext)*(vnext lt 0.6) + (1.8 - vnext)*(vnext gt 1.8)
-set vnow = $&vnext
-set pass = 1
-if abs($bestf/1.25e9 - 1) lt 5e-4
-  set vnow = 1.2
-  set pass = 5
-end
+set flast = 0
+set vnow = 1.2
+set pass = 0
 while $pass lt 5
   alterparam vc = $vnow
   reset
@@ -134,7 +122,10 @@ while $pass lt 5
   if abs(fnow/1.25e9 - 1) lt 5e-4
     break
   end
-  let vnext = $vnow + (1.25e9 - fnow)*($vnow - $vlast)/(fnow - $flast)
+  let vnext = $vnow + (1.25e9 - fnow)/(0.3*fnow)
+  if $pass gt 0
+    let vnext = $vnow + (1.25e9 - fnow)*($vnow - $vlast)/(fnow - $flast)
+  end
   let vnext = vnext + (0.6 - vnext)*(vnext lt 0.6) + (1.8 - vnext)*(vnext gt 1.8)
   set vlast = $vnow
   set flast = $&fnow
@@ -147,7 +138,7 @@ echo "vctrl_trim = $vnow"
 * run on until every self-bias has settled, then keep the phases for the post script
 alterparam vc = $vnow
 reset
-tran 10p 40n
+tran 5p 40n
 wrdata phases.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)
 .endc
 .end

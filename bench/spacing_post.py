@@ -11,9 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pirlane import measure  # noqa: E402
 
 TARGET_HZ = 1.25e9
-# The trim reads 6 to 9 ns and the record 22 to 40 ns. The ring is 0.1 % faster by then at tt
-# (0.2 % at tt and 0.5 % at ff, -40 C, with the record at a 5 ps step), so the guard allows 1 %;
-# T/16 comes from the measured period.
+# The trim reads 6 to 9 ns and the record 22 to 40 ns. The ring is 0.2 % faster by then at tt
+# and 0.5 % at ff, -40 C, so the guard allows 1 %; T/16 comes from the measured period.
 LEVEL = 0.6
 # The phbuf self-bias (50 kohm, about 110 fF) has settled well before this.
 SETTLE_S = 22e-9

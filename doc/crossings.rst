@@ -342,11 +342,10 @@ At ``ff_wcs_cold`` the ring bench misses three rows (``ring_ff_wcs_cold``).
 The phbuf input transistor ``xq1`` reaches 1.671 V from collector to emitter
 (``xck.xp9``, 1.670 V on ``xck.xp1.xq2``) against 1.6 V, 44.7 ns after the
 wait, in band 3 at 0.7 V, and it stays above 1.6 V for 0.13 ns in all of the
-run. This was the case of ``ring_hbt_vce``, then pending (1.610 V at ss and -40 C),
-made worse by the high supply of the fast corner together with the cold. These
-figures are from the phase buffer with its earlier 90 kohm base resistor. With
-80 kohm, which met ring_hbt_vce at every sign-off case (doc/failures/buffer.rst),
-this crossing was run again; see the last section. ``div45`` puts
+run. This is the case of ``ring_hbt_vce`` in ``signoff/pending`` (1.610 V at ss
+and -40 C), made worse by the high supply of the fast corner together with the
+cold. The line that would change is the phbuf collector load or its base bias
+in ``ip/phbuf.spice``, which was not traced further here. ``div45`` puts
 1.539 V across ``xm4pk``, as at the ff corner (1.535 V). The shortest pulse is
 248.9 ps at ph15, 1.3 ns after the walk steps from code 3 to code 0 at 1.2 V,
 as at ``ff_hot_low``. The bands cover 0.566 to 1.996 GHz with 25.2 % overlap
@@ -361,29 +360,8 @@ at the three crossings that sign-off never reaches (``ff_hot_low``,
 ``ss_bcs_hot`` and ``ff_wcs_cold``). It was not run by the script at
 ``ss_cold`` and ``ff_hot_high``, which are the ss corner at -40 C and the ff
 corner at 125 C of the ring rows in ``signoff/pirlane.toml``. Their figures
-are those of the ring rows: with the 80 kohm phase buffer, 1.521 V collector to
-emitter on the phbuf input and a 240.8 ps pulse at ss and -40 C, and a 234.4 ps
-pulse at ff and 125 C (``signoff sim`` of the ring bench); the pulses stand in
-``signoff/pending`` under ``no_runt``.
+stand in ``signoff/pending``: 1.610 V collector to emitter on the phbuf input
+(``ring_hbt_vce``) and a 240.7 ps pulse at ss and -40 C, and a 234.3 ps pulse
+at ff and 125 C.
 The ring bias bench has no figure at four of the five crossings (see above). No
 bench was run with mismatch at a crossing.
-
-Runs again with the 80 kohm phase buffer
-----------------------------------------
-
-The phase buffer's base resistor went from 90 to 80 kohm after the runs above,
-and the buffer bench got back its common-mode dip run, whose largest
-collector-emitter voltage now counts in the bench's ``vce_max_v``. These runs
-were made again with that cell (``bench/crossings.py`` on the cells of the
-commit that landed it, schematic); no other crossing was run again.
-
-- ``ring_ff_wcs_cold``: largest npn13G2 Vce 1.568 V (1.671 V with 90 kohm),
-  so ring_hbt_vce is met there; the shortest pulse is 249.0 ps and the largest
-  lv voltage 1.534 V, so no_runt and lv_max still miss, as listed. Bands 0.567
-  to 1.996 GHz, overlap 25.3 %, harmonic start ratio 0.9966 (60.4 min beside
-  other runs).
-- ``buffer_ff_wcs_cold``: pulse 277 ps at 1.75 GHz, duty 51.3 %, cml2cmos
-  53.4 %, Vce 1.537 V with the dip run, lv 1.30 V, 1.54 mW a buffer (over the 1.5 mW of repair B1, which is
-  set at tt).
-- ``buffer_tt``: pulse 277 ps at 1.75 GHz, duty 51.4 %, cml2cmos 52.1 %, Vce
-  1.405 V with the dip run, lv 1.25 V, 1.43 mW a buffer.

@@ -9,10 +9,7 @@ XRbn vb bn vss rppd w=0.5u l=57u $ matches XRbp
 
 * base bias
 * With ib off, vb rises to vdda and every npn is cut off.
-* A band switch dips the ring's common mode by up to 0.2 V for about 1 ns, and both bases follow.
-* Holding vb only 0.8 V below vdda keeps xq1 near 1.52 V at ss and -40 C, with the base still
-* 0.1 V below its collector at full swing.
-XRx vdda vb vss rppd w=0.5u l=153u $ 80 k at one unit
+XRx vdda vb vss rppd w=0.5u l=172u $ 90 k at one unit puts vb 0.9 V below vdda, so stage 1 never saturates
 XQb vb vb eb vss npn13G2 Nx=1 $ one Vbe, tracks the pair
 XMb eb ib vss vss sg13_hv_nmos w=2u l=1u m=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u $ one bias unit
 

@@ -245,13 +245,12 @@ def model_params(inputs, loop, blocks, lock):
     return params
 
 
-def loop_agreement(corner, loop, errors, lock, folder, step_s=None, log=print, blocks=None):
+def loop_agreement(corner, loop, errors, lock, folder, step_s=None, log=print):
     """Agreement in percent, the model's phase errors and its parameters, for a loop run.
 
     loop holds the bench's figures in SI units (LOOP_KEYS), errors its phase error at every
     reference edge and lock its mean vctrl once settled. The model's step is the transistors'
-    first phase error unless step_s is given. blocks, when given, are the block figures of
-    block_figures at the loop's band and control voltage, made beforehand.
+    first phase error unless step_s is given.
     """
     started = time.monotonic()
     folder = Path(folder).resolve()
@@ -259,8 +258,7 @@ def loop_agreement(corner, loop, errors, lock, folder, step_s=None, log=print, b
     if errors.ndim != 1 or len(errors) < 2 or errors[0] == 0:
         raise ValueError("the transistor run needs a nonzero first phase error and one more")
     inputs = fit.corner_inputs(corner)
-    if blocks is None:
-        blocks = block_figures(inputs, loop["band"], loop["vctrl"], folder / "blocks", log)
+    blocks = block_figures(inputs, loop["band"], loop["vctrl"], folder / "blocks", log)
     params = model_params(inputs, loop, blocks, lock)
     step = errors[0] if step_s is None else step_s
     log(f"agreement: model step of {step * 1e12:.1f} ps for {len(errors)} cycles")

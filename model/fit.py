@@ -59,17 +59,9 @@ MIN_CROSSINGS = 5
 # Below 0 C the ring's rails ramp from zero in 20 ns behind a settled bias, and the schedule
 # starts 40 ns later, as in the ring bench. A 2 ns ramp collapsed the time step in cml2cmos at
 # ff and -40 C, and the coupling nodes of cml2cmos and phbuf take about 30 ns to settle.
-# The band table ramps once, in band 4 with the bypass held and no kick, and the state at the
-# end of the wait starts each band's run on full rails, on the schedule of a warm run.
 WARM_RAMP_S = 2e-9
 COLD_RAMP_S = 20e-9
 COLD_WAIT_S = 40e-9
-STATE_BAND = 4
-
-# Nodes that a band's run solves itself from a cold state: supplies, control, the band and
-# bypass shifters, the band plates and the thermal nodes
-FREE = (r"^(vdd[abl]?|vctrl|band\d|fastl|fast|fastb|div5|b\db?|xl[bf]\d?\..*"
-        r"|xck\.xr\.x\d\.c[012][pn])$|\.d?t$")
 
 # A reading whose two halves differ by more than this is reported as not settled.
 DRIFT_LIMIT = 0.005
@@ -85,7 +77,10 @@ Vddb vddb 0 {{vdd}}
 XBI vbg ib_cp ib_ring ib_div ib_buf vsw vpark vddb 0 bias
 
 * ring rails
-{rails}
+* Below 0 C the rails ramp from zero behind a settled bias, because the operating point of the
+* powered clock fails at -40 C. Above it they start at the full supply.
+Bdd vdda 0 v = temper < 0 ? vdd*min(time/{ramp:.6g}, 1) : vdd
+Bddl vddl 0 v = temper < 0 ? vddl*min(time/{ramp:.6g}, 1) : vddl
 
 * filter bypass until 8 ns after the wait, as in the bias wait
 Vfast fastl 0 dc 0 pwl(0 {{vddl}} {bypass_end:.6g} {{vddl}} {bypass_off:.6g} 0)
@@ -124,22 +119,6 @@ tran 10p {stop:.6g} 0 {step}
 wrdata band.txt v(xck.r0p) v(xck.r0n) v(xck.q2p) v(xck.q2n) v(xck.ck) v(fb) v(vpark)
 .endc
 """
-
-RAMPED_RAILS = """* Below 0 C the rails ramp from zero behind a settled bias, because the operating point of the
-* powered clock fails at -40 C. Above it they start at the full supply.
-Bdd vdda 0 v = temper < 0 ? vdd*min(time/{ramp:.6g}, 1) : vdd
-Bddl vddl 0 v = temper < 0 ? vddl*min(time/{ramp:.6g}, 1) : vddl"""
-
-# The cold state's nodes hold the operating point of a run on full rails.
-FULL_RAILS = """Vdd vdda 0 {vdd}
-Vddl vddl 0 {vddl}"""
-
-STATE_CONTROL = """.control
-set num_threads=1
-set filetype=ascii
-tran 10p {stop:.6g} {start:.6g} {step}
-write state.raw
-.endc"""
 
 PUMP_STATIC = """
 * supplies and bias
@@ -330,10 +309,9 @@ def pwl(points):
     return " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
 
 
-def start_wait(temp, powered=False):
-    """Rail ramp and wait before a band run's schedule, at one temperature, for a run from its
-    own operating point or, powered, from a cold state."""
-    return (COLD_RAMP_S, COLD_WAIT_S) if temp < 0 and not powered else (WARM_RAMP_S, 0.0)
+def start_wait(temp):
+    """Rail ramp and wait before a band run's schedule, at one temperature."""
+    return (COLD_RAMP_S, COLD_WAIT_S) if temp < 0 else (WARM_RAMP_S, 0.0)
 
 
 def reading_length(band, index):
@@ -342,9 +320,9 @@ def reading_length(band, index):
     return max(MEASURE_MIN_S, READ_PERIODS / floor)
 
 
-def band_schedule(band, temp, powered=False):
+def band_schedule(band, temp):
     """Segments (vctrl, control start, measure start, end) of one band's run."""
-    segments, t = [], START_S + start_wait(temp, powered)[1]
+    segments, t = [], START_S + start_wait(temp)[1]
     for index, vctrl in enumerate(VCTRL_POINTS):
         settle = FIRST_SETTLE_S if index == 0 else CONTROL_SETTLE_S
         length = reading_length(band, index)
@@ -439,10 +417,9 @@ def feedback_delay(runs, vddl):
     return total
 
 
-def band_body(inputs, temp, band, control, stop, state=None):
-    """Band deck with the band code held and vctrl on the given PWL points, started from a
-    cold state's node voltages when state is given."""
-    ramp, wait = start_wait(temp, state is not None)
+def band_body(inputs, temp, band, control, stop):
+    """Band deck with the band code held and vctrl on the given PWL points."""
+    ramp, wait = start_wait(temp)
     vddl = inputs["vddl"]
     samplers = "\n".join(f"Cs{k} ph{k} 0 50f" for k in range(measure.PHASES))
     kicks = []
@@ -452,38 +429,17 @@ def band_body(inputs, temp, band, control, stop, state=None):
         kicks.append(f"Ik{k} xck.r{k}n xck.r{k}p pwl(0 0 {edges[0]:.6g} {amplitude} "
                      f"{edges[1]:.6g} {amplitude} {edges[2]:.6g} 0)")
     bits = [f"{vddl * ((band >> k) & 1):.6g}" for k in range(3)]
-    rails = RAMPED_RAILS.format(ramp=ramp) if state is None else FULL_RAILS
-    body = BAND_TABLE.format(control=pwl(control), bit0=bits[0], bit1=bits[1], bit2=bits[2],
+    return BAND_TABLE.format(control=pwl(control), bit0=bits[0], bit1=bits[1], bit2=bits[2],
                              samplers=samplers, kicks="\n".join(kicks), stop=stop,
                              step=MAX_STEP, ramp=ramp, bypass_end=wait + 8e-9,
-                             bypass_off=wait + 8.06e-9, rails=rails)
-    if state is not None:
-        pinned = {node: value for node, value in state.items() if not re.search(FREE, node)}
-        body += spice.initial_conditions(pinned, "bias and clock as at the end of the cold wait")
-    return body
+                             bypass_off=wait + 8.06e-9)
 
 
-def cold_state(inputs, temp, folder):
-    """Node voltages of the clock at the end of the cold wait, in band 4 with no kick."""
-    body = band_body(inputs, temp, STATE_BAND, [(0.0, VCTRL_POINTS[0])], COLD_WAIT_S)
-    control = STATE_CONTROL.format(stop=COLD_WAIT_S, start=COLD_WAIT_S - 50e-12, step=MAX_STEP)
-    body = re.sub(r"^\.control$.*^\.endc$", lambda _: control, body, flags=re.S | re.M)
-    folder = Path(folder) / f"band_{temp:g}" / "state"
-    started = time.monotonic()
-    print(f"  starting the cold state at {temp:g} C", flush=True)
-    run(lambda gmin: deck(f"* cold state at {temp:g} C", inputs, body.replace("{gmin}", gmin),
-                          temp, ["clock.spice"]), folder, "state", "state.raw")
-    print(f"  finished the cold state at {temp:g} C in {time.monotonic() - started:.0f} s",
-          flush=True)
-    return spice.read_point(folder / "state.raw")
-
-
-def band_run(inputs, temp, band, folder, state=None):
+def band_run(inputs, temp, band, folder):
     """Waveforms of one band's run across the control window."""
-    powered = state is not None
-    segments = band_schedule(band, temp, powered)
+    segments = band_schedule(band, temp)
     stop = segments[-1][3] + 0.1e-9
-    body = band_body(inputs, temp, band, control_source(segments), stop, state)
+    body = band_body(inputs, temp, band, control_source(segments), stop)
     name = f"band{band}"
     folder = Path(folder) / f"band_{temp:g}" / name
     started = time.monotonic()
@@ -495,12 +451,12 @@ def band_run(inputs, temp, band, folder, state=None):
     return measure.read_wrdata(folder / "band.txt")
 
 
-def read_band(data, band, temp, powered=False):
+def read_band(data, band, temp):
     """Frequencies of one band at the control points, with the drift inside each reading."""
     t = data["time"]
     diff = data["v(xck.r0p)"] - data["v(xck.r0n)"]
     freq, drift = [], []
-    for vctrl, _, start, stop in band_schedule(band, temp, powered):
+    for vctrl, _, start, stop in band_schedule(band, temp):
         try:
             freq.append(float(segment_frequency(t, diff, start, stop)))
         except RuntimeError as error:
@@ -514,10 +470,8 @@ def read_band(data, band, temp, powered=False):
 
 
 def band_table(inputs, temp, folder, submit):
-    """Futures of every band's run at one temperature, through a two-run pool, after the cold
-    state below 0 C."""
-    state = cold_state(inputs, temp, folder) if temp < 0 else None
-    return [submit(band_run, inputs, temp, band, folder, state) for band in range(BANDS)]
+    """Futures of every band's run at one temperature, through a two-run pool."""
+    return [submit(band_run, inputs, temp, band, folder) for band in range(BANDS)]
 
 
 def collect_table(futures, vddl, temp, path=True):
@@ -529,8 +483,8 @@ def collect_table(futures, vddl, temp, path=True):
     rows, drifts, runs, vpark = [], [], [], []
     for band, future in enumerate(futures):
         data = future.result()
-        segments = band_schedule(band, temp, powered=temp < 0)
-        freq, drift = read_band(data, band, temp, powered=temp < 0)
+        segments = band_schedule(band, temp)
+        freq, drift = read_band(data, band, temp)
         rows.append({"vctrl": list(VCTRL_POINTS), "freq": freq})
         drifts.append(drift)
         runs.append((data, segments[0][2], segments[-1][3]))
@@ -717,21 +671,10 @@ def fit(inputs, folder, full=True, ends=False):
         print(f"finished {name} in {timing[name]:.0f} s", flush=True)
         return result
 
-    # At most two ngspice runs at a time, besides the bias wait, which needs nothing from the
-    # rest and starts at once with its own two. The corner's own bands run first, since they
-    # give the lock voltage, then the small decks in a chain beside the bands at the other
+    # At most two ngspice runs at a time. The corner's own bands run first, since they give
+    # the lock voltage, then the small decks in a chain beside the bands at the other
     # temperatures.
     pool = ThreadPoolExecutor(max_workers=2)
-    waiting = ThreadPoolExecutor(max_workers=1)
-
-    def bias_wait():
-        try:
-            return timed("bias wait", startup_wait, inputs, folder)
-        except Exception as error:
-            print(f"bias wait failed: {error}", flush=True)
-            return error
-
-    wait = waiting.submit(bias_wait) if full else None
     try:
         started = time.monotonic()
         print(f"starting the band runs at {temps[0]:g} C", flush=True)
@@ -748,7 +691,14 @@ def fit(inputs, folder, full=True, ends=False):
             static = timed("pump currents and filter", pump_static, inputs, vlock, folder)
             charge = timed("pump charge table", pump_charge, inputs, vlock, folder)
             pole = timed("vbp pole", vbp_pole, inputs, vlock, folder)
-            return static, charge, pole
+            if not full:
+                return static, charge, pole, None
+            try:
+                wait = timed("bias wait", startup_wait, inputs, folder)
+            except Exception as error:
+                print(f"bias wait failed: {error}", flush=True)
+                wait = error
+            return static, charge, pole, wait
 
         small = pool.submit(small_decks)
         started = time.monotonic()
@@ -760,12 +710,10 @@ def fit(inputs, folder, full=True, ends=False):
         if temps[1:]:
             timing["band tables at " + " and ".join(f"{t:g}" for t in temps[1:]) + " C"] = (
                 time.monotonic() - started)
-        static, charge, pole = small.result()
-        wait = wait.result() if wait is not None else None
+        static, charge, pole, wait = small.result()
     finally:
         # Queued runs are dropped after a failure, so that a failed fit stops at once.
         pool.shutdown(wait=True, cancel_futures=True)
-        waiting.shutdown(wait=True)
 
     params = {
         "corner": inputs["corner"],

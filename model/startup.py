@@ -5,7 +5,6 @@ import argparse
 import re
 import sys
 import time as clock_time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -438,12 +437,14 @@ def bias_wait(header, cells, vdd, vddl, folder, fall=FAST_FALL_S, stop=STOP_S, l
     times += [fall - 2 * SAMPLE_S, stop - SAMPLE_S]
     times = sorted({round(float(t), 12) for t in times if RAMP_S < t <= stop - SAMPLE_S})
 
-    # sample runs, two at a time
-    starts = {}
+    # sample runs
+    samples = []
+    done = set()
     for number, at in enumerate(times):
-        starts.setdefault(int(np.searchsorted(time, at)), f"sample{number}")
-
-    def sample(index, name):
+        index = int(np.searchsorted(time, at))
+        if index in done:
+            continue
+        name = f"sample{number}"
         tries = [(index, value) for value in SHUNTS if value <= shunt]
         tries.append((min(index + LATER_POINT, len(time) - 1), SHUNTS[-1]))
         for attempt, (index, sample_shunt) in enumerate(tries):
@@ -452,30 +453,21 @@ def bias_wait(header, cells, vdd, vddl, folder, fall=FAST_FALL_S, stop=STOP_S, l
             text = sample_deck(header, cells, vdd, vddl, time[index] < fall,
                                node_state(held, index), name, sample_shunt)
             try:
-                spice.run(text, folder / name, name)
+                spice.run(text, folder, name)
                 break
             except RuntimeError:
                 if attempt == len(tries) - 1:
                     raise
                 log(f"{name}: failed to start")
-        data = read_raw(folder / name / f"{name}.raw")
-        frequency, swing = ring_figures(data)
-        log(f"{name}: {frequency / 1e9:.5f} GHz, swing {swing * 1e3:.1f} mV")
-        return index, name, frequency, swing, stress(data, kit_devices(text))
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(sample, index, name) for index, name in starts.items()]
-    samples = []
-    done = set()
-    for index, name, frequency, swing, (sample_vce, sample_lv) in (run.result() for run in runs):
-        # a retry can move a sample onto a later one's point; that point counts once
-        if index in done:
-            continue
         done.add(index)
+        data = read_raw(folder / f"{name}.raw")
+        frequency, swing = ring_figures(data)
+        sample_vce, sample_lv = stress(data, kit_devices(text))
         vce = max(vce, (sample_vce[0], f"{sample_vce[1]} into {name}"))
         lv = max(lv, (sample_lv[0], f"{sample_lv[1]} into {name}"))
         samples.append((time[index], held_current[index], waves["swing"][index], frequency,
                         swing))
+        log(f"{name}: {frequency / 1e9:.5f} GHz, swing {swing * 1e3:.1f} mV")
 
     # frequency against tail current and swing, f = a I^b swing^c, checked at every sample
     at, current, swing, f, ring_swing = (np.array(column) for column in zip(*samples))

@@ -7,8 +7,6 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pirlane.limits.toml"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -114,32 +112,3 @@ def leaf_cells():
         table = tomllib.load(handle)
     pattern = table["library"]["schematic"]
     return [ROOT / pattern.format(cell=cell) for cell in table["library"]["cells"]]
-
-
-def read_points(path):
-    """Time and node voltages at every point of an ascii raw file."""
-    lines = Path(path).read_text().splitlines()
-    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-    start = lines.index("Variables:") + 1
-    names = [lines[start + k].split()[1:3] for k in range(count)]
-    first = lines.index("Values:") + 1
-    numbers = " ".join(lines[first:]).split()
-    points = np.array(numbers, dtype=float).reshape(-1, count + 1)[:, 1:]
-    nodes = {}
-    for index, (name, kind) in enumerate(names):
-        node = re.fullmatch(r"v\((.*)\)", name)
-        if kind == "voltage" and node and "#" not in node.group(1):
-            nodes[node.group(1)] = points[:, index]
-    return points[:, 0], nodes
-
-
-def read_point(path, index=-1):
-    """Node voltages at one point of an ascii raw file, the last by default."""
-    _, nodes = read_points(path)
-    return {node: float(values[index]) for node, values in nodes.items()}
-
-
-def initial_conditions(nodes, title):
-    items = [f"v({node})={value:.9g}" for node, value in nodes.items()]
-    lines = [".ic " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
-    return f"* {title}\n" + "\n".join(lines) + "\n"

@@ -71,8 +71,7 @@ def test_cold_runs_wait_before_the_schedule():
     assert fit.start_wait(0.0) == (fit.WARM_RAMP_S, 0.0)
 
 
-def first_deck(monkeypatch, call):
-    """The first deck that call hands to the fit's runner, which runs nothing."""
+def band_deck(monkeypatch, temp):
     decks = []
 
     def capture(make_deck, folder, name, output):
@@ -80,18 +79,11 @@ def first_deck(monkeypatch, call):
         raise StopIteration
 
     monkeypatch.setattr(fit, "run", capture)
-    with pytest.raises(StopIteration):
-        call()
-    return decks[0]
-
-
-def band_deck(monkeypatch, temp):
     inputs = dict(corner="ff", header=f".temp {temp}\n", cells="", vdd=2.625, vddl=1.26,
                   temp=temp)
-    return first_deck(monkeypatch, lambda: fit.band_run(inputs, temp, 5, "/nonexistent"))
-
-
-COLD_INPUTS = dict(corner="ff", header=".temp -40\n", cells="", vdd=2.625, vddl=1.26, temp=-40.0)
+    with pytest.raises(StopIteration):
+        fit.band_run(inputs, temp, 5, "/nonexistent")
+    return decks[0]
 
 
 @pytest.mark.parametrize("temp, ramp, kick", [(-40.0, "2e-08", "4.905e-08"),
@@ -104,32 +96,6 @@ def test_band_deck_start(monkeypatch, temp, ramp, kick):
                if line.startswith("Ik"))
     _, _, _, stop = fit.band_schedule(5, temp)[-1]
     assert f"tran 10p {stop + 0.1e-9:.6g} " in deck
-
-
-def test_powered_cold_run_keeps_the_warm_schedule():
-    assert fit.band_schedule(3, -40.0, powered=True) == fit.band_schedule(3, 27.0)
-    assert fit.start_wait(-40.0, powered=True) == (fit.WARM_RAMP_S, 0.0)
-
-
-def test_band_deck_from_a_cold_state(monkeypatch):
-    state = {"xck.r0p": 2.3, "xbi.xqa1.c": 1.7, "b0": 1.26, "xlb0.x1": 0.4, "vctrl": 0.7,
-             "xck.xr.x3.c1n": 2.48, "xck.xr.x4.xqt.t": 9.2, "vdda": 2.625, "fast": 1.26}
-    deck = first_deck(monkeypatch,
-                      lambda: fit.band_run(COLD_INPUTS, -40.0, 5, "/nonexistent", state))
-    assert "Vdd vdda 0 {vdd}" in deck and "Bdd" not in deck
-    assert "v(xck.r0p)=2.3" in deck and "v(xbi.xqa1.c)=1.7" in deck
-    for node in ("b0", "xlb0.x1", "vctrl", "xck.xr.x3.c1n", "xck.xr.x4.xqt.t", "vdda", "fast"):
-        assert f"v({node})=" not in deck
-    assert all("pwl(0 0 9.05e-09 " in line for line in deck.splitlines() if line.startswith("Ik"))
-
-
-def test_cold_state_deck_stops_before_the_kick(monkeypatch):
-    deck = first_deck(monkeypatch, lambda: fit.cold_state(COLD_INPUTS, -40.0, "/nonexistent"))
-    assert "tran 10p 4e-08 3.995e-08 16p\nwrite state.raw\n.endc" in deck
-    assert "wrdata" not in deck and ".ic" not in deck
-    assert "vdd*min(time/2e-08, 1)" in deck
-    assert "Vb2 band2 0 dc 1.26" in deck and "Vb0 band0 0 dc 0" in deck
-    assert all("pwl(0 0 4.905e-08 " in line for line in deck.splitlines() if line.startswith("Ik"))
 
 
 def test_control_holds_through_each_reading():

@@ -7,12 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-from pirlane import spice  # noqa: E402
 SPEC = importlib.util.spec_from_file_location("loop", ROOT / "model" / "loop.py")
 loop = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(loop)
@@ -324,26 +321,6 @@ def test_state_reads_node_voltages_at_the_last_point(tmp_path):
     assert bench.read_point(path) == {"xck.r0p": 1.6, "vctrl": 1.2}
 
 
-def test_every_point_of_a_raw_file(tmp_path):
-    path = tmp_path / "state.raw"
-    path.write_text(RAW)
-    times, nodes = spice.read_points(path)
-    assert list(times) == [5.995e-08, 6e-08]
-    assert sorted(nodes) == ["vctrl", "xck.r0p"]
-    assert list(nodes["xck.r0p"]) == [1.5, 1.6]
-    assert bench.read_point(path, 0) == {"xck.r0p": 1.5, "vctrl": 1.2}
-
-
-def test_quiet_point_follows_the_last_falling_feedback_edge():
-    times = np.arange(0, 9e-9, 10e-12)
-    fb = np.where((times % 8e-9) < 4e-9, 1.2, 0.0)
-    index = bench.quiet_point(times, fb, 1.2)
-    assert times[index] == pytest.approx(5e-9, abs=20e-12)
-    late = np.where(times < 8.5e-9, 1.2, 0.0)
-    with pytest.raises(RuntimeError):
-        bench.quiet_point(times, late, 1.2)
-
-
 def test_state_becomes_initial_conditions():
     text = bench.initial_conditions({"xpll.xck.r0p": 1.6, "ph0": 0.0}, "state")
     assert text == "* state\n.ic v(xpll.xck.r0p)=1.6 v(ph0)=0\n"
@@ -355,13 +332,8 @@ def test_only_cold_corners_ramp_the_clock(temp, expected):
 
 
 def test_warm_clock_state_runs_nothing(tmp_path):
-    assert bench.clock_state("", "", 1.2, 27, 4, 1.2, tmp_path) == ""
+    assert bench.clock_state("", "", 27, 4, 1.2, tmp_path) == ""
     assert list(tmp_path.iterdir()) == []
-
-
-def test_cold_clock_state_needs_the_cold_state(tmp_path):
-    with pytest.raises(ValueError):
-        bench.clock_state("", "", 1.2, -40, 4, 1.2, tmp_path)
 
 
 def test_warm_kick_is_unchanged():
@@ -369,12 +341,13 @@ def test_warm_kick_is_unchanged():
 
 
 def test_cold_open_clock_starts_every_input_at_zero():
-    text = bench.open_loop(bench.COLD_OPEN_LOOP, 5, 1.2, kick=False)
+    text = bench.open_loop(bench.COLD_OPEN_LOOP, 5, 1.2, bench.COLD_START_S)
     assert "Vrampa vdda vdda_clock dc {vdd} pwl(0 {vdd} 2n 0)" in text
     assert "Vb0 band0 0 dc 0 pwl(0 0 2n {vddl*1})" in text
     assert "Vb1 band1 0 dc 0 pwl(0 0 2n {vddl*0})" in text
     assert "Vfast fast 0 dc 0 pwl(" in text
     assert "XLS fast st stb vdda_clock vddl_clock 0 lvlshift" in text
+    assert "Ik0 xck.r0n xck.r0p pwl(0 0 9050p" in text
 
 
 def test_cold_clock_state_has_no_kick():
@@ -386,62 +359,3 @@ def test_loop_state_renames_nodes_and_leaves_heat_free():
     nodes = {"xck.r0p": 2.3, "ph3": 1.2, "vctrl": 1.1, "fb": 0.0, "vdda_clock": 2.6,
              "xck.xr.x4.xqt.t": 9.2, "xbi.xr3a.dt": 0.0, "xck.xd2.mt": 1.4}
     assert bench.inside_pll(nodes) == {"xpll.xck.r0p": 2.3, "ph3": 1.2, "xpll.xck.xd2.mt": 1.4}
-
-
-def test_loop_state_leaves_band_plates_free():
-    nodes = {"xck.xr.x3.c1n": 2.48, "xck.xr.x0.c2p": 0.03, "xck.xr.x0.outp": 2.3,
-             "xck.xp0.c1n": 2.1}
-    assert bench.inside_pll(nodes) == {"xpll.xck.xr.x0.outp": 2.3, "xpll.xck.xp0.c1n": 2.1}
-
-
-def test_loop_state_starts_filter_outputs_at_their_sources():
-    nodes = {"vsw": 2.3249, "ib_ring": 0.8775, "xck.xb.vswf": 2.3267, "xck.xb.xcfs.1": 2.3267,
-             "xck.xb.ibf": 0.8770, "xck.xb.xcfi.1": 0.8770, "xck.xb.refl": 1.383}
-    assert bench.inside_pll(nodes) == {
-        "xpll.vsw": 2.3249, "xpll.ib_ring": 0.8775, "xpll.xck.xb.vswf": 2.3249,
-        "xpll.xck.xb.xcfs.1": 2.3249, "xpll.xck.xb.ibf": 0.8775, "xpll.xck.xb.xcfi.1": 0.8775,
-        "xpll.xck.xb.refl": 1.383}
-
-
-def test_open_clock_state_leaves_shifters_free_and_keeps_names():
-    nodes = {"xck.r0p": 2.3, "st": 0.0, "stb": 2.5, "xls.x1": 1.1, "b0": 2.5, "b0b": 0.0,
-             "xlb2.n1": 0.4, "vctrl": 1.2, "xck.xr.x3.c1n": 2.48, "xck.xb.vswf": 2.3267,
-             "vsw": 2.3249, "xck.xr.x4.xqt.t": 9.2, "ph5": 1.2, "xbi.xqa1.c": 1.7}
-    assert bench.open_clock(nodes) == {"xck.r0p": 2.3, "xck.xb.vswf": 2.3249, "vsw": 2.3249,
-                                       "ph5": 1.2, "xbi.xqa1.c": 1.7}
-
-
-@pytest.mark.parametrize("temp, cold", [(-40, True), (27, False)])
-def test_cold_preset_reads_from_the_cold_state(monkeypatch, tmp_path, temp, cold):
-    decks = []
-
-    def fake_run(make_deck, folder, name, klu=True):
-        decks.append(make_deck(".option"))
-        return "freq = 1.25e9\n"
-
-    monkeypatch.setattr(bench, "run", fake_run)
-    base = {"xck.r0p": 2.3, "b0": 2.5}
-    assert bench.ring_frequency("", "", temp, 5, 1.2, tmp_path, base) == 1.25e9
-    assert ("v(xck.r0p)=2.3" in decks[0]) is cold
-    assert "v(b0)=" not in decks[0]
-    assert "Vrampa" not in decks[0]
-    assert ("tran 10p 16n 0 16p\n" in decks[0]) is cold
-    assert ("tran 10p 16n\n" in decks[0]) is not cold
-
-
-def test_cold_preset_needs_the_cold_state(tmp_path):
-    with pytest.raises(ValueError):
-        bench.ring_frequency("", "", -40, 5, 1.2, tmp_path)
-
-def test_cold_start_falls_back_to_the_default_solver(monkeypatch, tmp_path):
-    solvers = []
-
-    def fake_run(make_deck, folder, name, klu=True):
-        solvers.append(klu)
-        if klu:
-            raise RuntimeError("timestep too small")
-        (Path(folder) / "cold_state.raw").write_text(RAW)
-
-    monkeypatch.setattr(bench, "run", fake_run)
-    assert bench.cold_state("", "", tmp_path) == {"xck.r0p": 1.6, "vctrl": 1.2}
-    assert solvers == [True, False]

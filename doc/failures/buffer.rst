@@ -228,42 +228,3 @@ ff lost their operating point with the new ring_bias. Because the two changes we
 and the 75 kohm step showed that the clock's operating point reacts to this
 resistor, the buffer keeps 90 kohm on main and the 80 kohm cell waits on
 branch ``wip-ring-bias-rework-v2``.
-
-80 kohm alone, and its CI run
------------------------------
-
-With main's ring_bias, 80 kohm alone read 1.263 to 1.521 V on the worst npn13G2
-in five of the six ring cases (``signoff sim`` of the ring bench, ss, tt and ff
-at -40 C and ss and ff at 125 C), and the spacing bench kept its operating point
-at tt, ss and ff (0.051, 0.088 and 0.021 ps). It then went into the CI run of
-branch ``int7`` together with the static div45, and that run lost the operating
-point of the bias block's bandgap (``xbi.xqa1``) in the loop bench at ss and in
-the model bench's bias wait at tt. The buffer kept 90 kohm on main until the
-bandgap's operating point was made robust (doc/failures/bias.rst), and the 80
-kohm cell was kept on branch ``int7``, which was later lost with a machine
-(doc/failures/branches.rst).
-
-80 kohm on main
----------------
-
-The 80 kohm cell was then run alone on main's other cells, in the ring,
-spacing, loop and model benches at tt, ss and ff (``signoff sim`` on commit
-91a5524's cells with only ``XRx`` changed and the bias wait's sample runs two
-at a time, run "sim 80k" in the README). Every deck found its operating point.
-The largest collector-emitter voltage on any npn13G2 of the ring bench was
-1.521 V at ss and -40 C (``xck.xp7.xq1``), 1.495 V at tt and 1.482 V at ff,
-both at -40 C, and 1.263 to 1.303 V at 125 C, so ring_hbt_vce is met in every
-case. The spacing bench read 0.051, 0.088 and 0.021 ps at tt, ss and ff, and
-the loop locked at tt (17.24 ps) and ss (25.32 ps). The loop bench at ff and the
-model bench figures are in the README under the same run. The bandgap failure
-of the ``int7`` CI run did not come back with this resistor alone, and the cell
-is on main with the buffer bench's dip run restored.
-
-It did come back in the spacing bench with mismatch. In the clean-clone CI
-run of commit 903500a, samples 2, 4, 5, 6, 7 and 10 of the ten fixed seeds
-lost the first operating point in ``xbi.xqa1`` ("timestep too small", initial
-timepoint), against samples 4, 5 and 6 with 90 kohm (CI 44b2fe5). The four
-that ran gave 2.93 to 5.86 ps. The row spacing_mismatch was already missed on
-the buffers' delay spread, and it stays pending; the lost operating points are
-the bandgap's, in the whole clock deck, and still need their own fix
-(doc/failures/bias.rst).

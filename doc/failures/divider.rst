@@ -86,8 +86,7 @@ clock at ss. With it, the loop bench's open-ring preset at tt stopped with
 in ``ip/div45.spice``, with its .ic, until the static divider got a faster
 count gate (attempt 4). Figures are from the divider bench on
 the schematic with estimated wire loads (ff and tt at -40 C; ss at 125 and
--40 C). The cell was kept on branch ``wip-static-div45``, since lost
-(doc/failures/branches.rst).
+-40 C). The cell is on branch ``wip-static-div45``.
 
 Node and device behind the TSPC overvoltage
 -------------------------------------------
@@ -197,35 +196,6 @@ first edge on. The lock error over the last 16 cycles rose from 17.1 to
 bench with attempt 4, schematic with estimated wire loads), so the loop at ss
 no longer met its lock row. The divider's first count after the start is the
 likely cause, because the static flops start from the operating point and the
-TSPC cell did not. The cell was kept on branch ``wip-static-div45-v2`` (since lost; it survives
-in commit dde058a) and the
+TSPC cell did not. The cell is kept on branch ``wip-static-div45-v2`` and the
 TSPC cell stays until the loop bench gives the static divider its start
 state.
-
-lv_max, attempts 5 and 6 kept on a branch
------------------------------------------
-
-From the operating point the static flops came up with ``out`` high, so the
-detector's feedback flop raised dn as the transient started, and the 2.8 ns
-pulse pulled vctrl down by 130 mV before the first reference edge. That, not a
-miscount, was the growth of the phase error above. Attempt 5 gives the cell a
-start state with ``out`` low (a .ic on its slave nodes, which a bench's own .ic
-overrides), and attempt 6 raises the load on the count gate's output from 6 to
-12 fF, because the new start state let that node reach 1.322 V in the divider
-bench at ff and -40 C. With both, the divider bench read at most 1.315 V at
-every corner, and the ring bench read 1.226 to 1.304 V in the five of its six
-corner and temperature cases that finished in the CI run of commit 29352aa on
-branch ``int7`` (the run at ss and 125 C was stopped by the machine running out
-of memory, doc/failures/ring.rst). The loop locked at tt (18.7 ps) and ss (20.5 ps) with attempt 5
-and the 90 kohm phase buffer (``signoff sim`` of the loop bench).
-
-In the CI run of branch ``int7``, which also held the phase buffer at 80 kohm,
-the loop bench at ss and the model bench's bias wait at tt lost their operating
-point in the bandgap of the bias block (``xbi.xqa1``), so the branch was not
-merged and main keeps the TSPC cell. The bias-wait failure comes from the new
-start state: the held run starts with every rail at zero, where a .ic of 1.1 V
-on the divider's slave nodes leaves no operating point. Dropping the cells'
-.ic lines from that run fixed it on branch ``wip-ring-bias-rework-v3``. The
-cells were on branch ``int7``, which was lost with a machine together with
-attempts 5 and 6; attempt 4 survives in commit dde058a
-(doc/failures/branches.rst).

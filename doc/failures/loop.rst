@@ -136,11 +136,11 @@ machine with a load average of 13 (ff probe and loop decks cut short, run by
 hand). A bench run with the default solver had spent 29 minutes in the 227 ns
 loop, 18 of them on the CPU, when it was stopped, which put the whole bench
 near its 90 minutes. The probe and the loop now keep KLU below 0 C as well,
-as at the warm corners. The cold start of the open clock keeps the
+as at the warm corners. The 60 ns cold start of the open clock keeps the
 default solver.
 
-Lock at ff, attempt 1: phase error held near 165 ps
----------------------------------------------------
+Phase error held at ff (not fixed)
+----------------------------------
 
 The first complete run at ff and -40 C (``signoff sim`` of the loop bench,
 schematic with estimated wire loads) found band 5 at 1.1638 V and 539 MHz/V,
@@ -152,9 +152,6 @@ therefore slowing down, and the loop tracked that ramp with a steady phase
 error. At a pump gain near 170 uA the ramp needs about 3.4 uA of net pump
 current into the 35 pF filter, which is what 160 ps of phase error gives.
 
-Lock at ff, attempt 2: thermal nodes left free
-----------------------------------------------
-
 The ``.ic`` from the open clock pinned every thermal node at its 60 ns value
 (9.17 K of self-heating in each ring tail, ``xqt``), so heating after the start
 was suspected first. Thermal nodes (``.t`` of each npn13G2 and ``.dt`` of each
@@ -162,210 +159,11 @@ resistor) are now left out of the ``.ic`` and solved by the operating point, as
 at the warm corners. The second run gave the same errors to within 0.2 ps
 (lock_err_ps 180.40) and the same vctrl ramp, so heating is not the cause.
 
-Lock at ff, attempt 3: slow bias nodes left free
-------------------------------------------------
-
-A drift that lasts 200 ns at a near-constant rate needs a node with a time
-constant of a microsecond or more. The self-biased inputs of the phase buffers
-and cml2cmos settle in about 6 ns (50 kohm and 0.1 pF), so they were ruled
-out. The ring bias filters its swing reference (``vswf``) and its tail
-reference (``ibf``) through 260 kohm and 4 pF, bypassed only while fast is
-high, and the plates of the open band capacitors are held only by the
-subthreshold current of their pull-up devices. The ``.ic`` pinned all of them
-at their values 52 ns after the bypass fell, when they had not settled, and
-each then relaxed through the whole loop. These nodes are now left out of the
-``.ic``, so the operating point puts them at their DC values, as at the warm
-corners.
-
-Attempts 3 to 5 were made on a branch with the reworked ring bias (filtered
-fixed part of the tail current with a precharge of its filter output ``fixf``,
-and the swing reference filtered after its follower, in ``refl``), which is
-not on main (``doc/failures/bias.rst``). Their figures come from that cell,
-and the bench's list of slow nodes first named its three filter outputs
-(``refl``, ``ibf`` and ``fixf``). On main's cell it left ``vswf`` pinned (see
-attempt 6).
-
-The first run with this change and the reworked cell was stopped in its
-preset, because the ring had become much slower. Band 4 at 1.2 V read
-0.688 GHz, against 1.408 GHz in a loop bench run at ff with main's ring bias,
-and the search went down to band 0 at 1.236 GHz. A copy of that preset deck
-(band 4, 1.2 V, 40 ns, hand run at ff and -40 C) showed the cause. When the
-bypass fell at 8 ns, ``fixf`` was still being pulled down from where the
-supply ramp had carried it and ended 350 mV above its diode node, and ``refl``
-was 150 mV below its source, because the ramp pulls ``vsw`` down by about
-90 mV through the swing follower and the bias brings it back with a time
-constant near 16 ns. The 1 us filters then held both errors, and the ring ran
-at 0.688 GHz at 14 ns and 0.692 GHz at 34 ns.
-
-Lock at ff, attempt 4: bypass held as in the ring bench (not met)
------------------------------------------------------------------
-
-The cold open clock now holds the filter bypass and the divider's latch offset
-until 48 ns, 46 ns after its 2 ns ramp, and kicks the ring at 49 ns, so each
-preset point reads its three periods from 54 ns in a 65 ns run. The clock's
-state is taken at 100 ns. With the reworked cell, every filter output was then
-within 3.4 mV of its source (the switches' charge), and the ring was already
-running without a kick. The slow nodes of attempt 3 stay out of the ``.ic``.
-
-In the run at ff and -40 C with the reworked cell (``signoff sim`` of the loop
-bench, schematic with estimated wire loads) band 4 at 1.2 V read 1.334 GHz,
-and the preset chose band 5 at 1.2807 V with 596 MHz/V. The drift of attempts
-1 and 2 was gone. Over the last 48 ns vctrl stayed within 0.5 mV of 1.3033 V,
-and the phase error fell steadily to 0.5 ps at 204 ns and -3.5 ps at 220 ns.
-The loop still missed its limit (lock_err_ps 341.37, settle_ns 144.0),
-because it had to make up a large excursion first. The ring in the loop ran
-at 1.25 GHz only at 1.3033 V, 23 mV above the preset, which is about 13 MHz
-(1%) slow at the preset voltage. With the 0.5 ns step that made the phase
-error grow to 1242 ps in the third reference cycle, and it stayed above 100 ps
-until 144 ns after the first reference edge, while the judged window starts
-near 100 ns. The run took 48 minutes under load (presets 6 minutes each,
-closed loop 18 minutes).
-
-Hand runs of the run's last preset deck (band 5 at 1.2963 V, ff and -40 C,
-reworked cell) account for most of the offset. The deck read 1.25927 GHz. With
-the loop's 16 ps step limit it read 1.25517 GHz (0.33% slower, not the 0.1%
-found at tt), and with the bypass held to the end of the run 1.25164 GHz (0.6%
-slower), because the loop starts from the operating point, where the filter
-outputs sit at their DC values, while the preset reads the ring 6 to 17 ns
-after the bypass falls. Together that is about 11.7 of the 13.5 MHz.
-
-Lock at ff, attempt 5: preset read with the bypass held
--------------------------------------------------------
-
-Below 0 C each preset point now reads the ring with the bypass still held and
-at the loop's 16 ps step limit. The warm decks are unchanged. In a hand run of
-the last preset deck with both changes (band 5 at 1.2963 V, ff and -40 C,
-reworked cell) the ring read 1.24743 GHz, which puts the preset at 1.3006 V
-with the gain of attempt 4, 2.7 mV from the loop's lock voltage. The bench's
-steps after the preset were then run by hand from that preset, with the pump
-and filter figures of attempt 4 (``bench/loop.py`` with its preset and pump
-steps replaced, ff and -40 C, schematic with estimated wire loads). The phase
-error peaked at 994 ps, crossed zero near 100 ns and stayed inside 74 ps from
-there, so lock_err_ps was 74.28 and settle_ns 88.0, with freq_ghz 1.25088.
-
-Lock at ff, attempt 6: main's ring bias
----------------------------------------
-
-Main's ring bias has two 1 us filters, and its ``refl`` is the output of the
-follower after ``vswf``, which tracks ``vswf`` within nanoseconds. The list of
-slow nodes now names ``vswf`` and ``ibf``, checked against
-``ip/ring_bias.spice``, and the band capacitor plates (``c0p`` to ``c2n`` of
-each ``ring_stage``).
-
-The first whole bench run with this list at ff and -40 C (``signoff sim`` of
-the loop bench, schematic with estimated wire loads) found band 5 at 1.2530 V
-with 539 MHz/V (band 4 at 1.2 V read 1.35429 GHz), and 103.04 and 102.86 uA of
-pump current. It then stopped in the cold start of the open clock, before the
-probe. That run lost its time step at every gmin, the last at 1.95 ns, near
-the end of the supply ramp (``xck.xc.xqn4`` named, 50 ps step limit, default
-solver). A hand run of the same deck with KLU and gmin 1e-12 lost it at
-1.74 ns (``xck.xb.xqr``). The preset runs, which hold the same ramp at the
-loop's 16 ps step limit, had all converged, so the cold start now runs at
-16 ps as well. In the second run it converged at the first gmin and took
-6 minutes under load.
-
-The state that run wrote still held both filter outputs. The kit's
-``cap_cmim`` places 55 mohm between its terminal and the capacitor, and the
-inner nodes of the filter capacitors (``xcfs.1`` and ``xcfi.1``) were pinned,
-so the operating point kept ``vswf`` at its 100 ns value, 1.85 mV above
-``vsw``, and ``ibf`` 0.53 mV below ``ib``. Those two inner nodes were then
-left free as well. The run was stopped in its probe. Because the list of slow nodes
-changes neither the preset nor the open clock's state, the rest of the bench
-was run by hand from that run's four preset frequencies and open-clock state
-(``bench/loop.py`` with its preset and cold-start runs replaced by their
-results, ff and -40 C, schematic with estimated wire loads). Its pump,
-probe and closed-loop decks are the ones the whole bench writes.
-
-The loop missed again (lock_err_ps 310.32, settle_ns 176.0, init_err_ps
-510.9, freq_ghz 1.25300 in the judged window). Nothing drifted, but the ring in
-the loop was slow at the preset. The phase error grew to 543 ps in the first
-two cycles and then fell steadily to 32 ps at 217 ns, without overshoot,
-while vctrl climbed from the preset 1.2530 V to 1.2912 V at 88 ns and came back
-to 1.2845 V at 224 ns. Over 80 to 96 ns the ring ran at 1.25449 GHz with vctrl
-near 1.2912 V, where the preset's gain puts 1.2705 GHz, so the loop's ring is
-about 16 MHz (1.3%) slower than the preset reads it. This is the offset of
-attempt 4, and holding the bypass in the preset did not remove it with main's
-cell. The loop corrects it only through C1 at a unity gain of 3.52 MHz, which
-takes longer than the 100 ns before the judged window.
-
-Two causes were found. The open ring still slows after the preset reads it. A
-hand run of the preset deck at 1.2530 V with the bypass held to 150 ns (band
-5, ff and -40 C) read 1.24983 GHz from 54 ns, 1.24615 GHz from 90 ns and
-1.24528 GHz from 145 ns, while vsw fell 0.58 mV and ib 0.28 mV, which is 0.36%
-of the offset. The rest comes from the filter outputs. The operating point of
-the closed loop put ``vswf`` 2.1 mV below ``vsw`` (2.32277 V against
-2.32487 V) and ``ibf`` 0.8 mV below ``ib`` (0.8767 V against 0.8775 V),
-because leakage at those nodes, of which the 1 Gohm ``rshunt`` alone gives
-0.6 and 0.2 mV, flows through the 260 kohm resistors. The preset, with the bypass held, reads
-the ring with both outputs at their sources. The warm corners do not see this,
-because there the preset also starts from the operating point with the bypass
-open.
-
-Lock at ff, attempt 7: filter outputs started at their sources
---------------------------------------------------------------
-
-Below 0 C the loop's ``.ic`` now sets ``vswf`` and ``xcfs.1`` to the open
-clock's ``vsw``, and ``ibf`` and ``xcfi.1`` to its ``ib_ring``, so the loop
-starts with the filter outputs where the preset read them. From there they
-relax by 2.1 and 0.8 mV with the filters' 1 us time constant, a fifth of
-that over the 226 ns run, which the loop tracks. The band capacitor
-plates stay free. The warm decks are unchanged.
-
-Run from the preset and open-clock state of attempt 6 in the same way (ff and
--40 C, schematic with estimated wire loads), the loop locked. The phase error
-fell from 511 ps without overshoot, stayed under 100 ps from 72 ns and
-settled between 3 and 13 ps, so lock_err_ps was 28.52 (settle_ns 72.0,
-freq_ghz 1.25028, spur_dbc -47.29, pj_pp_ps 4.32, late_count 0). The slow
-rise from 3 to 13 ps over the last 80 ns is most likely the filter outputs
-relaxing. The model on the same step gave agree_pct 6.1. The probe and closed
-loop took 20 minutes under load and the model 7 minutes. The whole bench with
-this change then ran at ff (``signoff sim`` of the loop bench on commit
-8f5a110 with this script, schematic with estimated wire loads): lock_err_ps
-26.89, settle_ns 72.0, spur_dbc -47.96, pj_pp_ps 4.31, freq_ghz 1.25032,
-late_count 0, vce_max_v 1.3893 and agree_pct 6.1, so the lock and agreement
-rows are met at ff.
-
-Lock at ff, attempt 8: one cold start for the preset and the loop
------------------------------------------------------------------
-
-To shorten CI (``doc/failures/ci.rst``), the bench below 0 C now ramps the open
-clock once, in band 4 at 1.2 V, and takes its state at 100 ns. Each preset
-reading starts from that state on full rails, with the band and bypass
-shifters, the band plates and the thermal nodes left to the operating point
-and the filter outputs at their sources, and reads three periods after 5 ns
-of a 16 ns run. A 20 ns run from the same state then settles the clock at the
-preset band and control voltage, and its state starts the probe and the loop.
-
-The first run (``signoff sim`` of the loop bench at ff, schematic with
-estimated wire loads) found band 5 at 1.2618 V with 537 MHz/V (band 4 at
-1.2 V read 1.34961 GHz) and missed the lock row. The settled clock's state had
-been taken at a fixed 20 ns, where the feedback happened to be high, so the
-detector's dn flop came up set at the operating point. Its current pulled
-vctrl from 1.262 to 0.932 V before the first reference edge at 8 ns, the phase
-error grew from 531 to 1300 ps, and it stayed above 100 ps until 112 ns
-(lock_err_ps 203.94). The state is now taken 1 ns after the last falling
-feedback edge in the run's last 9 ns. In the second run (same bench and
-corner) the state was taken at 17.26 ns, the first feedback edge came at
-2.31 ns, and the phase error fell from 514 ps, undershot to -53.6 ps at 114 ns
-and came back to -7.1 ps by the end: lock_err_ps 53.61, settle_ns 48.0,
-spur_dbc -48.07, pj_pp_ps 3.76, freq_ghz 1.24962, power_mw 63.62, late_count 0,
-vce_max_v 1.3888 and agree_pct 3.7. The whole bench took 60 minutes against
-about 85 before, beside three to seven other runs.
-
-The cold start now runs with KLU first. On the deck of the second run it
-converged in 12.3 minutes against about 17 with the default solver, and
-``vsw``, ``ib_ring``, ``vswf`` and ``ibf`` in its state were within 5 uV of
-the default solver's (a hand run of that run's cold-start deck). The ring's phase in the state differs, which the
-quiet point and the probe take up.
-
-The cold state is now taken at 70 ns. In a hand run of the cold start at ff
-(100 ns, default solver) the bypass release at 48 ns kicked vsw by 2.6 mV,
-and by 70 ns vsw and ib_ring were back within 0.02 mV of their values at
-100 ns. The whole bench then ran at ff on commit 6ee7f3c, with KLU and the
-70 ns state (``signoff sim``, schematic with estimated wire loads): band 5
-at 1.2622 V, lock_err_ps 57.69, settle_ns 48.0, spur_dbc -47.75, pj_pp_ps
-3.59, vce_max_v 1.3888, late_count 0 and agree_pct 3.9. Its cold start took
-7 minutes with little else running.
+This is not fixed. The open clock's state is taken with the ring at rest,
+and the loop's ring starts from it with a kick at 50 ps. The self-biased inputs
+of the phase buffers and cml2cmos then settle with a full swing on them
+for the whole run, which is the likely drift. The next step is to kick the open
+clock at 9 ns and take its state with the ring running at the preset vctrl.
 
 Filter re-sized for the pump's gain
 -----------------------------------

@@ -205,7 +205,7 @@ bias testbench), short of 150 MHz. With the 40 ns wait the table run is 244 ns a
 harmonic start 80 ns. On a shared machine, where each run got about 55 % of a core, the table
 run took 39 minutes at ss and 125 C and 54 minutes at ff and -40 C, and the ff run was stopped
 at the bench's 60-minute limit during the harmonic start. That is roughly 22 and 30 minutes of
-one core for the table, over the 15-minute aim. The table run writes about 0.22 GB of node
+one core for the table, over the 15-minute aim. The table run writes about 1.1 GB of node
 voltages for the Vce and terminal-voltage scans.
 
 Voltage maxima rounded into the limit
@@ -215,18 +215,3 @@ The ring bench's post script printed vce_max_v and lv_max_v to three places, so 
 crossing run at ff devices, 125 C and 2.375 V that reached 1.32024 V across an lv
 device printed 1.320 V and would have met the 1.32 V row (``bench/crossings.py``,
 doc/crossings.rst). Both figures are now printed to four places.
-
-Ring bench out of memory in CI
-------------------------------
-
-The CI run of branch ``int7`` lost the ring bench at ss and 125 C, because the
-kernel stopped its ngspice for want of memory while the six ring runs were near
-their ends (4.1 GB each on a 23 GB machine). ``.save allv`` also kept the
-compact models' internal nodes, 5791 of the 6922 saved vectors, which the post
-script never reads. The bench now saves ``allv nointernals``. The table file
-fell from 1.36 GB to 0.22 GB and a run holds about 0.4 GB. The figures did not
-move. At ss and 125 C the bench printed every band frequency, the overlap, the
-shortest pulse, the start ratio and vce_max_v to the same digit as a run that
-saved every node (``signoff sim`` of the ring bench on the cells of branch
-``int7`` with the change, and on main's cells with the 80 kohm phase buffer
-without it; the two differ only in div45, whose lv_max_v differs).

@@ -29,58 +29,51 @@ says. The Run column names the run that made each figure:
 
 | Run | What it is |
 |---|---|
-| CI 44b2fe5 | `signoff run signoff/pirlane.toml` of commit 44b2fe5 in a clean clone with an empty HOME; the pump and logic benches are unchanged since, and its spacing run with mismatch had the earlier 90 kohm phase buffer |
-| CI 903500a | `.ci/run` of commit 903500a in a clean clone with an empty HOME, beside other runs for its first hour |
-| sim 80k | `signoff sim` of the ring, spacing, loop and model benches at tt, ss and ff on commit 91a5524 with the 80 kohm phase buffer and the bias-wait change of the commit that landed them, whose cells equal the present ones; the ring and pump benches and the loop and model benches' warm steps are unchanged since |
-| sim fast | `signoff sim` of one bench at one corner each, beside other runs, with the faster benches of `doc/failures/ci.rst`: the spacing bench at tt, ss and ff (commit 989294e, before it stopped at a first failed run), the model bench at tt (commit 03d343a) and ff (its cold start, with the bias wait still after the band table), and the loop bench at ff (commit 563939f, whose cold state was taken at 100 ns with the default solver; the present bench, at 70 ns with KLU, gave 57.7 ps, -47.75 dBc and 3.9 % at ff on commit 6ee7f3c) |
-| model tt | `bench/model.py` by hand at tt on commit 2b1f23d (the jitter estimate's split by source) |
+| CI 44b2fe5 | `signoff run signoff/pirlane.toml` of commit 44b2fe5 in a clean clone with an empty HOME; the ring, pump and logic benches are unchanged since |
+| sim 74a26c0 | `signoff sim` of one bench at one corner on commit 74a26c0, whose cells and benches equal the present ones for that bench |
+| loop ff, sim 2b1f23d | `signoff sim` of the loop bench (with its cold start below 0 C and the agreement run) and of the spacing bench at ff, on the cells and benches of commit 2b1f23d |
+| model tt | `bench/model.py` by hand at tt on commit 2b1f23d |
+| model ss, model ff | `bench/model.py` by hand at ss and ff on the present fit and cells (at ss the ring noise run still on KLU); at ff the cold lock, relock and jitter figures come from reruns with the two model fixes named below |
+| agree | `model/agree.py` by hand on the loop bench's runs at tt (CI 44b2fe5) and ss |
 
 The ring rows give -40 / 125 C at each process corner. Bold figures miss their limit and stand
 in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| Lock error over the last 16 cycles | 100 ps | 17.2 ps | 25.3 ps | 53.6 ps | schematic | sim 80k (tt, ss), sim fast (ff) |
-| Reference spur | -32 dBc | -42.8 dBc | -51.8 dBc | -48.1 dBc | schematic | sim 80k (tt, ss), sim fast (ff) |
-| Power, mode 1 | 60 mW | 50.6 mW | | | schematic | sim 80k |
-| Largest npn13G2 Vce in the loop | 1.6 V | 1.31 V | 1.25 V | 1.39 V | schematic | sim 80k (tt, ss), sim fast (ff) |
-| late raised after settling | 0 cycles | 0 | 0 | 0 | schematic | sim 80k (tt, ss), sim fast (ff) |
-| Period jitter, peak to peak (stretch) | 5 ps | 3.50 ps | 2.55 ps | 3.76 ps | schematic | sim 80k (tt, ss), sim fast (ff) |
-| Model against transistors, phase step | 20 % | 4.3 % | 9.7 % | 3.7 % | model and schematic | sim 80k (tt, ss), sim fast (ff) |
-| Lowest band frequency | 0.95 GHz | 0.650 / 0.611 | 0.521 / 0.486 | 0.817 / 0.774 | schematic | sim 80k |
-| Highest band frequency | 1.3 GHz | 2.156 / 1.771 | 1.773 / 1.440 | 2.622 / 2.170 | schematic | sim 80k |
-| Least band overlap | 5 % | 25.0 / 19.7 | 22.0 / 19.2 | 27.3 / 20.9 | schematic | sim 80k |
-| Shortest pulse in the band walk | 250 ps | **227.2** / 283.6 | **240.8** / 341.3 | **194.1** / **234.4** | schematic | sim 80k |
-| Harmonic start, ratio to the fundamental | 0.97 to 1.03 | 0.996 / 1.005 | 0.995 / 1.007 | 0.998 / 1.004 | schematic | sim 80k |
-| Largest npn13G2 Vce in the ring bench | 1.6 V | 1.495 / 1.278 | 1.521 / 1.303 | 1.482 / 1.263 | schematic | sim 80k |
-| Largest voltage on an lv device in the ring bench | 1.32 V | **1.488** / **1.413** | **1.435** / **1.371** | **1.535** / **1.458** | schematic | sim 80k |
-| Phase spacing error at 1.25 GHz | 7 ps | 0.051 ps | 0.088 ps | 0.022 ps | schematic | sim fast |
-| Phase spacing error with mismatch, mean + 3 sigma | 7 ps | **6 of 10 samples lost their operating point** (4 gave 2.93 to 5.86 ps) | | | schematic | CI 903500a |
+| Lock error over the last 16 cycles | 100 ps | 17.1 ps | 26.2 ps | **180.4 ps** | schematic | CI 44b2fe5, sim 74a26c0, loop ff |
+| Reference spur | -32 dBc | -42.8 dBc | -51.8 dBc | -37.4 dBc | schematic | as above |
+| Power, mode 1 | 60 mW | 50.5 mW | | | schematic | CI 44b2fe5 |
+| Largest npn13G2 Vce in the loop | 1.6 V | 1.41 V | 1.35 V | 1.47 V | schematic | as above |
+| late raised after settling | 0 cycles | 0 | 0 | 0 | schematic | as above |
+| Period jitter, peak to peak (stretch) | 5 ps | 3.53 ps | 2.59 ps | **5.81 ps** | schematic | as above |
+| Model against transistors, phase step | 20 % | 4.3 % | 9.9 % | **34.7 %** | model and schematic | agree, loop ff |
+| Lowest band frequency | 0.95 GHz | 0.649 / 0.612 | 0.520 / 0.475 | 0.817 / 0.775 | schematic | CI 44b2fe5 |
+| Highest band frequency | 1.3 GHz | 2.157 / 1.771 | 1.774 / 1.441 | 2.622 / 2.171 | schematic | CI 44b2fe5 |
+| Least band overlap | 5 % | 25.0 / 19.6 | 22.0 / 19.2 | 27.3 / 20.8 | schematic | CI 44b2fe5 |
+| Shortest pulse in the band walk | 250 ps | **227.2** / 283.6 | **240.7** / 341.5 | **194.0** / **234.3** | schematic | CI 44b2fe5 |
+| Harmonic start, ratio to the fundamental | 0.97 to 1.03 | 0.996 / 1.004 | 0.995 / 1.007 | 0.998 / 1.004 | schematic | CI 44b2fe5 |
+| Largest npn13G2 Vce in the ring bench | 1.6 V | 1.587 / 1.376 | **1.610** / 1.401 | 1.572 / 1.359 | schematic | CI 44b2fe5 |
+| Largest voltage on an lv device in the ring bench | 1.32 V | **1.488** / **1.413** | **1.435** / **1.371** | **1.535** / **1.459** | schematic | CI 44b2fe5 |
+| Phase spacing error at 1.25 GHz | 7 ps | 0.045 ps | 0.088 ps | 0.021 ps | schematic | sim 74a26c0 (tt, ss), sim 2b1f23d (ff) |
+| Phase spacing error with mismatch, mean + 3 sigma | 7 ps | **3 of 10 samples lost their operating point** | | | schematic | CI 44b2fe5 |
 | Static phase error, worst of 0.7, 1.2 and 1.7 V | 60 ps | -3.6 ps | 11.5 ps | -4.2 ps | schematic | CI 44b2fe5 |
 | Static phase error with mismatch, mean -+ 3 sigma | 60 ps | -51.2 to +36.9 ps | | | schematic | CI 44b2fe5 |
-| Unity-gain frequency, least over bands and modes | 3 MHz | 5.05 MHz | 4.78 MHz | 5.21 MHz | model | sim fast (tt, ff), sim 80k (ss) |
-| Unity-gain frequency, greatest over bands and modes | 10 MHz | 6.21 MHz | 6.90 MHz | 6.21 MHz | model | sim fast (tt, ff), sim 80k (ss) |
-| Phase margin, least over bands and modes | 55 deg | 61.4 deg | 58.0 deg | 61.3 deg | model | sim fast (tt, ff), sim 80k (ss) |
-| Cold lock, worse mode | 6 us | 3.89 us | 4.43 us | 4.43 us | model | sim fast (tt, ff), sim 80k (ss) |
-| Mode-change relock, worse direction | 4 us | 2.70 us | 3.25 us | 3.25 us | model | sim fast (tt, ff), sim 80k (ss) |
-| Random jitter, 100 kHz to 62.5 MHz (estimate) | 4 ps | **6.15 ps** | **6.75 ps** | **5.42 ps** | model | sim fast (tt, ff), sim 80k (ss) |
+| Unity-gain frequency, least over bands and modes | 3 MHz | 5.06 MHz | 4.78 MHz | 5.21 MHz | model | model tt, model ss, model ff |
+| Unity-gain frequency, greatest over bands and modes | 10 MHz | 6.22 MHz | 6.91 MHz | 6.23 MHz | model | as above |
+| Phase margin, least over bands and modes | 55 deg | 61.4 deg | 57.9 deg | 61.3 deg | model | as above |
+| Cold lock, worse mode | 6 us | 3.89 us | 4.43 us | 4.43 us | model | as above |
+| Mode-change relock, worse direction | 4 us | 2.70 us | 3.24 us | 3.25 us | model | as above |
+| Random jitter, 100 kHz to 62.5 MHz (estimate) | 4 ps | **6.14 ps** | **6.76 ps** | **5.43 ps** | model | as above |
 | Logic bench failures | 0 | 0 | | | model and RTL | CI 44b2fe5 |
 
-Below 0 C the powered clock has no operating point, so the loop bench at ff ramps the open clock
-once from zero rails behind a powered bias, with the filter bypass held, and starts every preset
-reading and the closed loop's clock state from that state, with the ring bias filter outputs at
-their sources. The clock state is taken just after a falling feedback edge, so that the detector
-starts quiet (`doc/failures/loop.rst`, attempt 8). The model bench's figures at ff for cold lock and relock and its jitter estimate
+The loop at ff starts from a cold clock (its rails ramp from zero behind a powered bias), holds
+frequency, and keeps a phase error near 165 to 180 ps while vctrl creeps up, so the lock row is
+missed there. The model bench's figures at ff for cold lock and relock and its jitter estimate
 come from runs with the reference's first edge 1 ns into the run and the ring noise run on the
-default solver, both now in the model. A reworked ring_bias brought the model bench's jitter
-estimate to 3.30 ps at tt (`signoff sim` of the model bench on branch wip-ring-bias-rework-v3), but
-the spacing bench at ff did not yet read it after its cold rail ramp and the other corners had
-not run with it (`doc/failures/bias.rst`). The phase buffer's 80 kohm base resistor is on main and
-holds every npn13G2 of the ring bench to 1.521 V at most (ss and -40 C, sim 80k). The static div45
-with its start state met lv_max in the ring bench, but the CI run of branch int7 that held it lost
-the bandgap's operating point in two benches. Branches int7 and wip-ring-bias-rework-v3 were lost
-with a machine; the reworked ring_bias and attempt 4 of the static divider survive in commit
-dde058a of main's history (`doc/failures/branches.rst`).
+default solver, both now in the model. A reworked ring_bias brought the jitter estimate to 2.71 ps
+at tt in a hand run, but the sign-off benches lost their operating point at ss and ff with it, so
+it waits on a branch (`doc/failures/bias.rst`).
 
 At tt the loop bench's preset found band 2 at 1.076 V with a ring gain of 537 MHz/V and a pump
 current of 93 uA. The model bench fits the pump's small-signal gain near zero offset at 173 uA,
@@ -95,18 +88,6 @@ device noise from `.noise` at points of the cycle. Most of the 6.14 ps at tt com
 replica and vbp amplifier of ring_bias (5.72 ps; ring 1.31, vsw and tail reference 1.75, pump and
 R1 0.41, reference 0.02; model tt). The phase-noise plot (`doc/plots/phase_noise.png`) comes from `make
 noise` at tt before the filter was re-sized, which gave 4.92 ps in total.
-
-Three faults are planted in a copy of the project, each a patch that a designer could have made,
-and each must turn a met row into a missed one. `signoff run` plants the first two in CI. The
-filter fault is planted only by `signoff run --release`: it reruns the model bench at all three
-corners after every other check, and in the CI run of commit 91a5524 that took CI past its limit
-of 7200 s. Its figures below come from hand runs.
-
-| Fault | Patch | Caught by | Run |
-|---|---|---|---|
-| The band search keeps the bracketing band farther from its target count | `tests/faults/logic_far_band.patch` | logic bench failures | caught in CI 32c2cb5 |
-| The pump's dn sink at half its current | `tests/faults/cp_dn_half.patch` | static phase error | caught in CI 32c2cb5 |
-| C1 of the filter at a tenth of its value | `tests/faults/lpf_c1_tenth.patch` | phase margin | 15.5 deg at tt, 17.3 deg at ss and 12.4 deg at ff (model bench, `signoff sim` on a patched copy of 32c2cb5) |
 
 Every block's shortest bench was also run once at the corner crossings (slow and cold, fast and
 hot at both supplies, passives against transistors); `doc/crossings.rst` has the results.
@@ -150,16 +131,11 @@ SIGNOFF OPEN means that every failure is on the pending list. The logic and the 
 Icarus Verilog, Verilator and OpenVAF. Python packages (numpy, matplotlib, pytest) are installed
 from PyPI into `build/venv` by `make venv`.
 
-CI (`.ci/run`) builds the environment and runs `make check`. On an 8-core machine the CI run of
-commit 32c2cb5 took 5361 s (89 minutes), far over the 30 minutes that CI aims at. The CI runs of
-commits 91a5524 and a16442f were stopped at the limit of 7200 s, and the filter fault has since
-been planted only at a release. The loop and model benches now reuse one cold start at ff, the
-spacing bench trims and records faster and stops at its first failed run, and the logic bench and
-the tests run beside other work (`doc/failures/ci.rst`). The CI run of commit 8b24b7d, which held
-most of these changes, had started the loop and model benches only 77 minutes into its spec
-check, and it was stopped at 96 minutes because it could no longer end within 7200 s. Estimated
-from their wall times, the check's runs need about 900 CPU minutes, near two hours on eight cores,
-so CI will not pass until the ring, model, loop and spacing benches cost about a third less.
+CI (`.ci/run`) builds the environment and runs `make check`. On an 8-core machine CI 44b2fe5
+took about 90 minutes, far over the 30 minutes that CI aims at: the ring bench takes 20 to 35
+minutes a corner and temperature, the model bench 35 to 55 minutes a corner (longest at ff,
+where its band runs start from a 20 ns rail ramp), the loop bench 15 to 35 minutes a corner, and
+the spacing and pump benches run 10 mismatch samples each.
 
 ## Layout of the repository
 
