@@ -2,6 +2,12 @@
 
 PYTHON := build/venv/bin/python
 CORNER ?= tt
+CORNERS := tt ss ff
+
+# refuse an unknown corner before any target runs
+ifeq ($(filter $(CORNER),$(CORNERS)),)
+$(error unknown corner '$(CORNER)': expected one of $(CORNERS))
+endif
 
 .PHONY: all venv sizing test lock plots logic-lint logic-reset logic model band-hold params noise startup signoff check clean
 

@@ -467,6 +467,7 @@ def main():
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", "build/work/loop"))
     parser.add_argument("--cycles", type=int, default=CYCLES)
     args = parser.parse_args()
+    spice.require(args.corner)
     folder = Path(args.work).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header, cells, vddl, temp = corner_inputs(args.corner)

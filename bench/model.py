@@ -15,6 +15,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from pirlane import spice  # noqa: E402
 
 F_REF = 125e6
 T_REF = 1 / F_REF
@@ -119,6 +120,7 @@ def main():
                         help="also fit the band tables at both temperature ends and check that "
                              "a band chosen at one end holds lock at the other")
     args = parser.parse_args()
+    spice.require(args.corner)
     folder = Path(args.work).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     failures = []

@@ -288,3 +288,120 @@ Review of the first blocks
      - Benches run through ``signoff sim`` and ``signoff run``. The kit runner
        keeps what the device sweeps and ``make lock`` need.
      - The benches' declarations in the sign-off configuration.
+
+Review of the closed loop
+-------------------------
+
+The closed loop at tt, the logic, the model, the noise estimate and the corners
+were read and run beside a clean-clone CI run of commit 32c2cb5. Every case
+below is still open unless its Fix column says otherwise. The issue "Sign-off
+inside 45 minutes of CI" takes C1, C3, C4, C7, C11, C14, C15 and C16, and the
+issue "The circuit repairs of the closed-loop review" takes the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - Serious
+     - CI takes 89 to 94 minutes, and the next submission passed the
+       two-hour limit on every try.
+     - Open. The faster cold start, trim and logic workers of that
+       submission were taken back, because its loop bench at ff alone ran for
+       about 85 minutes in CI. Each bench's minutes key is still above twice
+       its budget.
+     - CI wall time and each bench's longest run in the README.
+   * - C2
+     - Serious
+     - Random jitter 6.1 ps at tt against 4 ps, mostly from ring_bias.
+     - Open (circuit repairs issue).
+     - Row random_jitter.
+   * - C3
+     - Serious
+     - Lock at ff missed while ring_bias's filter nodes settle.
+     - Open. Attempt 8 of ``doc/failures/loop.rst`` locked at ff but took the
+       bench far past its budget.
+     - Row lock at ff; the start-up bench.
+   * - C4
+     - Serious
+     - Spacing samples with mismatch lose their operating point.
+     - Open.
+     - Row spacing_mismatch with every sample read.
+   * - C5
+     - Serious
+     - The band walk makes codes that the logic never makes, and misses
+       make-before-break hazards.
+     - Open (circuit repairs issue).
+     - Row no_runt; logic bench check.
+   * - C6
+     - Serious
+     - phbuf delay sigma 1.45 ps against 1.0 ps.
+     - Open (circuit repairs issue).
+     - Buffer sigma over ten seeds; row spacing_mismatch.
+   * - C7
+     - Minor
+     - The pump-gain span, the lock checker's window and the park resistance
+       are fixed figures in the model, and model/params_tt.json comes from a
+       hand run.
+     - Open.
+     - A project row on the difference from the committed parameters.
+   * - C8
+     - Minor
+     - Mode synchroniser and the pin's last value reset to different values.
+     - Open (circuit repairs issue).
+     - Icarus reset test with the pin high and low.
+   * - C9
+     - Serious
+     - Static phase error with mismatch near its limit, from unequal up and
+       dn paths.
+     - Open (circuit repairs issue).
+     - Row static_pe_mismatch.
+   * - C10
+     - Minor
+     - The pump's source nodes jump 124 to 279 mV an edge, and its gain is
+       1.6 to 1.9 times Icp.
+     - Open (circuit repairs issue).
+     - Pump bench.
+   * - C11
+     - Minor
+     - The dead-zone sweep predates the present sizes and runs at 1.2 V only.
+     - Open.
+     - Recorded run; the pump bench's least gain within 20 ps.
+   * - C12
+     - Minor
+     - The 0.4 % offset case would pass a 32-cycle late rule.
+     - Open (circuit repairs issue).
+     - Logic bench.
+   * - C13
+     - Minor
+     - Search timing differs from the plan, and three cases are missing.
+     - Open (circuit repairs issue).
+     - Logic bench.
+   * - C14
+     - Minor
+     - The filter fault changes seven capacitors and reruns the model bench
+       at three corners.
+     - Open. The fault is planted only at a release.
+     - Faults in CI.
+   * - C15
+     - Minor
+     - Stale constants in the noise plot, the loop model, the loop bench's
+       unity gain and the agreement's anchor.
+     - Open.
+     - Plots and figures from one run.
+   * - C16
+     - Minor
+     - The README and the pending list name a branch.
+     - The README and the pending list now name the commit of main's history
+       that keeps the attempt. The failure notes in ``doc/failures/`` still
+       name branches.
+     - Reading the docs.
+
+Every script that takes a corner also refuses an unknown corner, a missing kit
+or a missing ngspice in one line and exits non-zero, and ``make`` refuses an
+unknown ``CORNER``. ``tests/test_setup.py`` runs the made-up corner nokit.

@@ -282,6 +282,7 @@ def main():
     parser.add_argument("--work", default="build/work/agree")
     parser.add_argument("--step-ps", type=float, help="model step, if not the first error")
     args = parser.parse_args()
+    spice.require(args.corner)
     run = Path(args.run)
 
     # read the transistor run

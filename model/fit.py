@@ -747,6 +747,7 @@ def main():
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", "build/work/fit"))
     parser.add_argument("--save", help="write the fitted parameters to this JSON file")
     args = parser.parse_args()
+    spice.require(args.corner)
     inputs = corner_inputs(args.corner)
     params, _ = fit(inputs, Path(args.work).resolve())
     if args.save:

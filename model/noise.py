@@ -1080,6 +1080,7 @@ def main():
     parser.add_argument("--vctrl", type=float, help="control voltage, with --band")
     parser.add_argument("--json", help="write the figures and arrays to this file")
     args = parser.parse_args()
+    spice.require(args.corner)
     if (args.band is None) != (args.vctrl is None):
         parser.error("give --band and --vctrl together")
 

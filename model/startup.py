@@ -512,6 +512,7 @@ def main():
     parser.add_argument("--fall-us", type=float, default=FAST_FALL_S * 1e6)
     parser.add_argument("--stop-us", type=float, default=STOP_S * 1e6)
     args = parser.parse_args()
+    spice.require(args.corner)
     folder = Path(args.work).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 

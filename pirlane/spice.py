@@ -30,6 +30,21 @@ def corners():
     return {corner["name"]: corner for corner in table["corner"]}
 
 
+def require(corner_name, tools=("ngspice",)):
+    """Stop with one plain line when the corner, the kit or a tool is missing."""
+    import sys
+    names = list(corners())
+    if corner_name not in names:
+        sys.exit(f"unknown corner {corner_name!r}: expected one of {', '.join(names)}")
+    try:
+        kit_root()
+    except RuntimeError as error:
+        sys.exit(f"{error}: expected the IHP SG13G2 kit at $PDK_ROOT/ihp-sg13g2")
+    for tool in tools:
+        if shutil.which(tool) is None:
+            sys.exit(f"{tool} is not on PATH: expected {tool} to run this bench")
+
+
 def header(corner_name, temp=None):
     """Model and parameter lines for one corner, as the sign-off runs use."""
     corner = corners()[corner_name]

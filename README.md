@@ -73,7 +73,7 @@ missed there. The model bench's figures at ff for cold lock and relock and its j
 come from runs with the reference's first edge 1 ns into the run and the ring noise run on the
 default solver, both now in the model. A reworked ring_bias brought the jitter estimate to 2.71 ps
 at tt in a hand run, but the sign-off benches lost their operating point at ss and ff with it, so
-it waits on a branch (`doc/failures/bias.rst`).
+it was kept off main; its cells stay in commit dde058a of main's history (`doc/failures/bias.rst`).
 
 At tt the loop bench's preset found band 2 at 1.076 V with a ring gain of 537 MHz/V and a pump
 current of 93 uA. The model bench fits the pump's small-signal gain near zero offset at 173 uA,
