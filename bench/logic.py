@@ -7,8 +7,10 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 import traceback
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +22,10 @@ import pll_model as model  # noqa: E402
 F_REF = model.F_REF
 T_REF = model.T_REF
 RELEASE_S = 20e-9
+
+# Cases run four at a time, each in its own folder. One at a time, beside the loop and model
+# benches, they had not all finished after 40 minutes in CI.
+WORKERS = 4
 
 BIAS_CYCLES = 150
 SETTLE_CYCLES = 4
@@ -118,11 +124,12 @@ Astim [{' '.join(STIMULI)}] stim
     if re.search(r"unable to open|mismatched xspice", output, re.I):
         raise RuntimeError(f"the logic did not load in {folder}; see case.log")
     events = model.read_events(folder / "case_events.txt")
-    run_case.simulated_s += stop
+    SIMULATED.seconds = getattr(SIMULATED, "seconds", 0.0) + stop
     return events, seconds
 
 
-run_case.simulated_s = 0.0
+# model time simulated by the case that runs in this thread
+SIMULATED = threading.local()
 
 
 def changes(events, name, level):
@@ -526,26 +533,40 @@ def main():
     for name, function in model_cases:
         cases.append((name, lambda f, fn=function: with_params(fn, params, f)))
 
-    failures = 0
-    broken = 0
-    for name, function in cases:
-        if args.only and args.only not in name:
-            continue
-        run_case.simulated_s = 0.0
+    # Build the logic and the ring model once, before the cases share them.
+    try:
+        model.logic_vvp()
+        model.ring_osdi()
+    except (OSError, RuntimeError) as error:
+        print(f"logic bench: the logic or the ring model did not build ({error})", flush=True)
+
+    def attempt(name, function):
+        SIMULATED.seconds = 0.0
         try:
-            checks, seconds, detail = function(work / name)
+            return function(work / name), SIMULATED.seconds, None
         except Exception as error:  # a case that cannot run counts as failed
-            failures += 1
-            broken += 1
             (work / f"{name}.error").parent.mkdir(parents=True, exist_ok=True)
             (work / f"{name}.error").write_text(traceback.format_exc())
-            print(f"case {name}: FAIL (did not run: {error})", flush=True)
-            continue
-        failures += len(checks.failed)
-        verdict = "pass" if not checks.failed else "FAIL " + "; ".join(checks.failed)
-        span = f"{run_case.simulated_s * 1e6:.1f} us, " if run_case.simulated_s else ""
-        print(f"case {name}: {verdict} ({checks.count} checks, {span}{seconds:.0f} s) {detail}",
-              flush=True)
+            return None, 0.0, error
+
+    chosen = [(name, function) for name, function in cases if not args.only or args.only in name]
+    failures = 0
+    broken = 0
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [(name, pool.submit(attempt, name, function)) for name, function in chosen]
+        for name, future in futures:
+            result, simulated, error = future.result()
+            if error is not None:
+                failures += 1
+                broken += 1
+                print(f"case {name}: FAIL (did not run: {error})", flush=True)
+                continue
+            checks, seconds, detail = result
+            failures += len(checks.failed)
+            verdict = "pass" if not checks.failed else "FAIL " + "; ".join(checks.failed)
+            span = f"{simulated * 1e6:.1f} us, " if simulated else ""
+            print(f"case {name}: {verdict} ({checks.count} checks, {span}{seconds:.0f} s) "
+                  f"{detail}", flush=True)
 
     print(f"logic bench: {time.monotonic() - started:.0f} s")
     print(f"failures = {failures}")

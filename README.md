@@ -131,11 +131,12 @@ SIGNOFF OPEN means that every failure is on the pending list. The logic and the 
 Icarus Verilog, Verilator and OpenVAF. Python packages (numpy, matplotlib, pytest) are installed
 from PyPI into `build/venv` by `make venv`.
 
-CI (`.ci/run`) builds the environment and runs `make check`. On an 8-core machine CI 44b2fe5
-took about 90 minutes, far over the 30 minutes that CI aims at: the ring bench takes 20 to 35
-minutes a corner and temperature, the model bench 35 to 55 minutes a corner (longest at ff,
-where its band runs start from a 20 ns rail ramp), the loop bench 15 to 35 minutes a corner, and
-the spacing and pump benches run 10 mismatch samples each.
+CI (`.ci/run`) builds the environment and runs `make check`. The clean-clone CI run of commit
+114eb9f on an 8-core machine used 940 core-minutes and needed 136 minutes for the spec check
+alone, past CI's limit of 120 (`doc/failures/ci.rst`). The ring, spacing, loop and model benches
+are therefore held to twice their budgets by their minutes keys, and the rows of a run that
+overruns stand in `signoff/pending` with the figures last read. The figures above come from the
+runs that the Run column names, not from CI.
 
 ## Layout of the repository
 
