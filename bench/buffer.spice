@@ -1,4 +1,5 @@
 phase buffer and CML to CMOS converter
+.include ../ip/phbuf.spice
 
 * supplies, one pair for each block
 Vpa pa 0 {vdd}

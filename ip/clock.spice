@@ -1,5 +1,6 @@
 * oscillator, phase buffers and feedback divider
 .include ring.spice
+.include phbuf.spice
 .subckt clock vctrl b0 b0b b1 b1b b2 b2b ib_ring vsw fast ib_div ib_buf div5
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 fb vdda vddl vss
 

@@ -653,7 +653,8 @@ def buffer_load(header, cells, folder, freq=F_OUT):
     """
     vdd, vddl = supplies(header)
     body = BUFFER_TOP.format(vdd=vdd, vddl=vddl, vcm=vdd - 0.2, freq=freq)
-    deck = "\n".join(["* phase buffer input admittance", header, cells, body, ".end"])
+    parent = spice.inline(ROOT / "ip" / "phbuf.spice")
+    deck = "\n".join(["* phase buffer input admittance", header, cells, parent, body, ".end"])
     values = spice.figures(run(deck, folder, "buffer", NOISE_OPTIONS))
     if "buffer_g" not in values or not values.get("buffer_c", 0) > 0:
         raise RuntimeError("no phbuf input admittance")

@@ -307,6 +307,8 @@ def held_parents():
     ring = re.sub(r"^(\.subckt|\.ends) ring\b", r"\1 ring_held", ring, flags=re.M)
     clock = (ROOT / "ip" / "clock.spice").read_text()
     clock = re.sub(r"^\.include ring\.spice\s*$", "", clock, flags=re.M)
+    buffer = (ROOT / "ip" / "phbuf.spice").read_text()
+    clock = re.sub(r"^\.include phbuf\.spice\s*$", lambda _: buffer, clock, flags=re.M)
     parts = [(r"^(\.subckt|\.ends) clock\b", r"\1 clock_held"), (r" ring$", " ring_held")]
     for pattern, replacement in parts:
         clock, count = re.subn(pattern, replacement, clock, flags=re.M)
