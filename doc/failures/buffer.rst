@@ -217,7 +217,7 @@ buffer spread (1.5 ps) is the larger part of that figure. The lost operating
 points are a property of the whole clock deck under mismatch and still need
 a fix in the bench's start-up.
 
-80 kohm kept on a branch
+80 kohm kept out of main
 ------------------------
 
 The 80 kohm base resistor went into the clean-clone CI run of commit 9f32a6c
@@ -226,5 +226,5 @@ most on any npn13G2 (ss and -40 C, phbuf ``xq1``) in the five cases that
 converged, but the ring bench at ss and 125 C and the spacing bench at ss and
 ff lost their operating point with the new ring_bias. Because the two changes were not run apart,
 and the 75 kohm step showed that the clock's operating point reacts to this
-resistor, the buffer keeps 90 kohm on main and the 80 kohm cell waits on
-branch ``wip-ring-bias-rework-v2``.
+resistor, the buffer keeps 90 kohm on main, and the 80 kohm cell stays in
+commit dde058a of main's history.

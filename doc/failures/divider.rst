@@ -86,7 +86,8 @@ clock at ss. With it, the loop bench's open-ring preset at tt stopped with
 in ``ip/div45.spice``, with its .ic, until the static divider got a faster
 count gate (attempt 4). Figures are from the divider bench on
 the schematic with estimated wire loads (ff and tt at -40 C; ss at 125 and
--40 C). The cell is on branch ``wip-static-div45``.
+-40 C). This first static cell is not in main's history; attempt 4, which
+replaced it, is in commit dde058a.
 
 Node and device behind the TSPC overvoltage
 -------------------------------------------
@@ -196,6 +197,6 @@ first edge on. The lock error over the last 16 cycles rose from 17.1 to
 bench with attempt 4, schematic with estimated wire loads), so the loop at ss
 no longer met its lock row. The divider's first count after the start is the
 likely cause, because the static flops start from the operating point and the
-TSPC cell did not. The cell is kept on branch ``wip-static-div45-v2`` and the
+TSPC cell did not. The cell stays in commit dde058a of main's history, and the
 TSPC cell stays until the loop bench gives the static divider its start
 state.

@@ -112,7 +112,7 @@ and ``ip/pll.spice`` is unchanged.
 Inputs driven into the unpowered clock
 --------------------------------------
 
-The first cold start taken over from the earlier attempt (wip-loop-cold-start,
+The first cold start taken over from the earlier attempt (commit
 8fdb89f) ramped only the clock's rails. Its band shifters and the fast shifter
 stayed on the full supplies and drove 2.625 V into the gates and bases of the
 unpowered clock. On main's clock that deck had no operating point at ff and
