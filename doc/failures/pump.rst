@@ -4,8 +4,9 @@ Pump design failures
 Each section gives a failure met while ``lvlshift``, ``cp`` and their benches
 were designed, its cause and the fix now in ``ip/lvlshift.spice``,
 ``ip/cp.spice``, ``bench/pump.spice`` and ``bench/deadzone.spice``. The pump
-gain above Icp is not fixed, and the last section records the dead-zone sweep.
-Every figure comes from the schematic with its estimated wire loads.
+gain above Icp is not fixed. The last sections record the pump bench's run
+time and the dead-zone sweep at the present sizes. Every figure comes from the
+schematic with its estimated wire loads.
 
 Shifter too slow for detector pulses
 ------------------------------------
@@ -156,15 +157,14 @@ The dead-zone deck first chose its corner with ``.if`` around two sets of
 keeps the first definition of each model, so both settings ran the same
 corner. The deck now holds the ff lines with the ss set commented out.
 
-Dead-zone sweep
----------------
+First dead-zone sweep
+---------------------
 
-``bench/deadzone.spice`` runs refbuf, pfd, lockchk, lvlshift and cp with
-vctrl held at 1.2 V. The fb source runs 1 ps a cycle slower than ref, so one
-transient of 43 cycles steps the offset from -20 to +20 ps, and the deck
-prints the net charge of each cycle. It is outside CI. Run it from a folder
-that holds the kit's ``.spiceinit``, with ``PDK=ihp-sg13g2``; it takes about
-4 minutes on one core.
+The first ``bench/deadzone.spice`` ran refbuf, pfd, lockchk, lvlshift and cp
+with vctrl held at 1.2 V by a source, before the up inverters were set to
+6/12 um. The fb source runs 1 ps a cycle slower than ref, so one transient of
+43 cycles steps the offset from -20 to +20 ps, and the deck prints the net
+charge of each cycle.
 
 =====================  ===============  ===============  ================
 Corner                 Least 1 ps gain  Gain over 4 ps   Gain over 40 ps
@@ -251,4 +251,178 @@ Ten draws of ``bench/pump.spice`` at tt and 27 C with 6/12 um give a mean of
 -11.6 ps and a sigma of 15.0 ps, so the row reads -56.4 to +33.3 ps against
 +-60 ps, 3.6 ps of margin in place of 1.2 ps. The sigma did not shrink, so
 more margin needs faster or larger lv devices in the shifters' input stage
-and the detector flops. ``bench/deadzone.spice`` was not rerun with 6/12 um.
+and the detector flops. The dead-zone sweep at the present sizes (below) runs
+with 6/12 um.
+
+Pump bench run time
+-------------------
+
+The pump bench ran nine 40 ns transients at the 10 ps step cap, and its step
+sat at the cap through the quiet part of every cycle. It took 2.0 to 2.3
+minutes of CPU a run, over its budget of 2 minutes. Each transient now has a
+20 ps cap and stops at 38.1 ns, 4 ns after the last edge that it reads, and
+the deck saves only the vectors that its measures read. A 50 ps cap moved the
+printed gain by 21 %, so the cap stays at 20 ps.
+
+The table gives every printed figure before and after the cut. Each column is
+one ``signoff sim signoff/pirlane.toml pump --corner CORNER --samples 0``, one
+ngspice thread, on the schematic. "Before" is the deck of commit 2c74e4b (the
+tt run was made from another checkout of the same deck) and "after" the deck
+of commit e9ee84b on branch ``pump``. The CPU time is
+user plus system time of the whole command, ngspice included, on the shared
+machine. The before runs at tt and ss kept only their summary line, so their
+power figures were not read.
+
+==========================  =========  =========  =========  =========  =========  =========
+Figure                      tt before  tt after   ss before  ss after   ff before  ff after
+==========================  =========  =========  =========  =========  =========  =========
+CPU (s)                     122.5      97.1       135.0      89.2       134.5      127.4
+static_pe_ps                -3.620     -3.851     11.503     11.364     -4.247     -4.283
+static_pe_lo_ps             -3.620     -3.851     1.560      1.316      -4.247     -4.283
+static_pe_mid_ps            -0.272     -0.481     9.864      9.885      -1.266     -1.364
+static_pe_hi_ps             2.087      2.023      11.503     11.364     0.495      0.389
+pump_gain_lo_ua             159.9      151.7      206.2      206.2      146.3      151.9
+pump_gain_mid_ua            163.1      163.4      218.8      219.8      158.4      166.6
+pump_gain_hi_ua             160.1      168.7      209.2      210.8      171.4      180.5
+pump_gain_min_ua                       163.6                 210.7                 139.0
+switch_overlap_lo_ps        661.3      663.3      867.2      868.6      508.0      509.5
+switch_overlap_mid_ps       648.8      650.6      850.6      852.1      498.2      499.3
+switch_overlap_hi_ps        642.3      644.1      845.4      846.8      491.3      492.5
+up_source_step_lo_mv        126.7      125.5      136.1      136.0      124.0      124.4
+up_source_step_mid_mv       129.2      128.6      138.1      137.9      127.3      127.5
+up_source_step_hi_mv        184.3      183.6      156.2      155.6      198.7      198.8
+dn_source_step_lo_mv        88.7       88.2       83.5       82.5       82.8       83.1
+dn_source_step_mid_mv       220.8      219.5      239.5      238.5      189.0      189.4
+dn_source_step_hi_mv        289.0      287.2      282.7      281.8      279.4      278.8
+late_in_lock (lo, mid, hi)  0, 0, -    0, 0, 0    0, 0, -    0, 0, 0    0, 0, 0    0, 0, 0
+cp_power_mw                            0.754                 0.712      0.804      0.804
+path_power_mw                          1.255                 1.148      1.382      1.382
+==========================  =========  =========  =========  =========  =========  =========
+
+The static error moves by 0.24 ps at most (ss, low end of the window). The
+tightest margin on it is that of ``static_pe_mismatch``, 3.6 ps below -60 ps,
+so a tenth of it is 0.36 ps and the cut holds. The overlaps move by 2 ps or
+less, the source-node steps by 1.8 mV or less and the power by under 0.1 %.
+
+The gains near lock move by up to 5.4 % at tt and ff but by under 1 % at ss.
+Each is the slope of the net charge from no offset to the last point of the
+secant search, which lies 1 to 4 ps away at tt and ff and about 10 ps away at
+ss. At 20 ps the charge read scatters by about 0.04 fC a cycle (see the
+dead-zone sweep below), which is 5 to 10 % of the charge over 3 ps, so the
+tt and ff gains move with the read and the ss gains do not. No row reads these
+gains, and the model bench fits its own pump gain, so the cut stands. Read the
+pump gain from ``pump_gain_min_ua`` or from the dead-zone sweep rather than
+from these three figures.
+
+Least gain near lock
+--------------------
+
+``pump_gain_min_ua`` is the least small-signal gain within 20 ps of zero
+offset, at the middle of the control window. One more transient runs with fb
+5 ps a cycle slower than ref, so its cycles 3 to 11 see offsets of -20 to
++20 ps, and the figure is the least slope of the net charge per cycle between
+neighbouring cycles. A dead zone flattens the charge around its zero, so this
+slope collapses towards zero where a plain two-point gain would only dip.
+
+The extra run costs about 20 s of CPU at ff, which is now the slowest corner.
+A hand run of the same ff deck (``run.sp`` from the signoff sim folder,
+ngspice alone, ``rusage`` after each part, 99 % CPU) spent 84 s on the nine
+search runs and 20 s on the walk, 104.5 s in all. Two signoff sim runs at ff
+with more load on the shared machine took 127.4 s and 127.2 s, with the same
+figures, so the bench at ff sits at or just over its 2 minutes. The same
+hand run walked 10 ps a cycle as well, which took 13.8 s and read 141 to
+159 uA, but a 10 ps step cannot tell a narrow dead zone from a shallow
+slope, so the 5 ps walk stays.
+
+================  =================  ======================
+Corner            pump_gain_min_ua   5 ps slopes
+================  =================  ======================
+tt, 27 C          163.6 uA           163.6 to 174.6 uA
+ss, 125 C         210.7 uA           210.7 to 227.4 uA
+ff, -40 C         139.0 uA           139.0 to 166.6 uA
+================  =================  ======================
+
+These come from the after runs in the table above. The charge is linear
+through zero at every corner.
+
+The planted fault ``tests/faults/cp_dn_half.patch`` is still caught. On a
+patched copy of commit e9ee84b the bench at tt reads a static error of
+3207 ps, 3681 ps and 4586 ps at the three window points (``static_pe_ps`` =
+4585.5 ps against +-60 ps) and takes 123.9 s of CPU.
+
+Dead-zone sweep at the present sizes
+------------------------------------
+
+``bench/deadzone.spice`` now drives the pump into the loop filter, with vctrl
+and the filter's middle node started at 0.7, 1.2 and 1.7 V in turn, and with
+the bias and park stand-ins and the late inverter of the pump bench. As
+before, fb runs 1 ps a cycle slower than ref, so each transient of 43 cycles
+steps the offset from -20 to +20 ps through refbuf, pfd, lockchk, lvlshift and
+cp (up inverters at 6/12 um), and the deck prints the net charge of every
+cycle and the gains between cycles. The deck holds no corner of its own. It is
+outside CI and not declared to sign-off, so you run it by hand from a folder
+that holds the kit's ``.spiceinit``, one corner after another. For ss at
+125 C, from the project's root:
+
+.. code-block:: sh
+
+   root=$(pwd)
+   mkdir -p build/deadzone/ss_hot && cd build/deadzone/ss_hot
+   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
+   cat > ss_hot.spice <<EOF
+   * pump dead-zone sweep, ss at 125 C
+   .lib cornerMOSlv.lib mos_ss
+   .lib cornerMOShv.lib mos_ss
+   .lib cornerRES.lib res_wcs
+   .lib cornerCAP.lib cap_wcs
+   .temp 125
+   .param vdd=2.375 vddl=1.14
+   .include $root/bench/deadzone.spice
+   .end
+   EOF
+   PDK=ihp-sg13g2 ngspice -b ss_hot.spice > ss_hot.log 2>&1
+
+For ss at -40 C change only ``.temp``. For ff at -40 C use ``mos_ff``,
+``res_bcs``, ``cap_bcs``, ``.temp -40`` and ``vdd=2.625 vddl=1.26``. Note
+that ngspice writes its notes to stderr, which can split a charge line in
+the log.
+
+The table comes from these runs on branch ``pump``, with the deck of this
+commit and ``ip/`` of commit 07a943d, on the schematic with its estimated wire
+loads. A 1 ps gain is the change of net charge between neighbouring cycles,
+in uA (fC per ps times 1000). The gain over 4 ps spans -2 to +2 ps and the
+gain over 40 ps the whole sweep.
+
+==========  ======  ===============  ===============  ========  =========  ======
+Corner      vctrl   Least 1 ps gain  1 ps gains from  Gain      Gain       vctrl
+                                     -18.5 ps on      over      over       drift
+                                                      4 ps      40 ps
+==========  ======  ===============  ===============  ========  =========  ======
+ff, -40 C   0.7 V   129 uA           129 to 179 uA    148 uA    150 uA     2.7 mV
+ff, -40 C   1.2 V   128 uA           128 to 178 uA    154 uA    153 uA     1.7 mV
+ff, -40 C   1.7 V   140 uA           140 to 164 uA    152 uA    151 uA     0.8 mV
+ss, 125 C   0.7 V   191 uA           191 to 226 uA    205 uA    205 uA     4.1 mV
+ss, 125 C   1.2 V   205 uA           209 to 225 uA    221 uA    217 uA     0.6 mV
+ss, 125 C   1.7 V   181 uA           198 to 215 uA    211 uA    207 uA     -1.2 mV
+ss, -40 C   0.7 V   139 uA           139 to 173 uA    159 uA    158 uA     5.3 mV
+ss, -40 C   1.2 V   143 uA           143 to 177 uA    164 uA    161 uA     4.4 mV
+ss, -40 C   1.7 V   109 uA           136 to 163 uA    154 uA    149 uA     2.5 mV
+==========  ======  ===============  ===============  ========  =========  ======
+
+The net charge rises with every 1 ps step at every corner and window point,
+and it is linear through zero, so the pump has no dead zone within 20 ps of
+zero offset. The least 1 ps gain is 109 uA, at ss, -40 C and 1.7 V, and it
+comes from the first step of the sweep (-19.5 ps), the first cycle read after
+two cycles of settling. That step also gives the least gain at ss and 125 C
+(1.2 and 1.7 V) and the largest at ss and 0.7 V (both temperatures). From
+-18.5 ps on, the least 1 ps gain is 128 uA (ff, -40 C, 1.2 V, at -6.5 ps),
+0.83 of the gain over 40 ps at that point. The gain near lock is about
+150 uA at ff and at ss and -40 C, and 205 to 217 uA at ss and 125 C.
+
+The three runs took 329 s (ff, -40 C), 326 s (ss, 125 C) and 375 s (ss,
+-40 C) of CPU, one ngspice thread each. A first ff run at the pump bench's
+20 ps cap took 231 s, but its 1 ps gains scattered from 69 to 219 uA with the
+charge still rising at every step. The scatter fell at the same offsets at all
+three window points, so it came from the step lattice against the edges and
+not from the circuit, and the deck keeps the 10 ps cap. Over 5 ps steps, as
+in the pump bench's ``pump_gain_min_ua``, the same scatter is 5 to 10 %.
