@@ -387,9 +387,9 @@ For ss at -40 C change only ``.temp``. For ff at -40 C use ``mos_ff``,
 that ngspice writes its notes to stderr, which can split a charge line in
 the log.
 
-The table comes from these runs on branch ``pump``, with the deck of this
-commit and ``ip/`` of commit 07a943d, on the schematic with its estimated wire
-loads. A 1 ps gain is the change of net charge between neighbouring cycles,
+The table comes from these runs on branch ``pump``, with the deck of commit
+a5f308e (only its comments changed after the runs) and ``ip/`` of commit
+07a943d, on the schematic with its estimated wire loads. A 1 ps gain is the change of net charge between neighbouring cycles,
 in uA (fC per ps times 1000). The gain over 4 ps spans -2 to +2 ps and the
 gain over 40 ps the whole sweep.
 
