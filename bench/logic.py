@@ -4,13 +4,12 @@
 import argparse
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
-import threading
 import time
 import traceback
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,10 +21,6 @@ import pll_model as model  # noqa: E402
 F_REF = model.F_REF
 T_REF = model.T_REF
 RELEASE_S = 20e-9
-
-# Cases run four at a time, each in its own folder. One at a time, beside the loop and model
-# benches, they had not all finished after 40 minutes in CI.
-WORKERS = 4
 
 BIAS_CYCLES = 150
 SETTLE_CYCLES = 4
@@ -116,7 +111,10 @@ Astim [{' '.join(STIMULI)}] stim
         analog = model.analog(params, float(case.get("vctrl", params["vpark"])))
     body = analog + model.digital(params) + logic_block(folder) + sources
     watched = " ".join(["ref", "fb", "late", "rst_n"] + DOUT)
+    # Save one analog vector only, because the checks read events and ngspice runs no
+    # transient with nothing saved.
     control = "\n".join([
+        "save vctrl",
         f"tran 1n {stop:.6g} 0 {model.MAX_STEP:g}",
         f"eprint {watched} > case_events.txt"])
     output, seconds = model.run(model.deck(params, body, control, "* logic bench case"), folder,
@@ -124,12 +122,12 @@ Astim [{' '.join(STIMULI)}] stim
     if re.search(r"unable to open|mismatched xspice", output, re.I):
         raise RuntimeError(f"the logic did not load in {folder}; see case.log")
     events = model.read_events(folder / "case_events.txt")
-    SIMULATED.seconds = getattr(SIMULATED, "seconds", 0.0) + stop
+    SIMULATED[0] += stop
     return events, seconds
 
 
-# model time simulated by the case that runs in this thread
-SIMULATED = threading.local()
+# model time simulated by the running case
+SIMULATED = [0.0]
 
 
 def changes(events, name, level):
@@ -336,7 +334,8 @@ def case_count(params, folder, band, count):
     detail = f"reference {f_ref / 1e6:.3f} MHz"
     if checks.expect(rise is not None, "no lock"):
         checks.expect(held, "lock fell again")
-        checks.expect(band_at(events, rise) == band, f"band {band_at(events, rise)}")
+        checks.expect(band_at(events, rise) == band,
+                      f"lock on band {band_at(events, rise)}, band {band} expected")
         detail += f", lock on band {band_at(events, rise)} at {(rise - RELEASE_S) * 1e6:.3f} us"
     return checks, seconds, detail
 
@@ -494,6 +493,7 @@ def main():
     parser.add_argument("--params", help="fitted model parameters at tt, JSON")
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", "build/logic"))
     parser.add_argument("--only", help="run the cases whose name contains this")
+    parser.add_argument("--case", action="append", help="run only this case; may be repeated")
     args = parser.parse_args()
     work = Path(args.work).resolve()
     started = time.monotonic()
@@ -540,36 +540,55 @@ def main():
     except (OSError, RuntimeError) as error:
         print(f"logic bench: the logic or the ring model did not build ({error})", flush=True)
 
+    def cpu():
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
     def attempt(name, function):
-        SIMULATED.seconds = 0.0
+        SIMULATED[0] = 0.0
         try:
-            return function(work / name), SIMULATED.seconds, None
+            return function(work / name), SIMULATED[0], None
         except Exception as error:  # a case that cannot run counts as failed
             (work / f"{name}.error").parent.mkdir(parents=True, exist_ok=True)
             (work / f"{name}.error").write_text(traceback.format_exc())
             return None, 0.0, error
 
-    chosen = [(name, function) for name, function in cases if not args.only or args.only in name]
+    names = [name for name, _ in cases]
+    unknown = [name for name in args.case or [] if name not in names]
+    if unknown:
+        print(f"logic bench: no case {', '.join(unknown)}; cases are {', '.join(names)}",
+              flush=True)
+        return 1
+    chosen = [(name, function) for name, function in cases
+              if (not args.only or args.only in name) and (not args.case or name in args.case)]
+
+    # Run the cases one after another, because sign-off counts one core for this bench.
     failures = 0
     broken = 0
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [(name, pool.submit(attempt, name, function)) for name, function in chosen]
-        for name, future in futures:
-            result, simulated, error = future.result()
-            if error is not None:
-                failures += 1
-                broken += 1
-                print(f"case {name}: FAIL (did not run: {error})", flush=True)
-                continue
-            checks, seconds, detail = result
-            failures += len(checks.failed)
-            verdict = "pass" if not checks.failed else "FAIL " + "; ".join(checks.failed)
-            span = f"{simulated * 1e6:.1f} us, " if simulated else ""
-            print(f"case {name}: {verdict} ({checks.count} checks, {span}{seconds:.0f} s) "
-                  f"{detail}", flush=True)
+    for name, function in chosen:
+        before = cpu()
+        result, simulated, error = attempt(name, function)
+        used = cpu() - before
+        if error is not None:
+            failures += 1
+            broken += 1
+            print(f"case {name}: FAIL (did not run: {error})", flush=True)
+            continue
+        checks, seconds, detail = result
+        failures += len(checks.failed)
+        verdict = "pass" if not checks.failed else "FAIL " + "; ".join(checks.failed)
+        span = f"{simulated * 1e6:.2f} us, " if simulated else ""
+        print(f"case {name}: {verdict} ({checks.count} checks, {span}{used:.0f} s CPU) "
+              f"{detail}", flush=True)
 
-    print(f"logic bench: {time.monotonic() - started:.0f} s")
+    print(f"logic bench: {len(chosen)} cases, {time.monotonic() - started:.0f} s, "
+          f"{cpu():.0f} s CPU")
     print(f"failures = {failures}")
+
+    # Chosen cases run as a test: any failed check fails the command.
+    if args.case:
+        return 1 if failures else 0
     return 1 if broken else 0
 
 
