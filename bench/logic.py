@@ -105,17 +105,20 @@ def run_case(params, case, folder):
 Astim [{' '.join(STIMULI)}] stim
 .model stim d_source(input_file="case.txt")
 """
+    step = model.MAX_STEP
     if "ring_hz" in case:
         analog = f"\n* open loop\nVring s0 0 sin(0 0.3 {case['ring_hz']:.9g})\n"
+        # Step the stand-in at 50 points a cycle, as the ring model bounds its own step
+        step = min(step, 1 / (50 * case["ring_hz"]))
     else:
         analog = model.analog(params, float(case.get("vctrl", params["vpark"])))
     body = analog + model.digital(params) + logic_block(folder) + sources
     watched = " ".join(["ref", "fb", "late", "rst_n"] + DOUT)
     # Save one analog vector only, because the checks read events and ngspice runs no
-    # transient with nothing saved.
+    # transient with nothing saved. s0 is the one node of both the loop and the open ring.
     control = "\n".join([
-        "save vctrl",
-        f"tran 1n {stop:.6g} 0 {model.MAX_STEP:g}",
+        "save s0",
+        f"tran 1n {stop:.6g} 0 {step:.6g}",
         f"eprint {watched} > case_events.txt"])
     output, seconds = model.run(model.deck(params, body, control, "* logic bench case"), folder,
                                 "case")
