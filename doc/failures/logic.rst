@@ -125,3 +125,51 @@ sampled before lock, high in these runs. lockchk's real gate chain passes such
 pulses. Until the model changes, the bench replaces that buffer by eight
 0.1 ns buffers in its own copy of the deck, and stops if the model's text no
 longer matches.
+
+Bench past its time budget
+--------------------------
+
+The bench once ran its cases four at a time, while sign-off counts one core
+for a command bench. The cases now run one after another in one process, and
+each case's line gives the CPU seconds that it took, ngspice and Icarus
+included. Run alone this way, the whole bench takes 906 s of CPU (15.1
+minutes), against a budget of 6 minutes a run. The figures in this section
+come from ``signoff sim signoff/pirlane.toml logic`` with the model's typical
+parameters, on branch logic at commit 85eab6f, unless another run is named.
+The same cases took 822 s one run earlier (commit 2c74e4b with the cases made
+sequential, the offset case at 16 points a cycle), so you should expect one
+run's CPU to move by about 10% with the load on the machine.
+
+The cost follows the number of ring cycles that a case simulates, not its
+length in time. The behavioural ring bounds its step to a fiftieth of its
+cycle and closes in on every rising crossing of s0, which gives about 72 time
+points a ring cycle (cold_mode1: 525,633 points over 7,320 ring cycles). Each
+point costs about 53 µs of CPU. About 40% of that is d_cosim, which advances
+Icarus at every accepted step through a thread handover: a 1.5 µs piece of
+cold_mode1 took 9.0 s for 193,873 points with the logic and 4.4 s for 164,126
+points with the d_cosim instance removed (single ngspice runs of that deck,
+not sign-off). A reference cycle in mode 1 therefore costs about 37 ms.
+
+The stop times leave little to cut. Every run through a cold start pays the
+150-cycle bias wait, three or four search steps of 68 cycles and 64 to 128
+cycles to the first clean window, and the count cases stop about one window
+after lock so that the hold check still sees a window end. The sixteen count
+cases alone take 442 s. Trimming every case to its last check and one
+window after it saves under 10%, so the bench cannot meet 6 minutes by its
+run lengths. At the present cost per point it needs 12 to 14 minutes.
+
+To catch the logic_far_band fault you do not need the whole bench.
+``--case NAME`` runs only the named cases and fails when any check fails. The
+fault runs ``band2_count65``, which locks on band 3 under the flipped
+comparison and prints ``lock on band 3, band 2 expected``, in 23 s of CPU.
+
+Open-loop case stopped by its saved vector
+------------------------------------------
+
+ngspice runs no transient when no vector is saved, so the bench saves one
+node. The first choice, vctrl, does not exist in the 0.4% offset case, whose
+ring is an open-loop sine. ngspice printed "no data saved for Transient
+analysis" and the case failed without a run (commit 7d66e68). The bench now
+saves s0, which both forms of the deck have. The same case stepped its
+1.245 GHz sine at the 50 ps cap, 16 points a cycle, and now takes 50 points a
+cycle like the ring model.
