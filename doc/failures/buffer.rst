@@ -228,3 +228,68 @@ ff lost their operating point with the new ring_bias. Because the two changes we
 and the 75 kohm step showed that the clock's operating point reacts to this
 resistor, the buffer keeps 90 kohm on main, and the 80 kohm cell stays in
 commit dde058a of main's history.
+
+Delay sigma over ten seeds (not met)
+------------------------------------
+
+The buffer delay bench (``bench/bufdelay.spice``) holds one ``phbuf`` fed
+through 300 ohm from antiphase CML (0.3 V a side, 60 ps edges, 1.25 GHz), with
+a bias-unit diode on ``ib`` and 50 fF on the output. Its post script averages
+the rising delay from the differential input crossing to the output crossing
+at vddl/2 over the 11 cycles between 24 and 32.4 ns, and the row
+``buffer_sigma`` takes the sigma of that delay over ten fixed seeds at tt. The
+diode draws no mismatch, because every buffer of the clock shares one bias
+line. The delay over 24 to 32.4 ns is within 0.001 ps of every later window up
+to 64 ns at tt, ss and ff. A 2 ps step moves each of the ten samples by 0.05 ps
+at most and the sigma by 0.006 ps, so the bench keeps 5 ps. One run takes
+about 2.5 s of CPU.
+
+Both cells were run with ``signoff sim signoff/pirlane.toml bufdelay --corner
+tt --samples 10``. The split cells are those of commit 9b13321, run with the
+bench of commit ad64ddc. The cell of commit 2c74e4b (eight instances a device)
+was run with the same bench in a copy of the project that lists ``phbuf`` as
+its leaf cell. Every figure here is from the schematic with estimated wire
+loads, at tt and 27 C. The two cells hold different numbers of instances, so
+a seed draws different values in each, and the rows below are not paired.
+
+=================  ===========  ===========
+Seed               Split cell   2c74e4b
+=================  ===========  ===========
+1                  315.90 ps    216.37 ps
+2                  314.72 ps    217.69 ps
+3                  314.89 ps    216.13 ps
+4                  313.27 ps    216.67 ps
+5                  315.60 ps    216.38 ps
+6                  314.58 ps    215.85 ps
+7                  311.65 ps    217.08 ps
+8                  313.05 ps    217.58 ps
+9                  315.26 ps    218.48 ps
+10                 314.87 ps    216.93 ps
+Mean               314.38 ps    216.92 ps
+Sigma, seeds 1-10  1.32 ps      0.81 ps
+Sigma, seeds 1-30  2.31 ps      1.49 ps
+Sigma, seeds 1-60  2.05 ps      1.78 ps
+=================  ===========  ===========
+
+The split cell misses the 1.0 ps budget with 1.32 ps. The old cell reads
+0.81 ps over the same ten seeds, but ten samples give a sigma only to about
+25 %, so both cells were also run over seeds 1 to 30 and 1 to 60 (the same
+command with ``--samples 30`` and ``--samples 60``). Over 60 seeds the split
+cell reads 2.05 ps and the old cell 1.78 ps, each known to about 9 %. The
+split leaves the spread where it was, within that error, adds 97 ps of delay,
+and does not bring the buffer near 1.0 ps.
+
+The parts were separated with the kit's ``mm_ok=0`` in copies of the cells,
+over seeds 1 to 30 with the same command. The passives draw in both columns.
+
+==========================================  ===========  ===========
+Mismatch left on                            Split cell   2c74e4b
+==========================================  ===========  ===========
+Front end (npn13G2, hv tails, passives)     0.75 ps      0.66 ps
+Inverters (lv devices, passives)            1.99 ps      1.88 ps
+==========================================  ===========  ===========
+
+The lv inverters set the spread in both cells, and their part did not fall
+with the split, as two instances at twice the minimum length match eight at
+the minimum on every mismatch term. Phase averaging between neighbouring
+buffers is the repair that the row waits for.
