@@ -20,6 +20,7 @@ from pirlane import spice  # noqa: E402
 F_REF = 125e6
 T_REF = 1 / F_REF
 TARGET_COUNT = 64
+COMMITTED = ROOT / "model" / "params_tt.json"
 
 
 def load(name):
@@ -108,6 +109,33 @@ def band_hold(tables):
     return cases
 
 
+def committed_difference(params, path):
+    """Relative difference of every fitted number from the committed file's, by name."""
+    committed = json.loads(Path(path).read_text())
+    differences = {}
+
+    def compare(name, fitted, stored):
+        if isinstance(fitted, dict):
+            for key, value in fitted.items():
+                compare(f"{name}.{key}" if name else key, value,
+                        stored.get(key) if isinstance(stored, dict) else None)
+        elif isinstance(fitted, list):
+            if not isinstance(stored, list) or len(stored) != len(fitted):
+                raise ValueError(f"{name} has {len(fitted)} entries in the fit and "
+                                 f"{len(stored) if isinstance(stored, list) else 'none'} "
+                                 "in the committed file")
+            for index, (value, other) in enumerate(zip(fitted, stored)):
+                compare(f"{name}[{index}]", value, other)
+        elif isinstance(fitted, (int, float)):
+            if not isinstance(stored, (int, float)):
+                raise ValueError(f"{name} is missing from the committed file")
+            scale = max(abs(fitted), abs(stored))
+            differences[name] = abs(fitted - stored) / scale if scale else 0.0
+
+    compare("", params, committed)
+    return differences
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -166,6 +194,9 @@ def main():
     print(f"ref_delay_ps = {params['ref_delay_s'] * 1e12:.1f}")
     print(f"fb_delay_ps = {params['fb_delay_s'] * 1e12:.1f}")
     print(f"pfd_overlap_ps = {params['pfd_overlap_s'] * 1e12:.1f}")
+    print(f"pump_gain_span_ps = {params['pump_gain_span_s'] * 1e12:.1f}")
+    print(f"lock_window_ns = {params['lock_window_s'] * 1e9:.3f}")
+    print(f"park_kohm = {params['park_ohm'] / 1e3:.3f}")
     if "bias_wait_s" in params:
         print(f"bias_wait_us = {params['bias_wait_s'] * 1e6:.3f}")
     print("net pump charge per cycle against the offset at the detector:")
@@ -180,6 +211,14 @@ def main():
         print(f"  largest drift inside a reading: {max(drifts) * 100:.2f}%")
     print(f"fmin_ghz = {min(b['freq'][0] for b in params['bands']) / 1e9:.4f}")
     print(f"fmax_ghz = {max(b['freq'][-1] for b in params['bands']) / 1e9:.4f}", flush=True)
+
+    # committed typical parameters against this fit
+    if args.corner == "tt":
+        differences = part("committed parameters", committed_difference, params, COMMITTED)
+        if differences:
+            name, value = max(differences.items(), key=lambda item: item[1])
+            print(f"largest difference from {COMMITTED.relative_to(ROOT)}: {name}", flush=True)
+            print(f"params_diff_pct = {value * 100:.3f}", flush=True)
 
     if args.save:
         saved = dict(params, made_by="model/fit.py",
@@ -223,11 +262,11 @@ def main():
                   f"{where} at {case['other']:g} C")
         print(f"band_hold = {int(all(case['vctrl'] is not None for case in cases))}", flush=True)
 
-    # model runs and the noise estimate, two at a time
+    # model runs and the noise estimate, one after another
     pll_model = load("pll_model")
     noise = load("noise")
     jobs = {}
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=1) as pool:
         if noise is None or not hasattr(noise, "estimate"):
             failures.append("model/noise.py has no estimate")
             print("no noise estimate: model/noise.py has no estimate()", flush=True)

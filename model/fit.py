@@ -8,7 +8,6 @@ import os
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -32,26 +31,33 @@ FAILED_RUN = (r"simulation\(s\) aborted|Simulation interrupted|timestep too smal
               r"incomplete or empty netlist|no such vector")
 
 # band table timing
-# Each band runs on its own from its own operating point, with the band bits held, because a
-# band switch inside one transient collapsed the time step in the npn13G2 tails and left some
-# entries drifting by 1 to 3%. A control step waits for the vbp loop (about 100 MHz at ss),
-# which takes 6 ns to come within 0.5%.
+# Every band runs in one transient after one ramp and wait, its code stepped and vctrl taken
+# through the window for each band. A control step waits for the vbp loop (about 100 MHz at
+# ss), which takes 6 ns to come within 0.5%. The period still moves 0.5% 6 ns after a band
+# switch at ff, and every switch but the first also steps vctrl back by 1 V, so a band switch
+# waits 10 ns.
 # The schedule is kept 3 ps off the 10 ps print grid.
 START_S = 11.003e-9
 FIRST_SETTLE_S = 2e-9
 CONTROL_SETTLE_S = 6e-9
+BAND_SETTLE_S = 10e-9
 CONTROL_EDGE_S = 300e-12
-MAX_STEP = "16p"
+
+# time step
+# The fastest reading is band 0 at 1.7 V at ff and -40 C, 2.57 GHz, and every reading needs 50
+# time steps a cycle.
+MAX_STEP = "7.5p"
+MIN_STEPS = 50
 
 # reading length
-# Each reading holds three periods of the slowest frequency that its band can reach at its
+# Each reading holds four periods of the slowest frequency that its band can reach at its
 # control point at any corner. The floor is band 7 at 0.7 V at ss and 125 C (0.475 GHz), taken
 # down to 0.45 GHz. The ratios of the other bands and control points to it come from the tt
 # table, each 10% low.
 FLOOR_HZ = 0.45e9
 BAND_RATIOS = (2.04, 1.78, 1.56, 1.37, 1.22, 1.09, 1.0, 1.0)
 CONTROL_RATIOS = (1.0, 1.1, 1.33)
-READ_PERIODS = 3
+READ_PERIODS = 4
 MEASURE_MIN_S = 2.6e-9
 MIN_CROSSINGS = 5
 
@@ -70,6 +76,7 @@ DRIFT_LIMIT = 0.005
 OFFSETS_PS = (0, 10, -10, 20, -20, 100, -100, 500, -500)
 WARMUP_CYCLES = 3
 GAIN_SPAN_PS = 20
+SPAN_MIN_OFFSET_PS = 300
 
 BAND_TABLE = """
 * bias on its own supply
@@ -86,20 +93,18 @@ Bddl vddl 0 v = temper < 0 ? vddl*min(time/{ramp:.6g}, 1) : vddl
 Vfast fastl 0 dc 0 pwl(0 {{vddl}} {bypass_end:.6g} {{vddl}} {bypass_off:.6g} 0)
 XLF fastl fast fastb vdda vddl 0 lvlshift
 
-* control voltage stepped through the window, band code held
+* control voltage stepped through the window, band code stepped between sweeps
 Vc vctrl 0 pwl({control})
-Vb0 band0 0 dc {bit0}
-Vb1 band1 0 dc {bit1}
-Vb2 band2 0 dc {bit2}
+Vb0 band0 0 pwl({bit0})
+Vb1 band1 0 pwl({bit1})
+Vb2 band2 0 pwl({bit2})
 XLB0 band0 b0 b0b vdda vddl 0 lvlshift
 XLB1 band1 b1 b1b vdda vddl 0 lvlshift
 XLB2 band2 b2 b2b vdda vddl 0 lvlshift
 
-* clock as in the loop, mode 1, each phase into a 50 fF sampler
+* oscillator in mode 1, phase buffer front ends only
 Vdiv5 div5 0 dc 0 pwl(0 0 {ramp:.6g} {{vddl}})
-XCK vctrl b0 b0b b1 b1b b2 b2b ib_ring vsw fast ib_div ib_buf div5
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 fb vdda vddl 0 clock
-{samplers}
+XCK vctrl b0 b0b b1 b1b b2 b2b ib_ring vsw fast ib_div ib_buf div5 fb vdda vddl 0 oscillator
 
 * divider latch offset, so that div2 starts resolved
 Ioffm 0 xck.xd2.mp 2u
@@ -108,7 +113,7 @@ Ioffs 0 xck.q2p 2u
 * start kick along the ring 9 ns after the wait, the fundamental
 {kicks}
 
-.option rshunt=1e9 gmin={{gmin}}
+.option klu rshunt=1e9 gmin={{gmin}}
 .options method=trap
 .control
 set num_threads=1
@@ -147,6 +152,15 @@ set num_threads=1
 * park voltage
 op
 echo "vpark = $&v(vpark)"
+
+* park resistance, vctrl stepped 50 mV either side of vpark with park on
+let vlow = v(vpark) - 0.05
+let vhigh = v(vpark) + 0.05
+alter Vpk dc = {vddl}
+dc Vc $&vlow $&vhigh 0.1
+let rpark = 0.1 / (i(vc)[0] - i(vc)[1])
+echo "park_ohm = $&rpark"
+alter Vpk dc = 0
 
 * each switch off and on, at the window points and the lock voltage
 foreach point {points}
@@ -210,9 +224,9 @@ Rq qsum 0 1g
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ref_src) v(refc) v(fbc) v(up) v(dn) v(qsum)
+save v(ref_src) v(refc) v(fbc) v(up) v(dn) v(qsum) v(xlc.any) v(xlc.sample)
 tran 10p {stop:.6g} 0 10p
-wrdata charge.txt v(ref_src) v(refc) v(fbc) v(up) v(dn) v(qsum)
+wrdata charge.txt v(ref_src) v(refc) v(fbc) v(up) v(dn) v(qsum) v(xlc.any) v(xlc.sample)
 .endc
 """
 
@@ -320,15 +334,35 @@ def reading_length(band, index):
     return max(MEASURE_MIN_S, READ_PERIODS / floor)
 
 
-def band_schedule(band, temp):
-    """Segments (vctrl, control start, measure start, end) of one band's run."""
+def table_schedule(temp):
+    """Segments (band, vctrl, control start, measure start, end) of the band table run."""
     segments, t = [], START_S + start_wait(temp)[1]
-    for index, vctrl in enumerate(VCTRL_POINTS):
-        settle = FIRST_SETTLE_S if index == 0 else CONTROL_SETTLE_S
-        length = reading_length(band, index)
-        segments.append((vctrl, t, t + settle, t + settle + length))
-        t += settle + length
+    for band in range(BANDS):
+        for index, vctrl in enumerate(VCTRL_POINTS):
+            if index > 0:
+                settle = CONTROL_SETTLE_S
+            else:
+                settle = FIRST_SETTLE_S if band == 0 else BAND_SETTLE_S
+            length = reading_length(band, index)
+            segments.append((band, vctrl, t, t + settle, t + settle + length))
+            t += settle + length
     return segments
+
+
+def band_schedule(band, temp):
+    """Segments (vctrl, control start, measure start, end) of one band inside the table run."""
+    return [segment[1:] for segment in table_schedule(temp) if segment[0] == band]
+
+
+def band_source(segments, bit, vddl):
+    """PWL points of one band bit, switched with each band's first control step."""
+    points, level = [(0.0, vddl * (segments[0][0] >> bit & 1))], None
+    for band, _, start, _, _ in segments:
+        value = vddl * (band >> bit & 1)
+        if level is not None and value != level:
+            points += [(start, level), (start + CONTROL_EDGE_S, value)]
+        level = value
+    return points
 
 
 def control_source(segments):
@@ -417,36 +451,34 @@ def feedback_delay(runs, vddl):
     return total
 
 
-def band_body(inputs, temp, band, control, stop):
-    """Band deck with the band code held and vctrl on the given PWL points."""
+def band_body(inputs, temp, segments, stop):
+    """Band table deck with the band code and vctrl stepped through the given segments."""
     ramp, wait = start_wait(temp)
     vddl = inputs["vddl"]
-    samplers = "\n".join(f"Cs{k} ph{k} 0 50f" for k in range(measure.PHASES))
     kicks = []
     for k in range(8):
         amplitude = f"{0.4e-3 * np.sin(np.pi * (k + 0.5) / 8):.4g}"
         edges = [wait + offset for offset in (9.05e-9, 9.25e-9, 9.3e-9)]
         kicks.append(f"Ik{k} xck.r{k}n xck.r{k}p pwl(0 0 {edges[0]:.6g} {amplitude} "
                      f"{edges[1]:.6g} {amplitude} {edges[2]:.6g} 0)")
-    bits = [f"{vddl * ((band >> k) & 1):.6g}" for k in range(3)]
+    control = control_source([segment[1:] for segment in segments])
+    bits = [pwl(band_source(segments, bit, vddl)) for bit in range(3)]
     return BAND_TABLE.format(control=pwl(control), bit0=bits[0], bit1=bits[1], bit2=bits[2],
-                             samplers=samplers, kicks="\n".join(kicks), stop=stop,
-                             step=MAX_STEP, ramp=ramp, bypass_end=wait + 8e-9,
-                             bypass_off=wait + 8.06e-9)
+                             kicks="\n".join(kicks), stop=stop, step=MAX_STEP, ramp=ramp,
+                             bypass_end=wait + 8e-9, bypass_off=wait + 8.06e-9)
 
 
-def band_run(inputs, temp, band, folder):
-    """Waveforms of one band's run across the control window."""
-    segments = band_schedule(band, temp)
-    stop = segments[-1][3] + 0.1e-9
-    body = band_body(inputs, temp, band, control_source(segments), stop)
-    name = f"band{band}"
-    folder = Path(folder) / f"band_{temp:g}" / name
+def band_run(inputs, temp, folder):
+    """Waveforms of the band table run, every band across the control window."""
+    segments = table_schedule(temp)
+    stop = segments[-1][4] + 0.1e-9
+    body = band_body(inputs, temp, segments, stop)
+    folder = Path(folder) / f"band_{temp:g}"
     started = time.monotonic()
-    print(f"  starting band {band} at {temp:g} C", flush=True)
-    run(lambda gmin: deck(f"* band {band} at {temp:g} C", inputs, body.replace("{gmin}", gmin),
-                          temp, ["clock.spice"]), folder, name, "band.txt")
-    print(f"  finished band {band} at {temp:g} C in {time.monotonic() - started:.0f} s",
+    print(f"  starting the band table at {temp:g} C, {stop * 1e9:.0f} ns", flush=True)
+    run(lambda gmin: deck(f"* band table at {temp:g} C", inputs, body.replace("{gmin}", gmin),
+                          temp, ["oscillator.spice"]), folder, "table", "band.txt")
+    print(f"  finished the band table at {temp:g} C in {time.monotonic() - started:.0f} s",
           flush=True)
     return measure.read_wrdata(folder / "band.txt")
 
@@ -469,27 +501,34 @@ def read_band(data, band, temp):
     return freq, drift
 
 
-def band_table(inputs, temp, folder, submit):
-    """Futures of every band's run at one temperature, through a two-run pool."""
-    return [submit(band_run, inputs, temp, band, folder) for band in range(BANDS)]
+def steps_per_cycle(data, start, stop):
+    """Fewest time steps in one ring cycle inside a window, from the saved time points."""
+    t = data["time"]
+    inside = (t >= start) & (t <= stop)
+    edges = measure.crossings(t[inside], (data["v(xck.r0p)"] - data["v(xck.r0n)"])[inside],
+                              0.0, True)
+    if len(edges) < 2:
+        return 0
+    return int(min(np.count_nonzero((t >= a) & (t < b)) for a, b in zip(edges[:-1], edges[1:])))
 
 
-def collect_table(futures, vddl, temp, path=True):
-    """Band table, vpark and feedback delay from the band runs at one temperature.
+def collect_table(data, vddl, temp, path=True):
+    """Band table, vpark and feedback delay from the band table run at one temperature.
 
     Without path the feedback delay is left out, since only the corner's own temperature
     uses it, and at -40 C the divider has not always started within a run.
     """
-    rows, drifts, runs, vpark = [], [], [], []
-    for band, future in enumerate(futures):
-        data = future.result()
-        segments = band_schedule(band, temp)
+    rows, drifts, runs, steps = [], [], [], []
+    for band in range(BANDS):
         freq, drift = read_band(data, band, temp)
         rows.append({"vctrl": list(VCTRL_POINTS), "freq": freq})
         drifts.append(drift)
-        runs.append((data, segments[0][2], segments[-1][3]))
-        vpark.append(float(np.mean(data["v(vpark)"][data["time"] > segments[0][1]])))
-    return dict(bands=rows, drift=drifts, vpark=float(np.mean(vpark)),
+        for _, _, start, stop in band_schedule(band, temp):
+            runs.append((data, start, stop))
+            steps.append(steps_per_cycle(data, start, stop))
+    first = table_schedule(temp)[0]
+    vpark = float(np.mean(data["v(vpark)"][data["time"] > first[2]]))
+    return dict(bands=rows, drift=drifts, vpark=vpark, steps=min(steps),
                 fb_delay=feedback_delay(runs, vddl) if path else None, temp=temp)
 
 
@@ -507,6 +546,9 @@ def pump_static(inputs, vlock, folder):
     low = re.search(r"^y_low\s*=\s*(\S+)\s+(\S+)", output, re.M)
     high = re.search(r"^y_high\s*=\s*(\S+)\s+(\S+)", output, re.M)
     vpark = spice.figures(output).get("vpark")
+    park = spice.figures(output).get("park_ohm")
+    if park is None or not park > 0:
+        raise RuntimeError(f"the pump run gave a park resistance of {park}")
     if len(up) != len(points) or len(dn) != len(points) or not low or not high or vpark is None:
         raise RuntimeError("the pump run printed no current, park voltage or filter admittance")
     for table in (up, dn):
@@ -527,7 +569,7 @@ def pump_static(inputs, vlock, folder):
         raise RuntimeError(f"filter fit gave R1 {r1:.4g}, C1 {c1:.4g}, C2 {c2:.4g}")
     curve = {v: 0.5 * (up[v] + dn[v]) for v in VCTRL_POINTS}
     return dict(icp_up=up[lock], icp_dn=dn[lock], icp_curve=curve, vpark=vpark,
-                r1=float(r1), c1=float(c1), c2=float(c2))
+                r1=float(r1), c1=float(c1), c2=float(c2), park_ohm=float(park))
 
 
 def edge_source(times, vddl, rise=150e-12, high=T_REF / 2):
@@ -584,7 +626,42 @@ def pump_charge(inputs, vlock, folder):
         raise RuntimeError("up and dn do not pulse once each at zero offset")
     overlap = float(min(up_off[0], dn_off[0]) - max(up_on[0], dn_on[0]))
     ref_delay = float(np.median(refc - source))
-    return dict(table=table, pump_gain=gain, pfd_overlap=overlap, ref_delay=ref_delay)
+
+    # lock checker window, earlier of up and dn to the late sample
+    pulses = np.sort(np.concatenate([measure.crossings(t, data["v(up)"], half, True),
+                                     measure.crossings(t, data["v(dn)"], half, True)]))
+    any_rise = measure.crossings(t, data["v(xlc.any)"], half, True)
+    sample_rise = measure.crossings(t, data["v(xlc.sample)"], half, True)
+    gate = preceding(any_rise, pulses)
+    window = preceding(sample_rise, any_rise)
+    if len(gate) < 3 or len(window) < 3:
+        raise RuntimeError("too few lock checker edges to time its window")
+    lock_window = float(np.median(window) + np.median(gate))
+    return dict(table=table, pump_gain=gain, pfd_overlap=overlap, ref_delay=ref_delay,
+                lock_window=lock_window)
+
+
+def gain_span(table, gain, icp_up, icp_dn):
+    """Pulse width over which the pump's small-signal gain holds, from the widest offsets.
+
+    Beyond the span the net charge grows at the pump current, as the model's pump does, so
+    Q = I w + (G - I) span for a lone pulse of width w.
+    """
+    offset = np.array([row[0] for row in table])
+    charge = np.array([row[1] for row in table])
+    centre = float(np.interp(0.0, offset, charge))
+    spans = []
+    for index in (np.argmin(offset), np.argmax(offset)):
+        width, net = abs(offset[index]), abs(charge[index] - centre)
+        current = icp_up if offset[index] > 0 else icp_dn
+        if width < SPAN_MIN_OFFSET_PS * 1e-12 or not gain > current:
+            raise RuntimeError(f"no pump gain span from {width * 1e12:.0f} ps with gain "
+                               f"{gain * 1e6:.1f} uA over {current * 1e6:.1f} uA")
+        spans.append((net - current * width) / (gain - current))
+    span = float(np.mean(spans))
+    if not 0 < span < min(abs(offset[0]), abs(offset[-1])):
+        raise RuntimeError(f"pump gain span {span * 1e12:.0f} ps lies outside the offsets")
+    return span
 
 
 def vbp_pole(inputs, vlock, folder):
@@ -617,6 +694,24 @@ def gain_at(band, vctrl):
     """Slope of the quadratic through the band's points, in Hz/V."""
     coefficients = np.polyfit(band["vctrl"], band["freq"], 2)
     return float(np.polyval(np.polyder(coefficients), vctrl))
+
+
+def fitted_loop(params, equations, mode=1):
+    """Loop of a fit in the band whose lock voltage lies nearest 1.2 V, with that voltage.
+
+    equations is model/loop.py. The detector gain is the small-signal pump gain, which the
+    fit measures at this lock voltage.
+    """
+    f_out, divide = MODES[mode]
+    locks = [(code, lock_voltage(band, f_out)) for code, band in enumerate(params["bands"])]
+    locks = [(code, vctrl) for code, vctrl in locks if vctrl is not None]
+    if not locks:
+        raise RuntimeError(f"no fitted band reaches {f_out / 1e9:g} GHz inside the window")
+    band, vctrl = min(locks, key=lambda lock: abs(lock[1] - 1.2))
+    loop = equations.Loop(icp=params["pump_gain"], r1=params["r1"], c1=params["c1"],
+                          c2=params["c2"], kvco=gain_at(params["bands"][band], vctrl), n=divide,
+                          sampling_delay=0.5 * T_REF, vbp_pole=params["vbp_pole_hz"])
+    return loop, band, vctrl
 
 
 class ReusingSpice:
@@ -671,49 +766,38 @@ def fit(inputs, folder, full=True, ends=False):
         print(f"finished {name} in {timing[name]:.0f} s", flush=True)
         return result
 
-    # At most two ngspice runs at a time. The corner's own bands run first, since they give
-    # the lock voltage, then the small decks in a chain beside the bands at the other
-    # temperatures.
-    pool = ThreadPoolExecutor(max_workers=2)
-    try:
-        started = time.monotonic()
-        print(f"starting the band runs at {temps[0]:g} C", flush=True)
-        own_runs = band_table(inputs, temps[0], folder, pool.submit)
-        own = collect_table(own_runs, inputs["vddl"], temps[0])
-        timing[f"band table at {temps[0]:g} C"] = time.monotonic() - started
-        mode1 = [lock_voltage(band, MODES[1][0]) for band in own["bands"]]
-        usable = [v for v in mode1 if v is not None]
-        if not usable:
-            raise RuntimeError("no band reaches 1.25 GHz inside the window")
-        vlock = min(usable, key=lambda v: abs(v - 1.2))
+    # Every run goes one after another, the corner's own band table first, since it gives
+    # the lock voltage.
+    started = time.monotonic()
+    own = collect_table(band_run(inputs, temps[0], folder), inputs["vddl"], temps[0])
+    timing[f"band table at {temps[0]:g} C"] = time.monotonic() - started
+    print(f"  fewest time steps in a ring cycle of a reading: {own['steps']}", flush=True)
+    if own["steps"] < MIN_STEPS:
+        raise RuntimeError(f"a band reading has {own['steps']} time steps a cycle, "
+                           f"{MIN_STEPS} needed")
+    mode1 = [lock_voltage(band, MODES[1][0]) for band in own["bands"]]
+    usable = [v for v in mode1 if v is not None]
+    if not usable:
+        raise RuntimeError("no band reaches 1.25 GHz inside the window")
+    vlock = min(usable, key=lambda v: abs(v - 1.2))
 
-        def small_decks():
-            static = timed("pump currents and filter", pump_static, inputs, vlock, folder)
-            charge = timed("pump charge table", pump_charge, inputs, vlock, folder)
-            pole = timed("vbp pole", vbp_pole, inputs, vlock, folder)
-            if not full:
-                return static, charge, pole, None
-            try:
-                wait = timed("bias wait", startup_wait, inputs, folder)
-            except Exception as error:
-                print(f"bias wait failed: {error}", flush=True)
-                wait = error
-            return static, charge, pole, wait
+    static = timed("pump currents and filter", pump_static, inputs, vlock, folder)
+    charge = timed("pump charge table", pump_charge, inputs, vlock, folder)
+    pole = timed("vbp pole", vbp_pole, inputs, vlock, folder)
+    wait = None
+    if full:
+        try:
+            wait = timed("bias wait", startup_wait, inputs, folder)
+        except Exception as error:
+            print(f"bias wait failed: {error}", flush=True)
+            wait = error
 
-        small = pool.submit(small_decks)
+    extreme = {}
+    for temp in temps[1:]:
         started = time.monotonic()
-        other_runs = {temp: band_table(inputs, temp, folder, pool.submit) for temp in temps[1:]}
-        extreme = {}
-        for temp in temps[1:]:
-            extreme[temp] = collect_table(other_runs[temp], inputs["vddl"], temp, path=False)
-            print(f"finished the band runs at {temp:g} C", flush=True)
-        if temps[1:]:
-            timing["band tables at " + " and ".join(f"{t:g}" for t in temps[1:]) + " C"] = (
-                time.monotonic() - started)
-        static, charge, pole, wait = small.result()
-    finally:
-        # Queued runs are dropped after a failure, so that a failed fit stops at once.
-        pool.shutdown(wait=True, cancel_futures=True)
+        extreme[temp] = collect_table(band_run(inputs, temp, folder), inputs["vddl"], temp,
+                                      path=False)
+        timing[f"band table at {temp:g} C"] = time.monotonic() - started
 
     params = {
         "corner": inputs["corner"],
@@ -732,6 +816,10 @@ def fit(inputs, folder, full=True, ends=False):
         "ref_delay_s": charge["ref_delay"],
         "fb_delay_s": own["fb_delay"],
         "pfd_overlap_s": charge["pfd_overlap"],
+        "pump_gain_span_s": gain_span(charge["table"], charge["pump_gain"], static["icp_up"],
+                                      static["icp_dn"]),
+        "lock_window_s": charge["lock_window"],
+        "park_ohm": static["park_ohm"],
     }
     if isinstance(wait, float):
         params["bias_wait_s"] = wait

@@ -27,19 +27,12 @@ T_REF = 1 / F_REF
 # The ring bounds its own step to a fiftieth of its cycle; this only caps a stopped ring
 MAX_STEP = 50e-12
 
-# Default span of offsets over which the pump's measured small-signal gain holds, when the
-# parameters give no pump_gain_span_s. Beyond it the net charge grows at the pump current.
-# The pump bench only sweeps a few tens of ps around zero.
-GAIN_SPAN_S = 50e-12
-
-LOCK_CHECK_S = 0.8e-9
 CHECK_TAPS = 8
 
 # Pump compliance: the cascoded sources leave the window about 0.4 V from either rail
 VCTRL_LOW = 0.4
 VCTRL_HIGH = 2.1
 CLAMP_OHM = 100
-PARK_OHM = 1e3
 EDGE_S = 1e-12
 RESET_RELEASE_S = 20e-9
 COLD_STOP_S = 7.5e-6
@@ -52,7 +45,8 @@ DOUT = ["lock", "band0", "band1", "band2", "park", "fast", "div5"] + \
     [f"reg_rdata{k}" for k in range(8)]
 STIMULI = ["ref", "rst_n", "mode", "reg_we"] + DIN[6:]
 REQUIRED = ["bands", "vbp_pole_hz", "icp_up", "icp_dn", "pump_gain", "r1", "c1", "c2", "vpark",
-            "ref_delay_s", "fb_delay_s", "pfd_overlap_s", "bias_wait_s"]
+            "ref_delay_s", "fb_delay_s", "pfd_overlap_s", "pump_gain_span_s", "lock_window_s",
+            "park_ohm", "bias_wait_s"]
 
 # The step response runs no logic and puts its reference edges at the detector itself
 STEP_REQUIRED = [key for key in REQUIRED if key not in ("ref_delay_s", "bias_wait_s")]
@@ -124,8 +118,9 @@ def check(params, required=REQUIRED):
     for key in ["vbp_pole_hz", "icp_up", "icp_dn", "pump_gain", "r1", "c1", "c2"]:
         if not params[key] > 0:
             raise ValueError(f"{key} = {params[key]} is not positive")
-    if not params.get("pump_gain_span_s", GAIN_SPAN_S) > 0:
-        raise ValueError(f"pump_gain_span_s = {params['pump_gain_span_s']} is not positive")
+    for key in ("pump_gain_span_s", "lock_window_s", "park_ohm"):
+        if key in params and not params[key] > 0:
+            raise ValueError(f"{key} = {params[key]} is not positive")
     if params["pfd_overlap_s"] < 2 * EDGE_S:
         raise ValueError(f"pfd_overlap_s = {params['pfd_overlap_s']} is too short")
     if params["fb_delay_s"] < 4 * EDGE_S:
@@ -161,7 +156,7 @@ C2 vctrl 0 {params['c2']:.6g}
 Vpark vpark 0 {params['vpark']:.6g}
 Bpump 0 vctrl i=(1 - v(parked)) * ({params['icp_up']:.6g} * v(upa) - {params['icp_dn']:.6g} * v(dna)
 + + {extra:.6g} * (v(upea) - v(dnea)))
-Bpark vctrl vpark i=v(parked) * v(vctrl, vpark) / {PARK_OHM:g}
+Bpark vctrl vpark i=v(parked) * v(vctrl, vpark) / {params['park_ohm']:.6g}
 Bclamp vctrl 0 i=(max(v(vctrl) - {VCTRL_HIGH:g}, 0) + min(v(vctrl) - {VCTRL_LOW:g}, 0)) / {CLAMP_OHM:g}
 
 * vbp loop pole
@@ -186,7 +181,8 @@ def digital(params):
     """Detector, lock checker and dividers, on XSPICE gates with the fitted delays."""
     overlap = params["pfd_overlap_s"]
     fb_delay = params["fb_delay_s"] - 3 * EDGE_S
-    span = params.get("pump_gain_span_s", GAIN_SPAN_S)
+    span = params["pump_gain_span_s"]
+    window = params["lock_window_s"]
     return f"""
 * ring edge into the divide by 2, then by 4 or 5
 Aring [s0] [ck] sense
@@ -232,7 +228,7 @@ Adac [up dn upe dne park band0 band1 band2] [upa dna upea dnea parked b0a b1a b2
 .model overlap d_and(rise_delay={overlap - EDGE_S:.6g} fall_delay={EDGE_S:g})
 .model fbdelay d_buffer(rise_delay={fb_delay:.6g} fall_delay={fb_delay:.6g})
 .model span d_buffer(rise_delay={max(span, EDGE_S):.6g} fall_delay={EDGE_S:g})
-.model check d_buffer(rise_delay={LOCK_CHECK_S / CHECK_TAPS:g} fall_delay={LOCK_CHECK_S / CHECK_TAPS:g})
+.model check d_buffer(rise_delay={window / CHECK_TAPS:.6g} fall_delay={window / CHECK_TAPS:.6g})
 .model dac dac_bridge(out_low=0 out_high=1 t_rise={EDGE_S:g} t_fall={EDGE_S:g})
 """
 

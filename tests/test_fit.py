@@ -45,11 +45,40 @@ def test_schedule_reads_each_point_once(band, temp):
         assert segment[1] == pytest.approx(previous[3])
 
 
-def test_slowest_reading_holds_three_periods_at_ss():
+def test_slowest_reading_holds_four_periods_at_ss():
     # band 7 at 0.7 V ran at 0.475 GHz at ss and 125 C
     _, _, start, stop = fit.band_schedule(7, 125.0)[0]
-    assert (stop - start) * 0.45e9 >= 3
-    assert stop - start < 8e-9
+    assert (stop - start) * 0.45e9 >= 4 - 1e-6
+    assert stop - start < 10e-9
+
+
+@pytest.mark.parametrize("temp", [-40.0, 27.0])
+def test_table_runs_every_band_in_order(temp):
+    segments = fit.table_schedule(temp)
+    assert [s[0] for s in segments] == [b for b in range(fit.BANDS) for _ in fit.VCTRL_POINTS]
+    for previous, segment in zip(segments[:-1], segments[1:]):
+        assert segment[2] == pytest.approx(previous[4])
+        settle = segment[3] - segment[2]
+        if segment[0] != previous[0]:
+            assert settle == pytest.approx(fit.BAND_SETTLE_S)
+        else:
+            assert settle == pytest.approx(fit.CONTROL_SETTLE_S)
+
+
+def test_band_bits_step_with_each_band():
+    segments = fit.table_schedule(27.0)
+    vddl = 1.2
+    sources = [fit.band_source(segments, bit, vddl) for bit in range(3)]
+    for band, _, start, measure_start, stop in segments:
+        code = 0
+        for bit, points in enumerate(sources):
+            times = [p[0] for p in points] + [1.0]
+            values = [p[1] for p in points] + [points[-1][1]]
+            for t in (measure_start, stop):
+                level = np.interp(t, times, values)
+                assert level in (0.0, vddl)
+            code += int(np.interp(measure_start, times, values) > 0) << bit
+        assert code == band
 
 
 def test_reading_grows_toward_slow_bands():
@@ -61,8 +90,8 @@ def test_reading_grows_toward_slow_bands():
 
 
 def test_cold_runs_wait_before_the_schedule():
-    warm = fit.band_schedule(3, 27.0)
-    cold = fit.band_schedule(3, -40.0)
+    warm = fit.band_schedule(0, 27.0)
+    cold = fit.band_schedule(0, -40.0)
     assert warm[0][1] == pytest.approx(fit.START_S)
     assert cold[0][1] == pytest.approx(fit.START_S + fit.COLD_WAIT_S)
     for a, b in zip(warm, cold):
@@ -82,7 +111,7 @@ def band_deck(monkeypatch, temp):
     inputs = dict(corner="ff", header=f".temp {temp}\n", cells="", vdd=2.625, vddl=1.26,
                   temp=temp)
     with pytest.raises(StopIteration):
-        fit.band_run(inputs, temp, 5, "/nonexistent")
+        fit.band_run(inputs, temp, "/nonexistent")
     return decks[0]
 
 
@@ -94,13 +123,13 @@ def test_band_deck_start(monkeypatch, temp, ramp, kick):
     assert f"pwl(0 0 {ramp} {{vddl}})" in deck
     assert all(f"pwl(0 0 {kick} " in line for line in deck.splitlines()
                if line.startswith("Ik"))
-    _, _, _, stop = fit.band_schedule(5, temp)[-1]
+    _, _, _, stop = fit.band_schedule(fit.BANDS - 1, temp)[-1]
     assert f"tran 10p {stop + 0.1e-9:.6g} " in deck
 
 
 def test_control_holds_through_each_reading():
-    for band, temp in [(0, 27.0), (7, -40.0)]:
-        segments = fit.band_schedule(band, temp)
+    for temp in (27.0, -40.0):
+        segments = [segment[1:] for segment in fit.table_schedule(temp)]
         points = fit.control_source(segments)
         times = np.array([p[0] for p in points])
         values = np.array([p[1] for p in points])
@@ -215,3 +244,61 @@ def test_changed_deck_runs_again(tmp_path):
 def test_failed_run_runs_again(tmp_path):
     folder = finished_folder(tmp_path, "Error: Transient op failed, timestep too small\n")
     assert not fit.finished(lambda gmin: f"deck gmin={gmin}\n", folder, "run", "out.txt")
+
+
+# pump gain span
+def charge_table(gain, current, span, offsets_ps=fit.OFFSETS_PS, centre=2e-15):
+    table = []
+    for offset in sorted(o * 1e-12 for o in offsets_ps):
+        width = abs(offset)
+        charge = gain * width if width <= span else current * width + (gain - current) * span
+        table.append((offset, centre + np.sign(offset) * charge))
+    return table
+
+
+def test_gain_span_of_a_known_pump():
+    table = charge_table(170e-6, 95e-6, 170e-12)
+    assert fit.gain_span(table, 170e-6, 95e-6, 95e-6) == pytest.approx(170e-12, rel=1e-6)
+
+
+def test_gain_span_tells_a_halved_span():
+    table = charge_table(170e-6, 95e-6, 85e-12)
+    assert fit.gain_span(table, 170e-6, 95e-6, 95e-6) == pytest.approx(85e-12, rel=1e-6)
+
+
+def test_gain_span_needs_gain_above_the_current():
+    table = charge_table(90e-6, 95e-6, 170e-12)
+    with pytest.raises(RuntimeError):
+        fit.gain_span(table, 90e-6, 95e-6, 95e-6)
+
+
+# committed parameters
+def test_committed_difference_finds_the_largest(tmp_path):
+    committed = {"r1": 4300.0, "bands": [{"freq": [1.0e9, 1.2e9]}], "corner": "tt"}
+    path = tmp_path / "params.json"
+    path.write_text(__import__("json").dumps(committed))
+    fitted = {"r1": 4343.0, "bands": [{"freq": [1.0e9, 1.26e9]}], "corner": "tt"}
+    differences = bench.committed_difference(fitted, path)
+    assert differences["r1"] == pytest.approx(43 / 4343)
+    assert differences["bands[0].freq[1]"] == pytest.approx(0.06e9 / 1.26e9)
+    assert max(differences.values()) == differences["bands[0].freq[1]"]
+
+
+def test_committed_difference_needs_every_field(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text('{"r1": 4300.0}')
+    with pytest.raises(ValueError):
+        bench.committed_difference({"r1": 4300.0, "c1": 37.8e-12}, path)
+
+
+# loop of a fit
+def test_fitted_loop_takes_the_band_locking_nearest_the_middle():
+    equations = load("loop_equations", "model/loop.py")
+    params = {"bands": linear_bands(), "pump_gain": 170e-6, "r1": 4.3e3, "c1": 37.8e-12,
+              "c2": 0.95e-12, "vbp_pole_hz": 150e6}
+    loop, band, vctrl = fit.fitted_loop(params, equations)
+    assert band == 4
+    assert vctrl == pytest.approx(1.2, abs=1e-6)
+    assert loop.kvco == pytest.approx(KVCO, rel=1e-6)
+    assert loop.icp == 170e-6 and loop.n == 10
+    assert loop.r1 == 4.3e3 and loop.c1 == 37.8e-12

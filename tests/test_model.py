@@ -27,6 +27,7 @@ def tt_params():
             "vbp_pole_hz": 150e6, "icp_up": 93e-6, "icp_dn": 93e-6, "pump_gain": 155e-6,
             "r1": 7.4e3, "c1": 21.6e-12, "c2": 0.54e-12, "vpark": 1.2,
             "ref_delay_s": 150e-12, "fb_delay_s": 300e-12, "pfd_overlap_s": 440e-12,
+            "pump_gain_span_s": 170e-12, "lock_window_s": 0.8e-9, "park_ohm": 1e3,
             "bias_wait_s": 1.0e-6}
 
 
@@ -35,6 +36,17 @@ def test_missing_parameter_fails():
     params = tt_params()
     del params["pump_gain"]
     with pytest.raises(ValueError, match="pump_gain"):
+        pll_model.check(params)
+
+
+@pytest.mark.parametrize("key", ["pump_gain_span_s", "lock_window_s", "park_ohm"])
+def test_fitted_timing_and_park_are_required(key):
+    params = tt_params()
+    del params[key]
+    with pytest.raises(ValueError, match=key):
+        pll_model.check(params)
+    params = dict(tt_params(), **{key: -1.0})
+    with pytest.raises(ValueError, match=key):
         pll_model.check(params)
 
 
@@ -142,7 +154,7 @@ def test_cold_lock(tmp_path):
 
 # detector reset overlap and lock checker
 def test_detector_overlap_and_late(tmp_path):
-    params = dict(tt_params(), pfd_overlap_s=437e-12)
+    params = dict(tt_params(), pfd_overlap_s=437e-12, lock_window_s=0.55e-9)
     folder = Path(tmp_path)
     first_fb = pll_model.first_feedback_edge(params, 4, 1.2, folder)
 
@@ -170,4 +182,4 @@ def test_detector_overlap_and_late(tmp_path):
     # late only after the long lead
     late = pll_model.rising(events, "late")
     assert len(late) == 1
-    assert late[0] == pytest.approx(up_rise[1] + pll_model.LOCK_CHECK_S, abs=5e-12)
+    assert late[0] == pytest.approx(up_rise[1] + 0.55e-9, abs=5e-12)
