@@ -58,9 +58,10 @@ band-hold: $(PYTHON)
 params: $(PYTHON)
 	$(PYTHON) bench/model.py --corner tt --work build/model/bench/tt --save model/params_tt.json
 
-# random-jitter estimate at one corner, with the phase noise plot
+# random-jitter estimate at one corner through the fitted loop, with the phase noise plot
+PARAMS ?= model/params_tt.json
 noise: $(PYTHON)
-	$(PYTHON) model/noise.py --corner $(CORNER) --work build/work/noise/$(CORNER) --json build/work/noise/$(CORNER).json
+	$(PYTHON) model/noise.py --corner $(CORNER) --params $(PARAMS) --work build/work/noise/$(CORNER) --json build/work/noise/$(CORNER).json
 	$(PYTHON) doc/plots/plot_noise.py build/work/noise/$(CORNER).json doc/plots/phase_noise.png
 
 # start-up of bias, ring_bias and the clock from a supply ramp at one corner

@@ -2,8 +2,12 @@
 """Charge-pump loop equations."""
 
 import argparse
+import importlib.util
+import json
 import math
+import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -184,11 +188,18 @@ def harmonic(pulses, period):
 # section 3.3, in continuous time without the sampling delay
 PUBLISHED = Loop(icp=50e-6, r1=10e3, c1=30e-12, c2=1.5e-12, kvco=120e6, n=5)
 
-# Pirlane mode 1 at typical
-F_OUT = 1.25e9
 F_REF = 125e6
-PIRLANE = Loop(icp=100e-6, r1=10e3, c1=16e-12, c2=0.4e-12, kvco=0.25 * F_OUT,
-               n=10, sampling_delay=0.5 / F_REF, vbp_pole=150e6)
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def fitted(path):
+    """Mode 1 loop of a fitted parameter file, from model/fit.py."""
+    spec = importlib.util.spec_from_file_location("model_fit", ROOT / "model" / "fit.py")
+    fit = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(fit)
+    params = json.loads(Path(path).read_text())
+    loop, band, vctrl = fit.fitted_loop(params, sys.modules[__name__])
+    return loop, params, band, vctrl
 
 
 def report(title, loop):
@@ -205,17 +216,22 @@ def main():
                         help="pump overlap for a static offset estimate, in ps")
     parser.add_argument("--mismatch-pct", type=float, default=2.0,
                         help="up current above down, in percent (default 2)")
+    parser.add_argument("--params", default=str(ROOT / "model" / "params_tt.json"),
+                        help="fitted parameters (default model/params_tt.json)")
     args = parser.parse_args()
 
     report("published design, continuous time", PUBLISHED)
-    report("pirlane mode 1, tt, with sampling delay and vbp pole", PIRLANE)
-    print(f"  leakage_spur_dbc_1na = {PIRLANE.leakage_spur_dbc(1e-9, F_REF):.1f}")
+    pirlane, params, band, vctrl = fitted(args.params)
+    report(f"pirlane mode 1, {params['corner']}, band {band} at {vctrl:.3f} V, fitted in "
+           f"{args.params}, with sampling delay and vbp pole", pirlane)
+    print(f"  leakage_spur_dbc_1na = {pirlane.leakage_spur_dbc(1e-9, F_REF):.1f}")
 
     if args.t_on_ps is not None:
         t_on = args.t_on_ps * 1e-12
-        i_up = PIRLANE.icp * (1 + args.mismatch_pct / 100)
-        offset = static_offset(t_on, i_up, PIRLANE.icp)
-        spur = PIRLANE.mismatch_spur_dbc(i_up, PIRLANE.icp, t_on, F_REF)
+        i_dn = 0.5 * (params["icp_up"] + params["icp_dn"])
+        i_up = i_dn * (1 + args.mismatch_pct / 100)
+        offset = static_offset(t_on, i_up, i_dn)
+        spur = pirlane.mismatch_spur_dbc(i_up, i_dn, t_on, F_REF)
         print(f"pump mismatch of {args.mismatch_pct:g} % over {args.t_on_ps:g} ps")
         print(f"  static_pe_ps = {offset * 1e12:.2f}")
         print(f"  spur_dbc = {spur:.2f}")

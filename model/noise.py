@@ -42,11 +42,6 @@ NOISE_POINTS = 4
 WHITE_HZ = 100e6
 FLICKER_HZ = 10e3
 
-# loop bench figures at tt, 27 C, for the hand run
-TT_LOOP = dict(kvco=562e6, icp=93e-6, pump_gain=155e-6, r1=7.4e3, c1=21.6e-12, c2=0.54e-12,
-               n=10, sampling_delay=4e-9, vbp_pole=150e6)
-PFD_OVERLAP = 440e-12
-
 # budget lines
 SOURCES = ("ring", "bias", "vsw", "pump", "reference")
 
@@ -869,67 +864,6 @@ def reference_jitter(header, cells, folder):
     return dict(sigma_t=sigma_v / slew, sigma_v=sigma_v, slew=slew, rise=rise, f_start=f_start)
 
 
-# band and control voltage for the output frequency, on the quiet ring alone
-FREQUENCY_TOP = """
-* supplies, control voltage and band
-Vdd vdda 0 {vdd}
-Vddl vddl 0 {vddl}
-Vc vctrl 0 {vctrl:.5f}
-Vfast fast 0 0
-{bands}
-XQ vctrl b0 b0b b1 b1b b2 b2b fast {quiet} vbnq vbpq vdda vddl 0 isf_copy
-
-{{options}}
-.control
-set num_threads=1
-tran 1p 12n 0 {step}
-meas tran tstart when v(q0p)=v(q0n) rise=1 td=4n
-meas tran tstop when v(q0p)=v(q0n) rise=5 td=4n
-let freq = 4/(tstop-tstart)
-echo "freq = $&freq"
-.endc
-"""
-
-
-def ring_frequency(header, cells, band, vctrl, load, folder):
-    vdd, vddl = supplies(header)
-    quiet = " ".join(f"q{k}{side}" for k in range(8) for side in "pn")
-    body = FREQUENCY_TOP.format(vdd=vdd, vddl=vddl, vctrl=vctrl, bands=band_sources(band, vdd),
-                                quiet=quiet, step=MAX_STEP)
-    deck = "\n".join(["* ring frequency", header, cells, spice.inline(ROOT / "ip" / "ring.spice"),
-                      ring_copy(load), body, ".end"])
-    freq = spice.figures(run(deck, folder, "frequency", ".option klu rshunt=1e9 gmin={gmin}"))
-    if not freq.get("freq", 0) > 0:
-        raise RuntimeError(f"no ring frequency in band {band} at {vctrl:.3f} V")
-    print(f"  band {band} at {vctrl:.3f} V: {freq['freq'] / 1e9:.4f} GHz", flush=True)
-    return freq["freq"]
-
-
-def preset(header, cells, load, folder, f_out=F_OUT):
-    """Band and control voltage that put the open ring at f_out, higher codes being slower."""
-    code, step, points = 4, 2, {}
-    while True:
-        points[code] = ring_frequency(header, cells, code, 1.2, load, folder)
-        if step == 0:
-            break
-        code += step if points[code] > f_out else -step
-        step //= 2
-    if code == 1 and points[1] < f_out:
-        points[0] = ring_frequency(header, cells, 0, 1.2, load, folder)
-    if code == 6 and points[6] > f_out:
-        points[7] = ring_frequency(header, cells, 7, 1.2, load, folder)
-    band = min(points, key=lambda c: abs(points[c] - f_out))
-    second = 1.1 if points[band] > f_out else 1.3
-    f2 = ring_frequency(header, cells, band, second, load, folder)
-    gain = (points[band] - f2) / (1.2 - second)
-    if not gain > 0:
-        raise RuntimeError(f"the ring does not speed up with vctrl in band {band}")
-    vctrl = 1.2 + (f_out - points[band]) / gain
-    if not 0.7 <= vctrl <= 1.7:
-        raise RuntimeError(f"band {band} reaches {f_out / 1e9:g} GHz only at {vctrl:.3f} V")
-    return band, vctrl, gain
-
-
 # whole estimate
 def check_params(params):
     """The fitted values that the estimate reads, checked for sense."""
@@ -939,7 +873,7 @@ def check_params(params):
         value = params.get(name)
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise ValueError(f"params[{name!r}] must be a positive number, got {value!r}")
-    overlap = params.get("pfd_overlap_s", PFD_OVERLAP)
+    overlap = params.get("pfd_overlap_s")
     if not isinstance(overlap, (int, float)) or not 0 < overlap < 1 / F_REF:
         raise ValueError(f"pfd_overlap_s must lie inside one reference period, got {overlap!r}")
     return overlap
@@ -1077,41 +1011,33 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", "build/work/noise"))
-    parser.add_argument("--band", type=int, help="band code (found on the ring if not given)")
-    parser.add_argument("--vctrl", type=float, help="control voltage, with --band")
     parser.add_argument("--json", help="write the figures and arrays to this file")
+    parser.add_argument("--params", default=str(ROOT / "model" / "params_tt.json"),
+                        help="fitted parameters of this corner (default model/params_tt.json)")
     args = parser.parse_args()
     spice.require(args.corner)
-    if (args.band is None) != (args.vctrl is None):
-        parser.error("give --band and --vctrl together")
 
     header, cells = corner_inputs(args.corner)
-    vdd, vddl = supplies(header)
     folder = Path(args.work).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    # loop from the loop bench's tt figures, its detector gain the small-signal pump gain
+    # loop of the fit at this corner, its detector gain the small-signal pump gain
     equations = load_loop()
-    loop = equations.Loop(icp=TT_LOOP["pump_gain"], r1=TT_LOOP["r1"], c1=TT_LOOP["c1"],
-                          c2=TT_LOOP["c2"], kvco=TT_LOOP["kvco"], n=TT_LOOP["n"],
-                          sampling_delay=TT_LOOP["sampling_delay"],
-                          vbp_pole=TT_LOOP["vbp_pole"])
-
-    band, vctrl = args.band, args.vctrl
-    if band is None:
-        print(f"finding the band for {F_OUT / 1e9:g} GHz on the open ring", flush=True)
-        band, vctrl, _ = preset(header, cells, buffer_load(header, cells, folder), folder)
-    params = {"corner": args.corner, "temp": temperature(header), "vdd": vdd, "vddl": vddl,
-              "pfd_overlap_s": PFD_OVERLAP}
+    loop, params, band, vctrl = equations.fitted(args.params)
+    if params["corner"] != args.corner:
+        raise SystemExit(f"{args.params} holds the fit at {params['corner']}, not {args.corner}")
+    print(f"loop of {args.params}: R1 {loop.r1 / 1e3:.3f} kohm, C1 {loop.c1 * 1e12:.2f} pF, "
+          f"C2 {loop.c2 * 1e12:.3f} pF, pump gain {loop.icp * 1e6:.1f} uA, "
+          f"Kvco {loop.kvco / 1e6:.0f} MHz/V", flush=True)
     result = estimate(header, cells, params, loop, band, vctrl, folder)
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.4f}")
     report(result)
 
-    # The loop bench's own figures take Icp as the detector gain, which gives a narrower loop.
+    # The pump current as the detector gain gives a narrower loop.
     narrow = through_loop(result["free"], equations.Loop(
-        icp=TT_LOOP["icp"], r1=loop.r1, c1=loop.c1, c2=loop.c2, kvco=loop.kvco, n=loop.n,
-        sampling_delay=loop.sampling_delay, vbp_pole=loop.vbp_pole))
+        icp=0.5 * (params["icp_up"] + params["icp_dn"]), r1=loop.r1, c1=loop.c1, c2=loop.c2,
+        kvco=loop.kvco, n=loop.n, sampling_delay=loop.sampling_delay, vbp_pole=loop.vbp_pole))
     print(f"rj_icp_gain_ps = {narrow['rj_ps']:.3f}")
 
     if args.json:
@@ -1121,9 +1047,11 @@ def main():
                   **{name: result["psd"][name].tolist() for name in SOURCES}}
         figures = {key: value for key, value in result.items()
                    if isinstance(value, float)}
+        fitted = {"params": args.params, "r1": loop.r1, "c1": loop.c1, "c2": loop.c2,
+                  "pump_gain": loop.icp, "kvco": loop.kvco, "n": loop.n}
         Path(args.json).write_text(json.dumps({"corner": args.corner, "band": band,
-                                               "vctrl": vctrl, "figures": figures,
-                                               "psd": arrays}, indent=1))
+                                               "vctrl": vctrl, "loop": fitted,
+                                               "figures": figures, "psd": arrays}, indent=1))
 
 
 if __name__ == "__main__":

@@ -2,9 +2,11 @@
 
 import dataclasses
 import importlib.util
+import json
 import math
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -13,6 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("loop", ROOT / "model" / "loop.py")
 loop = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(loop)
+
+# a mode 1 design with the sampling delay and the vbp pole
+DESIGN = loop.Loop(icp=100e-6, r1=10e3, c1=16e-12, c2=0.4e-12, kvco=0.25 * 1.25e9, n=10,
+                   sampling_delay=0.5 / loop.F_REF, vbp_pole=150e6)
 
 # published design, section 3.3
 PUBLISHED_UGB_HZ = 1.87e6
@@ -51,10 +57,10 @@ def test_published_check_catches_scaled_input(name, factor):
 
 
 def test_unity_gain_is_where_gain_is_one():
-    ugb = loop.PIRLANE.unity_gain()
-    assert abs(loop.PIRLANE.open_loop(ugb)) == pytest.approx(1.0, rel=1e-9)
-    assert abs(loop.PIRLANE.open_loop(0.99 * ugb)) > 1
-    assert abs(loop.PIRLANE.open_loop(1.01 * ugb)) < 1
+    ugb = DESIGN.unity_gain()
+    assert abs(DESIGN.open_loop(ugb)) == pytest.approx(1.0, rel=1e-9)
+    assert abs(DESIGN.open_loop(0.99 * ugb)) > 1
+    assert abs(DESIGN.open_loop(1.01 * ugb)) < 1
 
 
 def test_unity_gain_near_first_order_estimate():
@@ -77,7 +83,7 @@ def test_filter_impedance_limits():
 
 # sampling delay and vbp pole
 def test_sampling_delay_lowers_margin_by_its_phase():
-    delayed = loop.PIRLANE
+    delayed = DESIGN
     continuous = dataclasses.replace(delayed, sampling_delay=0.0)
     ugb = delayed.unity_gain()
     assert continuous.unity_gain() == pytest.approx(ugb, rel=1e-9)
@@ -87,13 +93,13 @@ def test_sampling_delay_lowers_margin_by_its_phase():
 
 
 def test_vbp_pole_lowers_margin():
-    without = dataclasses.replace(loop.PIRLANE, vbp_pole=None)
-    assert loop.PIRLANE.phase_margin() < without.phase_margin() - 1.0
+    without = dataclasses.replace(DESIGN, vbp_pole=None)
+    assert DESIGN.phase_margin() < without.phase_margin() - 1.0
 
 
 def test_design_point_in_window():
-    assert 3.5e6 <= loop.PIRLANE.unity_gain() <= 7e6
-    assert loop.PIRLANE.phase_margin() >= 58
+    assert 3.5e6 <= DESIGN.unity_gain() <= 7e6
+    assert DESIGN.phase_margin() >= 58
 
 
 # static offset
@@ -113,7 +119,7 @@ def test_static_offset_matched_is_zero():
 
 # noise transfer
 def test_noise_transfer_limits():
-    design = loop.PIRLANE
+    design = DESIGN
     low = 1e3
     high = 1e10
     assert abs(design.reference_to_output(low)) == pytest.approx(design.n, rel=1e-3)
@@ -164,7 +170,7 @@ def test_harmonic_of_square_wave():
 
 
 def test_leakage_spur_by_hand():
-    design = dataclasses.replace(loop.PIRLANE, vbp_pole=None)
+    design = dataclasses.replace(DESIGN, vbp_pole=None)
     leakage = 1e-9
     f_ref = loop.F_REF
 
@@ -175,25 +181,25 @@ def test_leakage_spur_by_hand():
 
 
 def test_leakage_spur_rises_20_db_per_decade():
-    low = loop.PIRLANE.leakage_spur_dbc(1e-9, loop.F_REF)
-    high = loop.PIRLANE.leakage_spur_dbc(1e-8, loop.F_REF)
+    low = DESIGN.leakage_spur_dbc(1e-9, loop.F_REF)
+    high = DESIGN.leakage_spur_dbc(1e-8, loop.F_REF)
     assert high - low == pytest.approx(20, abs=0.1)
 
 
 @pytest.mark.parametrize("i_up, i_down", [(102e-6, 100e-6), (100e-6, 102e-6)])
 def test_mismatch_spur_known_answer(i_up, i_down):
-    spur = loop.PIRLANE.mismatch_spur_dbc(i_up, i_down, MISMATCH_T_ON, loop.F_REF)
+    spur = DESIGN.mismatch_spur_dbc(i_up, i_down, MISMATCH_T_ON, loop.F_REF)
     assert spur == pytest.approx(MISMATCH_SPUR_DBC, abs=0.01)
 
 
 def test_mismatch_spur_scales_with_mismatch():
     # twice the mismatch, twice the ripple charge: 6 dB more
-    spur = loop.PIRLANE.mismatch_spur_dbc(104e-6, 100e-6, MISMATCH_T_ON, loop.F_REF)
+    spur = DESIGN.mismatch_spur_dbc(104e-6, 100e-6, MISMATCH_T_ON, loop.F_REF)
     assert spur == pytest.approx(MISMATCH_SPUR_DBC + 6.0, abs=0.2)
 
 
 def test_matched_pump_has_no_spur():
-    assert loop.PIRLANE.mismatch_spur_dbc(100e-6, 100e-6, 1e-9, loop.F_REF) == -math.inf
+    assert DESIGN.mismatch_spur_dbc(100e-6, 100e-6, 1e-9, loop.F_REF) == -math.inf
 
 
 # bad inputs
@@ -208,7 +214,7 @@ def test_bad_loop_input_raises(name, value):
                                      {"vbp_pole": -150e6}])
 def test_bad_extra_raises(changes):
     with pytest.raises(ValueError):
-        dataclasses.replace(loop.PIRLANE, **changes)
+        dataclasses.replace(DESIGN, **changes)
 
 
 @pytest.mark.parametrize("t_on, i_up, i_down", [
@@ -221,9 +227,9 @@ def test_bad_static_offset_raises(t_on, i_up, i_down):
 
 def test_bad_spur_input_raises():
     with pytest.raises(ValueError):
-        loop.PIRLANE.leakage_spur_dbc(0.0, loop.F_REF)
+        DESIGN.leakage_spur_dbc(0.0, loop.F_REF)
     with pytest.raises(ValueError):
-        loop.PIRLANE.leakage_spur_dbc(1e-9, -loop.F_REF)
+        DESIGN.leakage_spur_dbc(1e-9, -loop.F_REF)
     with pytest.raises(ValueError):
         loop.harmonic([(1.0, 0.0, -1e-9)], 8e-9)
 
@@ -235,9 +241,24 @@ def test_no_crossing_raises():
 
 
 # command line
+def design_params(path):
+    """A parameter file whose fitted mode 1 loop is DESIGN, in band 4 at 1.2 V."""
+    bands = []
+    for ratio in (1.6, 1.4, 1.25, 1.1, 1.0, 0.9, 0.8, 0.7):
+        vctrl = [0.7, 1.2, 1.7]
+        bands.append({"vctrl": vctrl,
+                      "freq": [ratio * (1.25e9 + DESIGN.kvco * (v - 1.2)) for v in vctrl]})
+    params = {"corner": "tt", "bands": bands, "pump_gain": DESIGN.icp, "icp_up": DESIGN.icp,
+              "icp_dn": DESIGN.icp, "r1": DESIGN.r1, "c1": DESIGN.c1, "c2": DESIGN.c2,
+              "vbp_pole_hz": DESIGN.vbp_pole}
+    path.write_text(json.dumps(params))
+    return path
+
+
 def run_script(*arguments):
-    return subprocess.run([sys.executable, str(ROOT / "model" / "loop.py"), *arguments],
-                          capture_output=True, text=True)
+    params = design_params(Path(tempfile.mkdtemp()) / "params.json")
+    return subprocess.run([sys.executable, str(ROOT / "model" / "loop.py"), "--params",
+                           str(params), *arguments], capture_output=True, text=True)
 
 
 def printed(text):

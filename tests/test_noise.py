@@ -201,7 +201,9 @@ def test_reference_is_multiplied_by_n_inside_the_loop():
     zero = np.zeros_like(noise.OFFSETS)
     free = {name: zero for name in noise.SOURCES}
     free["reference"] = np.full_like(noise.OFFSETS, 1e-14)
-    result = noise.through_loop(free, loop.PIRLANE)
-    assert result["psd"]["reference"][0] == pytest.approx(1e-14 * loop.PIRLANE.n ** 2, rel=0.01)
+    design = loop.Loop(icp=155e-6, r1=4.3e3, c1=37.8e-12, c2=0.95e-12, kvco=560e6, n=10,
+                       sampling_delay=4e-9, vbp_pole=150e6)
+    result = noise.through_loop(free, design)
+    assert result["psd"]["reference"][0] == pytest.approx(1e-14 * design.n ** 2, rel=0.01)
     assert result["rj_ring_ps"] == 0
     assert result["rj_ps"] == pytest.approx(result["rj_reference_ps"], rel=1e-9)

@@ -27,6 +27,10 @@ def main():
     data = json.loads(source.read_text())
     psd = data["psd"]
     figures = data["figures"]
+    loop = data.get("loop")
+    if not loop:
+        raise SystemExit(f"{source}: no fitted loop; the estimate must come from model/noise.py "
+                         "with --params")
     offsets = np.asarray(psd["offsets_hz"])
     if len(offsets) < 2 or any(len(psd[name]) != len(offsets) for name, _ in SOURCES):
         raise SystemExit(f"{source}: phase noise arrays of unequal length")
@@ -44,7 +48,10 @@ def main():
 
     axis.set_xlabel("offset from 1.25 GHz (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
-    axis.set_title(f"Estimated output phase noise, {data['corner']}, band {data['band']}")
+    axis.set_title(f"Estimated output phase noise (model), {data['corner']}, band {data['band']}\n"
+                   f"loop of {Path(loop['params']).name}: R1 {loop['r1'] / 1e3:.2f} kohm, "
+                   f"C1 {loop['c1'] * 1e12:.1f} pF, pump gain {loop['pump_gain'] * 1e6:.0f} uA",
+                   fontsize=8)
     axis.set_xlim(offsets[0], offsets[-1])
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=6)
