@@ -213,12 +213,19 @@ def main():
     print(f"fmax_ghz = {max(b['freq'][-1] for b in params['bands']) / 1e9:.4f}", flush=True)
 
     # committed typical parameters against this fit
-    if args.corner == "tt":
+    # make params replaces the committed file, so there a stale file is reported, not failed.
+    differences = None
+    if args.corner == "tt" and args.save:
+        try:
+            differences = committed_difference(params, COMMITTED)
+        except ValueError as error:
+            print(f"committed parameters not comparable: {error}", flush=True)
+    elif args.corner == "tt":
         differences = part("committed parameters", committed_difference, params, COMMITTED)
-        if differences:
-            name, value = max(differences.items(), key=lambda item: item[1])
-            print(f"largest difference from {COMMITTED.relative_to(ROOT)}: {name}", flush=True)
-            print(f"params_diff_pct = {value * 100:.3f}", flush=True)
+    if differences:
+        name, value = max(differences.items(), key=lambda item: item[1])
+        print(f"largest difference from {COMMITTED.relative_to(ROOT)}: {name}", flush=True)
+        print(f"params_diff_pct = {value * 100:.3f}", flush=True)
 
     if args.save:
         saved = dict(params, made_by="model/fit.py",
