@@ -49,7 +49,12 @@ REQUIRED = ["bands", "vbp_pole_hz", "icp_up", "icp_dn", "pump_gain", "r1", "c1",
             "park_ohm", "bias_wait_s"]
 
 # The step response runs no logic and puts its reference edges at the detector itself
-STEP_REQUIRED = [key for key in REQUIRED if key not in ("ref_delay_s", "bias_wait_s")]
+STEP_REQUIRED = [key for key in REQUIRED
+                 if key not in ("ref_delay_s", "bias_wait_s", "lock_window_s", "park_ohm")]
+
+# The step response never parks and never reads late, so a parameter set without the park
+# resistance or the lock window runs it with these, which cannot act there.
+STEP_FILLERS = {"lock_window_s": 0.8e-9, "park_ohm": 1e3}
 
 
 def newer(target, sources):
@@ -432,6 +437,7 @@ def step_response(params, band, vctrl, step_s, cycles, folder):
     first feedback edge, as the transistor loop bench starts.
     """
     check(params, STEP_REQUIRED)
+    params = {**STEP_FILLERS, **params}
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     first_fb = first_feedback_edge(params, band, vctrl, folder)
