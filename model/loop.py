@@ -103,7 +103,13 @@ class Loop:
     def phase(self, f):
         """Unwrapped phase of G in degrees, followed up from F_LOW."""
         grid = np.geomspace(F_LOW, f, GRID_POINTS)
-        return math.degrees(np.unwrap(np.angle(self.open_loop(grid)))[-1])
+        phases = np.unwrap(np.angle(self.open_loop(grid)))
+
+        # Both integrators put G near -180 degrees at F_LOW, which angle() can return as +180
+        # when the lag there is a hair larger than the lead, so start the unwrap below zero.
+        if phases[0] > 0:
+            phases -= 2 * np.pi
+        return math.degrees(phases[-1])
 
     def phase_margin(self):
         """180 degrees plus the phase of G at unity gain."""

@@ -380,3 +380,10 @@ def test_loop_state_renames_nodes_and_leaves_heat_free():
     nodes = {"xck.r0p": 2.3, "ph3": 1.2, "vctrl": 1.1, "fb": 0.0, "vdda_clock": 2.6,
              "xck.xr.x4.xqt.t": 9.2, "xbi.xr3a.dt": 0.0, "xck.xd2.mt": 1.4}
     assert bench.inside_pll(nodes) == {"xpll.xck.r0p": 2.3, "ph3": 1.2, "xpll.xck.xd2.mt": 1.4}
+
+
+def test_margin_of_a_tiny_resistor_is_not_wrapped():
+    # R1 at 74 ohm puts the zero far above the unity gain, so the margin is near zero
+    design = dataclasses.replace(DESIGN, r1=74.0, c1=37.9e-12, c2=0.94e-12, icp=173e-6,
+                                 kvco=346e6)
+    assert -20 < design.phase_margin() < 10

@@ -117,3 +117,47 @@ at ss, through the wrong cml2cmos edge, because that stage's delay moved by
 median delay, which holds while every stage is faster than half its input
 period. This gives 621 ps at tt, as the fit does, and 858 ps at ss. The
 agreement moves by at most 0.13% for 100 ps of this delay.
+
+Pump gain span, lock window and park resistance fixed by hand
+-------------------------------------------------------------
+
+The model held three values fixed at every corner: a 50 ps span of the pump's
+small-signal gain, a 0.8 ns window of the lock checker and 1 kohm for the
+parked pump. The fit now measures each at the corner. The span is taken from
+the pump charge table at the widest offsets (plus and minus 500 ps), where
+the net charge is the pump current times the pulse width plus the gain in
+excess of the current over the span. The window is the time from the earlier
+of up and dn to the lock checker's sample, read on ``xlc.any`` and
+``xlc.sample`` in the same run. The park resistance is the slope of the pump
+current against vctrl, 50 mV either side of vpark, with park on.
+
+=====================  ===============  ===============
+Fitted value           tt, 27 C         ff, -40 C
+=====================  ===============  ===============
+pump_gain_span_ps      169.5            109.7
+lock_window_ns         0.877            0.637
+park_kohm              0.362            0.194
+=====================  ===============  ===============
+
+The tt column comes from ``make params`` on this branch, and the ff column
+from the fit's own pump runs of a ``signoff sim`` at ff that was stopped in
+its bias wait (see "Held bias-wait run without the buffers and the divider"
+in the model fit failures). All three come from the schematic.
+
+Filter fault
+------------
+
+The planted filter fault (``tests/faults/lpf_r1_nano.patch``) enters the
+length of R1 in nanometres in place of micrometres. R1 falls from 4.3 kohm to
+about 74 ohm as the fit reads it, and the fault is caught on phase_margin. A
+hand run of the patched copy at tt (``bench/model.py --corner tt --loop-only``,
+model figures from the schematic's fit) gave r1_kohm 0.0743, ugb_min_mhz 2.211
+and ugb_max_mhz 2.464 against 5.086 and 6.249 unpatched, and printed
+pm_min_deg 358.12.
+
+That margin was wrapped. Both integrators put the open-loop phase near -180
+degrees at the lowest frequency of the unwrap, and there ``angle()`` returned
++180 degrees, so a loop that had lost its margin read as having 358 degrees
+of it. The unwrap in ``model/loop.py`` now starts below zero. The same run's
+fit recomputed with it gives pm_min_deg -1.88, so the patched copy misses
+phase_margin (at least 55 degrees) as well as ugb_low (at least 3 MHz).

@@ -227,3 +227,73 @@ found its operating point by source stepping and ran through at gmin 1e-12
 ``model/noise.py``, the estimate at ff in band 5 at 1.254 V gave 5.43 ps rms
 (bias 4.97 ps, swing reference 1.81 ps, ring 1.19 ps, pump 0.35 ps), again
 over 4 ps. Both fixes belong to the model and noise scripts.
+
+Band table in one run on the oscillator
+---------------------------------------
+
+The band table ran as eight transients, one a band, each with its own ramp and
+wait, on the whole clock, and took 1635 s of the model bench's 45.8 minutes at
+ff. It now runs as one transient on ``ip/oscillator.spice``, which holds the
+ring, its bias and the divider with the phase buffers' CML front ends alone.
+After one ramp and wait the band code is stepped from 0 to 7, and vctrl is
+taken through 0.7, 1.2 and 1.7 V in each band. A band switch, which also steps
+vctrl back by 1 V, waits 10 ns before its first reading, and a control step
+waits 6 ns. Each reading holds four periods of the slowest frequency that its
+band reaches at its control point at any corner.
+
+The first run on this schedule kept the 16 ps step cap of the eight runs and
+took 335 s at ff and -40 C. Its fastest reading, band 0 at 1.7 V
+(2.57 GHz), held only 24 time steps a cycle, as the eight runs had. With a
+7.5 ps cap every reading holds at least 50 steps a cycle (the fit now fails
+below 50), and the run takes 630 s. That run read band 0 at 1.7 V at
+2.6287 GHz against 2.5668 GHz at 16 ps, so the coarse step had read the
+fastest entry 2.4% slow. Both runs used KLU and drifted by at most 0.12%
+inside a reading.
+
+At tt and 27 C the operating point of the table run with KLU failed at gmin
+1e-12 in the bias block (``xbi.xqa1``), and the run was repeated at the next
+gmin value. The failed run's log is kept beside the repeated run's.
+
+The loop figures of the first fit at ff on this table (the stopped
+``signoff sim`` at ff of the section below, loop figures recomputed from its
+band table and pump runs) were ugb_min_mhz 5.247, ugb_max_mhz 6.268 and
+pm_min_deg 61.24, against 5.210, 6.227 and 61.29 from the eight runs on the
+cells before the phase buffer split. Each moved by less than a tenth of its
+margin to its limit.
+
+Held bias-wait run without the buffers and the divider
+------------------------------------------------------
+
+The bias wait's held run was tried with the clock reduced to the ring and
+``ring_bias``. The held run itself then took seconds at ff and -40 C, but the
+sample runs, which restart the whole clock from the held state, no longer had
+a held value for any node of the buffers or the divider. Their operating point
+failed dynamic and true gmin stepping and passed only by source stepping, and
+each sample took about 3.5 minutes against the 366 s of the whole bias wait
+before. The change was taken back. It needs sample runs that also hold the
+buffers' and the divider's nodes, or a held run that keeps them.
+
+Model bench over its budget after the cuts
+------------------------------------------
+
+The model bench must take about 10 minutes of CPU alone at ff. With the band
+table in one run and every simulation one after another, ``make params`` at tt
+on this branch took 1410 s of CPU (23.5 minutes, one core) in these parts:
+
+=====================  ==========
+Part                   Seconds
+=====================  ==========
+band table             482
+pump runs              88
+vbp pole               1
+bias wait              373
+noise estimate         293
+model runs             173
+=====================  ==========
+
+The band table includes one failed operating point at gmin 1e-12. At ff and
+-40 C the band table took 630 s and the pump runs 127 s. Even without the band
+table, the bias wait, the noise estimate and the model runs (about 840 s at tt)
+exceed 10 minutes, so the budget needs cuts in those parts as well. The held
+bias-wait run without the buffers (see above) and the noise estimate's kick
+run are the largest of them.
