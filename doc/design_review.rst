@@ -294,9 +294,10 @@ Review of the closed loop
 
 The closed loop at tt, the logic, the model, the noise estimate and the corners
 were read and run beside a clean-clone CI run of commit 32c2cb5. Every case
-below is still open unless its Fix column says otherwise. The issue "Sign-off
-inside 45 minutes of CI" takes C1, C3, C4, C7, C11, C14, C15 and C16, and the
-issue "The circuit repairs of the closed-loop review" takes the rest.
+below is still open unless its Fix column says otherwise. C1, C3, C4, C7, C11,
+C14, C15 and C16 are bench and sign-off repairs. The rest are circuit and logic
+repairs that come with the next change of those blocks, marked "circuit
+repair" below.
 
 .. list-table::
    :header-rows: 1
@@ -319,7 +320,7 @@ issue "The circuit repairs of the closed-loop review" takes the rest.
    * - C2
      - Serious
      - Random jitter 6.1 ps at tt against 4 ps, mostly from ring_bias.
-     - Open (circuit repairs issue).
+     - Open (circuit repair).
      - Row random_jitter.
    * - C3
      - Serious
@@ -336,12 +337,12 @@ issue "The circuit repairs of the closed-loop review" takes the rest.
      - Serious
      - The band walk makes codes that the logic never makes, and misses
        make-before-break hazards.
-     - Open (circuit repairs issue).
+     - Open (circuit repair).
      - Row no_runt; logic bench check.
    * - C6
      - Serious
      - phbuf delay sigma 1.45 ps against 1.0 ps.
-     - Open (circuit repairs issue).
+     - Open (circuit repair).
      - Buffer sigma over ten seeds; row spacing_mismatch.
    * - C7
      - Minor
@@ -353,19 +354,19 @@ issue "The circuit repairs of the closed-loop review" takes the rest.
    * - C8
      - Minor
      - Mode synchroniser and the pin's last value reset to different values.
-     - Open (circuit repairs issue).
+     - Open (circuit repair).
      - Icarus reset test with the pin high and low.
    * - C9
      - Serious
      - Static phase error with mismatch near its limit, from unequal up and
        dn paths.
-     - Open (circuit repairs issue).
+     - Open (circuit repair).
      - Row static_pe_mismatch.
    * - C10
      - Minor
      - The pump's source nodes jump 124 to 279 mV an edge, and its gain is
        1.6 to 1.9 times Icp.
-     - Open (circuit repairs issue).
+     - Open (circuit repair).
      - Pump bench.
    * - C11
      - Minor
@@ -375,12 +376,12 @@ issue "The circuit repairs of the closed-loop review" takes the rest.
    * - C12
      - Minor
      - The 0.4 % offset case would pass a 32-cycle late rule.
-     - Open (circuit repairs issue).
+     - Open (circuit repair).
      - Logic bench.
    * - C13
      - Minor
      - Search timing differs from the plan, and three cases are missing.
-     - Open (circuit repairs issue).
+     - Open (circuit repair).
      - Logic bench.
    * - C14
      - Minor
