@@ -11,11 +11,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pirlane import measure  # noqa: E402
 
 TARGET_HZ = 1.25e9
-# The trim reads 6 to 9 ns and the record 22 to 40 ns. The ring is 0.2 % faster by then at tt
-# and 0.5 % at ff, -40 C, so the guard allows 1 %; T/16 comes from the measured period.
+# The trim stops within 0.5 % of 1.25 GHz, read over 6 to 10 ns, and the ring runs 0.2 % (tt) to
+# 0.8 % (ff, -40 C) faster by the record. The guard allows 1 %; T/16 comes from the measured period.
 LEVEL = 0.6
-# The phbuf self-bias (50 kohm, about 110 fF) has settled well before this.
-SETTLE_S = 22e-9
+# phbuf's self-bias (50 kohm, about 110 fF) moves the spacing by 1.0 ps over 10 to 20 ns and by
+# 0.05 ps over 20 to 30 ns.
+SETTLE_S = 20e-9
 
 
 def main():
