@@ -118,4 +118,70 @@ alone converges at every seed. Two starts were tried on the operating point alon
   9 and 10 converge, and 1 and 8 do not.
 
 The deck keeps the last start at the typical corner only, where it leaves the
-nominal figures unchanged.
+nominal figures unchanged. In the whole bench it moves the failures rather than
+removing them, because each band code and control voltage starts a new operating
+point. ``signoff sim`` at tt with ten samples on commit ff58b95 (schematic, the ten
+samples side by side, 2118 s of CPU in all) read these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Band
+     - vctrl_trim
+     - freq_ghz
+     - err_ps
+   * - 1
+     - 3
+     - 1.3269
+     - 1.2517
+     - 6.559
+   * - 2
+     - 3
+     - 1.3385
+     - 1.2501
+     - 3.808
+   * - 3
+     -
+     -
+     -
+     - operating point lost in the search run of band 3
+   * - 4
+     -
+     -
+     -
+     - operating point lost in the first search run
+   * - 5
+     - 3
+     - 1.3556
+     - 1.2483
+     - 6.591
+   * - 6
+     - 2
+     - 1.0916
+     - 1.2488
+     - 4.238
+   * - 7
+     - 2
+     - 1.1120
+     - 1.2494
+     - 6.063
+   * - 8
+     - 3
+     - 1.2894
+     - 1.2501
+     - 5.885
+   * - 9
+     - 3
+     - 1.3229
+     - 1.2513
+     - 4.774
+   * - 10
+     - 2
+     - 1.0975
+     - 1.2478
+     - 7.121
+
+The eight samples that ran give a mean of 5.63 ps and a sample sigma of 1.21 ps,
+about 9.3 ps at mean + 3 sigma, so the row spacing_mismatch is unread and would
+miss 7 ps. The start of the mismatch samples is still open.
