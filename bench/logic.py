@@ -64,11 +64,11 @@ class Checks:
 def logic_block(folder):
     # Copy the compiled logic into the run folder, because ngspice lowercases the model line
     # and an absolute path with capitals is then not found.
-    shutil.copyfile(model.logic_vvp(), Path(folder) / "logic.vvp")
+    shutil.copyfile(model.logic_library(), Path(folder) / "logic.so")
     return f"""
 * logic
 Alogic [{' '.join(reversed(DIN))}] [{' '.join(reversed(DOUT))}] logic
-.model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"]
+.model logic d_cosim simulation="./logic.so"
 """
 
 
@@ -538,7 +538,7 @@ def main():
 
     # Build the logic and the ring model once, before the cases share them.
     try:
-        model.logic_vvp()
+        model.logic_library()
         model.ring_osdi()
     except (OSError, RuntimeError) as error:
         print(f"logic bench: the logic or the ring model did not build ({error})", flush=True)

@@ -5,6 +5,7 @@ import argparse
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -94,11 +95,30 @@ def logic_sources():
     return sources
 
 
-def logic_vvp():
+def logic_library():
+    """The logic verilated into a shared library for d_cosim.
+
+    d_cosim calls a Verilator library in the simulator's own thread, while Icarus hands over
+    to a thread of its own at every time point, which cost a logic case 26 s of CPU against
+    15 s. vlnggen names its output after a .v source; these are .sv, so it writes ".so".
+    """
     sources = logic_sources()
-    target = BUILD / "logic_cosim.vvp"
-    command = ["iverilog", "-g2012", "-s", "pirlane_logic_cosim"] + [str(s) for s in sources]
-    return build(command + ["-o"], target, sources)
+    target = BUILD / "logic_cosim.so"
+    BUILD.mkdir(parents=True, exist_ok=True)
+    if newer(target, sources):
+        return target
+    print(f"building {target.name}", flush=True)
+    work = BUILD / f"verilate.{os.getpid()}"
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir()
+    result = subprocess.run(["ngspice", "-b", "vlnggen"] + [str(s) for s in sources], cwd=work,
+                            capture_output=True, text=True)
+    built = work / ".so"
+    if result.returncode != 0 or not built.exists() or "%Error" in result.stdout + result.stderr:
+        raise RuntimeError(f"vlnggen failed:\n{result.stdout}{result.stderr}")
+    os.replace(built, target)
+    shutil.rmtree(work, ignore_errors=True)
+    return target
 
 
 def load(path):
@@ -249,18 +269,18 @@ def check_chain():
 
 
 def logic_block(folder):
-    """The logic through d_cosim, its vvp copied beside the deck.
+    """The logic through d_cosim, its library copied beside the deck.
 
-    ngspice lowers the case of model strings, so the vvp is named by a lower-case relative
+    ngspice lowers the case of model strings, so the library is named by a lower-case relative
     path. d_cosim takes vector bits most significant first.
     """
-    (Path(folder) / "logic_cosim.vvp").write_bytes(logic_vvp().read_bytes())
+    (Path(folder) / "logic_cosim.so").write_bytes(logic_library().read_bytes())
     inputs = ["ref", "fb", "late", "rst_n", "mode", "reg_we"] + DIN[6:]
     outputs = DOUT
     return f"""
 * logic
 Alogic [{' '.join(reversed(inputs))}] [{' '.join(reversed(outputs))}] logic
-.model logic d_cosim simulation="ivlng" sim_args=["logic_cosim.vvp"] delay={EDGE_S:g}
+.model logic d_cosim simulation="./logic_cosim.so" delay={EDGE_S:g}
 """
 
 
