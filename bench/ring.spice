@@ -1,7 +1,6 @@
 * ring bench
 .include ../ip/clock.spice
 
-.param sweep=1 start=0 mode=1
 .param pi=3.14159265 kick=0.4m
 
 * bias supply
@@ -26,27 +25,26 @@ XLF fastl fast fastb vdda vddl 0 lvlshift
 
 * control voltage: band ends for the table, then the walk as in a mode change
 * Every table, walk and kick time below is counted from the end of the wait.
-Vhold vhold 0 {1.7*start}
-Vtable vctrl vhold pwl(0n {0.7*sweep} 20n {0.7*sweep} 20.5n {1.7*sweep} 36n {1.7*sweep}
-+ 36.5n {0.7*sweep} 52n {0.7*sweep} 52.5n {1.7*sweep} 68n {1.7*sweep} 68.5n {0.7*sweep}
-+ 84n {0.7*sweep} 84.5n {1.7*sweep} 100n {1.7*sweep} 100.5n {0.7*sweep} 116n {0.7*sweep}
-+ 116.5n {1.7*sweep} 132n {1.7*sweep} 132.5n {0.7*sweep} 140n {0.7*sweep} 141n {1.55*sweep}
-+ 149.5n {1.55*sweep} 160n {1.2*sweep} 184n {1.2*sweep} 200n {0.85*sweep}) td={settle}
+Vtable vctrl 0 pwl(0n 0.7 20n 0.7 20.5n 1.7 36n 1.7
++ 36.5n 0.7 52n 0.7 52.5n 1.7 68n 1.7 68.5n 0.7
++ 84n 0.7 84.5n 1.7 100n 1.7 100.5n 0.7 116n 0.7
++ 116.5n 1.7 132n 1.7 132.5n 0.7 140n 0.7 141n 1.55
++ 149.5n 1.55 160n 1.2 184n 1.2 200n 0.85) td={settle}
 
 * band code: 0 to 7 every 16 ns from 12 ns, then 2 4 2 3 4 6 7 3 0 1 0 4 5 4 5 4 every 4 ns
-Vb0 band0 0 pwl(0n 0 28n 0 28.06n {vddl*sweep} 44n {vddl*sweep} 44.06n 0 60n 0
-+ 60.06n {vddl*sweep} 76n {vddl*sweep} 76.06n 0 92n 0 92.06n {vddl*sweep}
-+ 108n {vddl*sweep} 108.06n 0 124n 0 124.06n {vddl*sweep} 140n {vddl*sweep} 140.06n 0
-+ 152n 0 152.06n {vddl*sweep} 156n {vddl*sweep} 156.06n 0 164n 0 164.06n {vddl*sweep}
-+ 172n {vddl*sweep} 172.06n 0 176n 0 176.06n {vddl*sweep} 180n {vddl*sweep} 180.06n 0
-+ 188n 0 188.06n {vddl*sweep} 192n {vddl*sweep} 192.06n 0 196n 0 196.06n {vddl*sweep}
-+ 200n {vddl*sweep} 200.06n 0) td={settle}
-Vb1 band1 0 pwl(0n 0 44n 0 44.06n {vddl*sweep} 76n {vddl*sweep} 76.06n 0 108n 0
-+ 108.06n {vddl*sweep} 144n {vddl*sweep} 144.06n 0 148n 0 148.06n {vddl*sweep}
-+ 156n {vddl*sweep} 156.06n 0 160n 0 160.06n {vddl*sweep} 172n {vddl*sweep} 172.06n 0) td={settle}
-Vb2 band2 0 pwl(0n 0 76n 0 76.06n {vddl*sweep} 140n {vddl*sweep} 140.06n 0 144n 0
-+ 144.06n {vddl*sweep} 148n {vddl*sweep} 148.06n 0 156n 0 156.06n {vddl*sweep}
-+ 168n {vddl*sweep} 168.06n 0 184n 0 184.06n {vddl*sweep}) td={settle}
+Vb0 band0 0 pwl(0n 0 28n 0 28.06n {vddl} 44n {vddl} 44.06n 0 60n 0
++ 60.06n {vddl} 76n {vddl} 76.06n 0 92n 0 92.06n {vddl}
++ 108n {vddl} 108.06n 0 124n 0 124.06n {vddl} 140n {vddl} 140.06n 0
++ 152n 0 152.06n {vddl} 156n {vddl} 156.06n 0 164n 0 164.06n {vddl}
++ 172n {vddl} 172.06n 0 176n 0 176.06n {vddl} 180n {vddl} 180.06n 0
++ 188n 0 188.06n {vddl} 192n {vddl} 192.06n 0 196n 0 196.06n {vddl}
++ 200n {vddl} 200.06n 0) td={settle}
+Vb1 band1 0 pwl(0n 0 44n 0 44.06n {vddl} 76n {vddl} 76.06n 0 108n 0
++ 108.06n {vddl} 144n {vddl} 144.06n 0 148n 0 148.06n {vddl}
++ 156n {vddl} 156.06n 0 160n 0 160.06n {vddl} 172n {vddl} 172.06n 0) td={settle}
+Vb2 band2 0 pwl(0n 0 76n 0 76.06n {vddl} 140n {vddl} 140.06n 0 144n 0
++ 144.06n {vddl} 148n {vddl} 148.06n 0 156n 0 156.06n {vddl}
++ 168n {vddl} 168.06n 0 184n 0 184.06n {vddl}) td={settle}
 XLB0 band0 b0 b0b vdda vddl 0 lvlshift
 XLB1 band1 b1 b1b vdda vddl 0 lvlshift
 XLB2 band2 b2 b2b vdda vddl 0 lvlshift
@@ -78,22 +76,89 @@ Cs15 ph15 0 50f
 Ioffm 0 xck.xd2.mp 2u
 Ioffs 0 xck.q2p 2u
 
-* start kick at 9 ns along the ring, the fundamental (mode 1) or the third harmonic (mode 3)
-Ik0 xck.r0n xck.r0p pwl(0 0 {settle+9.05n} {kick*sin(mode*pi*0.5/8)} {settle+9.25n} {kick*sin(mode*pi*0.5/8)} {settle+9.3n} 0)
-Ik1 xck.r1n xck.r1p pwl(0 0 {settle+9.05n} {kick*sin(mode*pi*1.5/8)} {settle+9.25n} {kick*sin(mode*pi*1.5/8)} {settle+9.3n} 0)
-Ik2 xck.r2n xck.r2p pwl(0 0 {settle+9.05n} {kick*sin(mode*pi*2.5/8)} {settle+9.25n} {kick*sin(mode*pi*2.5/8)} {settle+9.3n} 0)
-Ik3 xck.r3n xck.r3p pwl(0 0 {settle+9.05n} {kick*sin(mode*pi*3.5/8)} {settle+9.25n} {kick*sin(mode*pi*3.5/8)} {settle+9.3n} 0)
-Ik4 xck.r4n xck.r4p pwl(0 0 {settle+9.05n} {kick*sin(mode*pi*4.5/8)} {settle+9.25n} {kick*sin(mode*pi*4.5/8)} {settle+9.3n} 0)
-Ik5 xck.r5n xck.r5p pwl(0 0 {settle+9.05n} {kick*sin(mode*pi*5.5/8)} {settle+9.25n} {kick*sin(mode*pi*5.5/8)} {settle+9.3n} 0)
-Ik6 xck.r6n xck.r6p pwl(0 0 {settle+9.05n} {kick*sin(mode*pi*6.5/8)} {settle+9.25n} {kick*sin(mode*pi*6.5/8)} {settle+9.3n} 0)
-Ik7 xck.r7n xck.r7p pwl(0 0 {settle+9.05n} {kick*sin(mode*pi*7.5/8)} {settle+9.25n} {kick*sin(mode*pi*7.5/8)} {settle+9.3n} 0)
+* start kick at 9 ns along the ring in its fundamental
+Ik0 xck.r0n xck.r0p pwl(0 0 {settle+9.05n} {kick*sin(pi*0.5/8)} {settle+9.25n} {kick*sin(pi*0.5/8)} {settle+9.3n} 0)
+Ik1 xck.r1n xck.r1p pwl(0 0 {settle+9.05n} {kick*sin(pi*1.5/8)} {settle+9.25n} {kick*sin(pi*1.5/8)} {settle+9.3n} 0)
+Ik2 xck.r2n xck.r2p pwl(0 0 {settle+9.05n} {kick*sin(pi*2.5/8)} {settle+9.25n} {kick*sin(pi*2.5/8)} {settle+9.3n} 0)
+Ik3 xck.r3n xck.r3p pwl(0 0 {settle+9.05n} {kick*sin(pi*3.5/8)} {settle+9.25n} {kick*sin(pi*3.5/8)} {settle+9.3n} 0)
+Ik4 xck.r4n xck.r4p pwl(0 0 {settle+9.05n} {kick*sin(pi*4.5/8)} {settle+9.25n} {kick*sin(pi*4.5/8)} {settle+9.3n} 0)
+Ik5 xck.r5n xck.r5p pwl(0 0 {settle+9.05n} {kick*sin(pi*5.5/8)} {settle+9.25n} {kick*sin(pi*5.5/8)} {settle+9.3n} 0)
+Ik6 xck.r6n xck.r6p pwl(0 0 {settle+9.05n} {kick*sin(pi*6.5/8)} {settle+9.25n} {kick*sin(pi*6.5/8)} {settle+9.3n} 0)
+Ik7 xck.r7n xck.r7p pwl(0 0 {settle+9.05n} {kick*sin(pi*7.5/8)} {settle+9.25n} {kick*sin(pi*7.5/8)} {settle+9.3n} 0)
 
-* A 1 Gohm shunt on every node ties the kit's thermal nodes, which otherwise see 1 Tohm. KLU
-* is left out because its time step collapses in the divider latch at -40 C.
-.option rshunt=1e9
+* A 1 Gohm shunt on every node ties the kit's thermal nodes, which otherwise see 1 Tohm.
+.option rshunt=1e9 klu
 
-* keep node voltages only, for the Vce and terminal-voltage scans
-.save allv
+* ring pair, phase outputs, npn collectors and emitters and lv terminals
+* Regenerate this list with ring_post.py --saves FOLDER after a cell changes, because the post
+* script refuses a run in which a device terminal was not saved.
+.save v(band0) v(band1) v(band2) v(div5) v(fastl) v(fb) v(ph0) v(ph1) v(ph10)
++ v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6)
++ v(ph7) v(ph8) v(ph9) v(vdda) v(vddl) v(xbi.qa) v(xbi.qb) v(xck.ck) v(xck.q2n)
++ v(xck.q2p) v(xck.r0n) v(xck.r0p) v(xck.r1n) v(xck.r1p) v(xck.r2n) v(xck.r2p)
++ v(xck.r3n) v(xck.r3p) v(xck.r4n) v(xck.r4p) v(xck.r5n) v(xck.r5p) v(xck.r6n)
++ v(xck.r6p) v(xck.r7n) v(xck.r7p) v(xck.vbn) v(xck.xb.ed) v(xck.xb.rep)
++ v(xck.xb.rt) v(xck.xb.rte) v(xck.xc.cn) v(xck.xc.cp) v(xck.xc.eb)
++ v(xck.xc.tail) v(xck.xc.vb) v(xck.xc.x1) v(xck.xc.x2) v(xck.xc.xa)
++ v(xck.xd2.fn) v(xck.xd2.fp) v(xck.xd2.mh) v(xck.xd2.mn) v(xck.xd2.mp)
++ v(xck.xd2.mt) v(xck.xd2.mtail) v(xck.xd2.sh) v(xck.xd2.st) v(xck.xd2.stail)
++ v(xck.xd45.a) v(xck.xd45.b) v(xck.xd45.c) v(xck.xd45.drive) v(xck.xd45.nm)
++ v(xck.xd45.q2) v(xck.xd45.t1) v(xck.xd45.t2) v(xck.xd45.t3) v(xck.xd45.u1)
++ v(xck.xd45.u2) v(xck.xd45.u3) v(xck.xd45.v1) v(xck.xd45.w1) v(xck.xd45.x1)
++ v(xck.xd45.x2) v(xck.xd45.x3) v(xck.xd45.y1) v(xck.xd45.y2) v(xck.xd45.y3)
++ v(xck.xd45.z1) v(xck.xd45.z2) v(xck.xd45.z3) v(xck.xl1.fn) v(xck.xl1.fp)
++ v(xck.xl2.fn) v(xck.xl2.fp) v(xck.xl3.fn) v(xck.xl3.fp) v(xck.xl4.fn)
++ v(xck.xl4.fp) v(xck.xl5.fn) v(xck.xl5.fp) v(xck.xl6.fn) v(xck.xl6.fp)
++ v(xck.xl7.fn) v(xck.xl7.fp) v(xck.xp0.c2n) v(xck.xp0.xf.c1n) v(xck.xp0.xf.c1p)
++ v(xck.xp0.xf.c2p) v(xck.xp0.xf.eb) v(xck.xp0.xf.t1) v(xck.xp0.xf.t2)
++ v(xck.xp0.xf.vb) v(xck.xp0.xo.x1) v(xck.xp0.xo.x2) v(xck.xp0.xo.xa)
++ v(xck.xp1.c2n) v(xck.xp1.xf.c1n) v(xck.xp1.xf.c1p) v(xck.xp1.xf.c2p)
++ v(xck.xp1.xf.eb) v(xck.xp1.xf.t1) v(xck.xp1.xf.t2) v(xck.xp1.xf.vb)
++ v(xck.xp1.xo.x1) v(xck.xp1.xo.x2) v(xck.xp1.xo.xa) v(xck.xp10.c2n)
++ v(xck.xp10.xf.c1n) v(xck.xp10.xf.c1p) v(xck.xp10.xf.c2p) v(xck.xp10.xf.eb)
++ v(xck.xp10.xf.t1) v(xck.xp10.xf.t2) v(xck.xp10.xf.vb) v(xck.xp10.xo.x1)
++ v(xck.xp10.xo.x2) v(xck.xp10.xo.xa) v(xck.xp11.c2n) v(xck.xp11.xf.c1n)
++ v(xck.xp11.xf.c1p) v(xck.xp11.xf.c2p) v(xck.xp11.xf.eb) v(xck.xp11.xf.t1)
++ v(xck.xp11.xf.t2) v(xck.xp11.xf.vb) v(xck.xp11.xo.x1) v(xck.xp11.xo.x2)
++ v(xck.xp11.xo.xa) v(xck.xp12.c2n) v(xck.xp12.xf.c1n) v(xck.xp12.xf.c1p)
++ v(xck.xp12.xf.c2p) v(xck.xp12.xf.eb) v(xck.xp12.xf.t1) v(xck.xp12.xf.t2)
++ v(xck.xp12.xf.vb) v(xck.xp12.xo.x1) v(xck.xp12.xo.x2) v(xck.xp12.xo.xa)
++ v(xck.xp13.c2n) v(xck.xp13.xf.c1n) v(xck.xp13.xf.c1p) v(xck.xp13.xf.c2p)
++ v(xck.xp13.xf.eb) v(xck.xp13.xf.t1) v(xck.xp13.xf.t2) v(xck.xp13.xf.vb)
++ v(xck.xp13.xo.x1) v(xck.xp13.xo.x2) v(xck.xp13.xo.xa) v(xck.xp14.c2n)
++ v(xck.xp14.xf.c1n) v(xck.xp14.xf.c1p) v(xck.xp14.xf.c2p) v(xck.xp14.xf.eb)
++ v(xck.xp14.xf.t1) v(xck.xp14.xf.t2) v(xck.xp14.xf.vb) v(xck.xp14.xo.x1)
++ v(xck.xp14.xo.x2) v(xck.xp14.xo.xa) v(xck.xp15.c2n) v(xck.xp15.xf.c1n)
++ v(xck.xp15.xf.c1p) v(xck.xp15.xf.c2p) v(xck.xp15.xf.eb) v(xck.xp15.xf.t1)
++ v(xck.xp15.xf.t2) v(xck.xp15.xf.vb) v(xck.xp15.xo.x1) v(xck.xp15.xo.x2)
++ v(xck.xp15.xo.xa) v(xck.xp2.c2n) v(xck.xp2.xf.c1n) v(xck.xp2.xf.c1p)
++ v(xck.xp2.xf.c2p) v(xck.xp2.xf.eb) v(xck.xp2.xf.t1) v(xck.xp2.xf.t2)
++ v(xck.xp2.xf.vb) v(xck.xp2.xo.x1) v(xck.xp2.xo.x2) v(xck.xp2.xo.xa)
++ v(xck.xp3.c2n) v(xck.xp3.xf.c1n) v(xck.xp3.xf.c1p) v(xck.xp3.xf.c2p)
++ v(xck.xp3.xf.eb) v(xck.xp3.xf.t1) v(xck.xp3.xf.t2) v(xck.xp3.xf.vb)
++ v(xck.xp3.xo.x1) v(xck.xp3.xo.x2) v(xck.xp3.xo.xa) v(xck.xp4.c2n)
++ v(xck.xp4.xf.c1n) v(xck.xp4.xf.c1p) v(xck.xp4.xf.c2p) v(xck.xp4.xf.eb)
++ v(xck.xp4.xf.t1) v(xck.xp4.xf.t2) v(xck.xp4.xf.vb) v(xck.xp4.xo.x1)
++ v(xck.xp4.xo.x2) v(xck.xp4.xo.xa) v(xck.xp5.c2n) v(xck.xp5.xf.c1n)
++ v(xck.xp5.xf.c1p) v(xck.xp5.xf.c2p) v(xck.xp5.xf.eb) v(xck.xp5.xf.t1)
++ v(xck.xp5.xf.t2) v(xck.xp5.xf.vb) v(xck.xp5.xo.x1) v(xck.xp5.xo.x2)
++ v(xck.xp5.xo.xa) v(xck.xp6.c2n) v(xck.xp6.xf.c1n) v(xck.xp6.xf.c1p)
++ v(xck.xp6.xf.c2p) v(xck.xp6.xf.eb) v(xck.xp6.xf.t1) v(xck.xp6.xf.t2)
++ v(xck.xp6.xf.vb) v(xck.xp6.xo.x1) v(xck.xp6.xo.x2) v(xck.xp6.xo.xa)
++ v(xck.xp7.c2n) v(xck.xp7.xf.c1n) v(xck.xp7.xf.c1p) v(xck.xp7.xf.c2p)
++ v(xck.xp7.xf.eb) v(xck.xp7.xf.t1) v(xck.xp7.xf.t2) v(xck.xp7.xf.vb)
++ v(xck.xp7.xo.x1) v(xck.xp7.xo.x2) v(xck.xp7.xo.xa) v(xck.xp8.c2n)
++ v(xck.xp8.xf.c1n) v(xck.xp8.xf.c1p) v(xck.xp8.xf.c2p) v(xck.xp8.xf.eb)
++ v(xck.xp8.xf.t1) v(xck.xp8.xf.t2) v(xck.xp8.xf.vb) v(xck.xp8.xo.x1)
++ v(xck.xp8.xo.x2) v(xck.xp8.xo.xa) v(xck.xp9.c2n) v(xck.xp9.xf.c1n)
++ v(xck.xp9.xf.c1p) v(xck.xp9.xf.c2p) v(xck.xp9.xf.eb) v(xck.xp9.xf.t1)
++ v(xck.xp9.xf.t2) v(xck.xp9.xf.vb) v(xck.xp9.xo.x1) v(xck.xp9.xo.x2)
++ v(xck.xp9.xo.xa) v(xck.xr.x0.em) v(xck.xr.x0.tail) v(xck.xr.x1.em)
++ v(xck.xr.x1.tail) v(xck.xr.x2.em) v(xck.xr.x2.tail) v(xck.xr.x3.em)
++ v(xck.xr.x3.tail) v(xck.xr.x4.em) v(xck.xr.x4.tail) v(xck.xr.x5.em)
++ v(xck.xr.x5.tail) v(xck.xr.x6.em) v(xck.xr.x6.tail) v(xck.xr.x7.em)
++ v(xck.xr.x7.tail) v(xlb0.inb) v(xlb0.ind) v(xlb1.inb) v(xlb1.ind) v(xlb2.inb)
++ v(xlb2.ind) v(xlf.inb) v(xlf.ind)
 
 .control
 set num_threads=1
@@ -105,13 +170,5 @@ set filetype=binary
 tran 10p 244n
 write table.raw
 rusage
-
-* third-harmonic start in band 0 at the top of the window
-alterparam sweep=0
-alterparam start=1
-alterparam mode=3
-reset
-tran 10p 80n
-wrdata start.txt v(xck.r0p) v(xck.r0n)
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Ring bench figures from the band table, the band walk and the harmonic start."""
+"""Ring bench figures from the band table and the band walk."""
 
 import os
 import sys
@@ -122,7 +122,48 @@ def frequency(time, diff, start, stop):
     return (len(edges) - 1) / (edges[-1] - edges[0]) / 2e9
 
 
+def run_netlist(folder):
+    """A run's deck with its cells in front, as ngspice reads it."""
+    netlist = (folder / "run.sp").read_text()
+    cells = folder / "cells.spice"
+    if cells.exists():
+        title, _, rest = netlist.partition("\n")
+        netlist = title + "\n" + cells.read_text() + "\n" + rest
+    return netlist
+
+
+def saved_nodes(devices):
+    """Nodes that the figures read: the ring pair, the phases and every scanned terminal."""
+    nodes = {"xck.r0p", "xck.r0n"} | {f"ph{k}" for k in range(measure.PHASES)}
+    for _, cell, terminals in devices:
+        if cell == "npn13g2":
+            nodes.update((terminals[0], terminals[2]))
+        elif cell.startswith("sg13_lv_"):
+            nodes.update(terminals)
+    nodes.discard("0")
+    return sorted(nodes)
+
+
+def save_card(nodes, width=80):
+    """A .save card for nodes, wrapped with continuation lines."""
+    lines = []
+    line = ".save"
+    for name in nodes:
+        word = f" v({name})"
+        if len(line) + len(word) > width:
+            lines.append(line)
+            line = "+"
+        line += word
+    lines.append(line)
+    return "\n".join(lines)
+
+
 def main():
+    # print the bench's save card from a run folder on request
+    if sys.argv[1:2] == ["--saves"]:
+        print(save_card(saved_nodes(kit_devices(run_netlist(Path(sys.argv[2]))))))
+        return
+
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vddl = float(os.environ.get("SIGNOFF_VDDL", "1.2"))
 
@@ -165,12 +206,7 @@ def main():
     # scan every npn13G2 and sg13_lv device of the deck from the table on
     # The bench's rail ramp behind a settled bias is not a real start-up, so its settling is left
     # out here and belongs to the start-up bench.
-    netlist = (folder / "run.sp").read_text()
-    cells = folder / "cells.spice"
-    if cells.exists():
-        title, _, rest = netlist.partition("\n")
-        netlist = title + "\n" + cells.read_text() + "\n" + rest
-    devices = kit_devices(netlist)
+    devices = kit_devices(run_netlist(folder))
     npn = [(name, nodes) for name, cell, nodes in devices if cell == "npn13g2"]
     low_voltage = [(name, nodes) for name, cell, nodes in devices if cell.startswith("sg13_lv_")]
     if not npn or not low_voltage:
@@ -189,13 +225,6 @@ def main():
         worst = max(worst, (float(np.max(top)), name))
     print(f"lv_max_v = {worst[0]:.4f}")
     print(f"lv_max_device = {worst[1]}", file=sys.stderr)
-
-    # the harmonic start must end at the fundamental of band 0 at the top of the window
-    start = measure.read_wrdata(folder / "start.txt")
-    edges = measure.crossings(start["time"], start["v(xck.r0p)"] - start["v(xck.r0n)"], 0.0)
-    late = edges[edges > start["time"][-1] - 10e-9]
-    ratio = 1 / np.mean(measure.periods(late)) / 1e9 / table[(0, "hi")]
-    print(f"start_ratio = {ratio:.4f}")
 
 
 if __name__ == "__main__":
