@@ -77,7 +77,8 @@ Ioffsf 0 xf.q2p 2u
 Ioffmh 0 xh.xd2.mp 2u
 Ioffsh 0 xh.q2p 2u
 
-.option rshunt=1e9 klu
+* no KLU, because the operating point at 125 C fails with it, as in the ring bench
+.option rshunt=1e9
 .save v(xf.r0p) v(xf.r0n) v(xf.r4p) v(xf.r4n) v(xh.r0p) v(xh.r0n) v(xh.r4p) v(xh.r4n)
 
 .control

@@ -86,8 +86,10 @@ Ik5 xck.r5n xck.r5p pwl(0 0 {settle+9.05n} {kick*sin(pi*5.5/8)} {settle+9.25n} {
 Ik6 xck.r6n xck.r6p pwl(0 0 {settle+9.05n} {kick*sin(pi*6.5/8)} {settle+9.25n} {kick*sin(pi*6.5/8)} {settle+9.3n} 0)
 Ik7 xck.r7n xck.r7p pwl(0 0 {settle+9.05n} {kick*sin(pi*7.5/8)} {settle+9.25n} {kick*sin(pi*7.5/8)} {settle+9.3n} 0)
 
-* A 1 Gohm shunt on every node ties the kit's thermal nodes, which otherwise see 1 Tohm.
-.option rshunt=1e9 klu
+* A 1 Gohm shunt on every node ties the kit's thermal nodes, which otherwise see 1 Tohm. KLU
+* is left out because the operating point at ff and 125 C fails with it (dynamic and true gmin
+* stepping, source stepping and the transient op all fail).
+.option rshunt=1e9
 
 * ring pair, phase outputs, npn collectors and emitters and lv terminals
 * Regenerate this list with ring_post.py --saves FOLDER after a cell changes, because the post
