@@ -215,3 +215,78 @@ The ring bench's post script printed vce_max_v and lv_max_v to three places, so 
 crossing run at ff devices, 125 C and 2.375 V that reached 1.32024 V across an lv
 device printed 1.320 V and would have met the 1.32 V row (``bench/crossings.py``,
 doc/crossings.rst). Both figures are now printed to four places.
+
+Bench cost with the split phase buffer
+--------------------------------------
+
+The ring bench carried the band table, the band walk and a second start-up for the harmonic
+start, and saved every node voltage. At ff and -40 C, its slowest corner, one run took 1683 s
+of one core with the eight-instance buffers and 728 s with the split buffer (phcml and phcmos,
+two lv instances a device), against a budget of 8 minutes a run. The bench now saves only what
+its post script reads and leaves the harmonic start to its own bench:
+
+==========================================  =========  ==========  ==============
+Run at ff and -40 C, one thread, alone      CPU (s)    Peak RSS    Table file
+==========================================  =========  ==========  ==============
+Old cells, old deck (table and start)       1683       4.0 GB      1.3 GB
+Split buffer, old deck (table and start)    728        3.0 GB      1.0 GB
+Split buffer, table only, 305 vectors, KLU  467        0.24 GB     60 MB
+Split buffer, table only, 305 vectors       614        0.24 GB     60 MB
+==========================================  =========  ==========  ==============
+
+Of the 728 s, the table tran took 536 s, and the harmonic start and the post script the rest.
+If a cell changes, regenerate the save card with ``bench/ring_post.py --saves FOLDER`` on a run
+folder, because the post script stops on any terminal that was not saved.
+
+KLU took the table tran from 609 s to 463 s and ran through the 20 ns ramp and the table at
+ff and -40 C with every printed figure equal to the last digit. The earlier collapse of its time
+step (section above) was met with a 2 ns rail ramp and the old cells. At ff and 125 C, where the
+rails start at the full supply, the operating point failed with KLU after dynamic and true gmin
+stepping, source stepping and the transient operating point, so the bench keeps the default
+solver. With the rails ramped at 125 C as well, KLU found the operating point at ff and 125 C
+and the run took 382 s, against 431 s for the present deck there. That run moved the band ends by
+up to 1.5 % (fmin_ghz 0.7846 against 0.7752 GHz, overlap_pct 19.45 against 20.86 %) and
+min_pulse_ps from 230.3 to 228.1 ps, more than a tenth of its margin, so the ramp at 125 C is not
+taken until the bias settling behind it is understood and tt and ss at 125 C are shown to start.
+
+The CPU figures vary by several percent with the load that other jobs put on the machine, so
+the 536 s of the table tran with every vector saved and the 609 s with 305 are not a fair
+comparison. The runs with and without KLU were made about 20 minutes apart on the same machine.
+
+Without KLU the bench takes 614 s at ff and -40 C, 134 s (28 %) over its budget. The table and
+walk windows are unchanged. The table's band steps set the highest Vce (1.5734 V on a phbuf
+front end 0.66 ns after the step from band 1 into band 2, in the split-buffer run of the old
+deck at ff and -40 C), and the scans must see every step after the coupling nodes of cml2cmos
+and phbuf have settled, so a table that ran inside the 40 ns wait would have to visit those
+states again. Also, while the bias filters are bypassed the ring's frequency is not the
+settled one. In the old deck's harmonic run at ff and -40 C (band 0, 1.7 V) the ring drifted
+from 2.88 to 2.18 GHz during the bypass and ran at 2.617 GHz from its release on. A shorter
+table segment reads closer to the band switch, where the period still moves by 0.5 % at ff,
+and needs a run at ss and one at ff against the present windows before it counts.
+
+Harmonic start on a running ring
+--------------------------------
+
+Below 0 C the rail ramp starts the free ring in its fundamental: in the old deck's harmonic run
+the ring's differential output reached 0.18 V by 10 ns and kept running, so the mode-3 kick at
+49 ns struck a running ring and did not test a start from a harmonic pattern. The harmonic
+bench (``bench/harmonic.spice``) now runs two copies of the oscillator parent, each with its own
+bias block, at band 0 and 1.7 V. A 100 ohm differential shunt on every stage holds both rings at
+rest until 9 ns after the ramp. One is then kicked in the fundamental and the other in the
+third-harmonic pattern, and the figure is the frequency of the second over the first, each read
+over its last four cycles. A ring stuck in the harmonic reads near 3. The post script refuses a
+run in which a ring moved by more than 50 mV in the 2 ns before its kick, or in which stage 4 of
+the reference does not lag stage 0 by a quarter period.
+The bench prints the two frequencies and their ratio. In its first runs both rings ran at the
+same frequency within 0.03 %, and the ring started in the harmonic pattern was back in the
+fundamental within its first two cycles:
+
+==================  ===========  ===========  =======  =========  ========================
+Corner              Reference    Start        Ratio    CPU (s)    Run
+==================  ===========  ===========  =======  =========  ========================
+ff, -40 C           2.6416 GHz   2.6408 GHz   0.9997   166        with KLU (commit 8428f15)
+ss, 125 C           1.4503 GHz   1.4504 GHz   1.0000   221        default solver
+==================  ===========  ===========  =======  =========  ========================
+
+Both are signoff sim runs of the harmonic bench on the schematic. The old deck read 0.9976 at ff
+and -40 C on the split buffer (signoff sim of commit 9b13321).
