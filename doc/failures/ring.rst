@@ -284,9 +284,10 @@ fundamental within its first two cycles:
 ==================  ===========  ===========  =======  =========  ========================
 Corner              Reference    Start        Ratio    CPU (s)    Run
 ==================  ===========  ===========  =======  =========  ========================
-ff, -40 C           2.6416 GHz   2.6408 GHz   0.9997   166        with KLU (commit 8428f15)
+ff, -40 C           2.6416 GHz   2.6408 GHz   0.9997   217        default solver          
 ss, 125 C           1.4503 GHz   1.4504 GHz   1.0000   221        default solver
 ==================  ===========  ===========  =======  =========  ========================
 
-Both are signoff sim runs of the harmonic bench on the schematic. The old deck read 0.9976 at ff
-and -40 C on the split buffer (signoff sim of commit 9b13321).
+Both are signoff sim runs of the harmonic bench of commit e55f522 on the schematic. With KLU the
+ff run took 166 s for the same figures. The old deck read 0.9976 at ff and -40 C on the split
+buffer (signoff sim of commit 9b13321).
