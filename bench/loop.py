@@ -5,6 +5,7 @@ import argparse
 import importlib.util
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -26,13 +27,36 @@ LOCK_LIMIT_S = 100e-12
 EARLIEST_FB_S = 0.9e-9
 PROBE_S = 10e-9
 
-# Below 0 C the operating point of the powered clock fails, so the open clock's rails ramp from
-# zero in 2 ns behind a powered bias, with the filter bypass held until 8 ns and the kick at 9 ns.
-# The probe and the closed loop are never ramped. They start powered from the state that the open
-# clock reaches 60 ns after a cold start, once the self-biased inputs of cml2cmos and the phase
-# buffers have settled. At 0 C and above every deck is the powered one.
-COLD_START_S = 9e-9
+# Every corner starts once from zero rails, with the bias powered and the thermal nodes set to
+# no heating, which is how the npn13G2 decks converge without gmin retries. The open clock is held
+# 60 ns without a kick, until the self-biased inputs of cml2cmos and the phase buffers have
+# settled, and its state starts every later run: the band and control reads on the oscillator,
+# the probe and the closed loop.
 SETTLED_S = 60e-9
+SEARCH_BAND = 4
+SEARCH_VCTRL = 1.2
+
+# ring_bias's swing and tail filters (260 kohm, 4 pF) take microseconds, and at 60 ns they still
+# sit 4 to 6 mV from their inputs after the bypass switches open. Each filter node starts at its
+# input, as on a chip that has waited out its bias wait, so that the tail does not drift under
+# the closed loop.
+FILTERS = {"xck.xb.vswf": "vsw", "xck.xb.xcfs.1": "vsw", "xck.xb.ibf": "ib_ring",
+           "xck.xb.xcfi.1": "ib_ring"}
+
+# Band reads: every code at the search's control voltage in one run, each read after the band
+# settles. The first code waits for the kick to grow to full swing.
+BAND_ORDER = (4, 5, 6, 7, 3, 2, 1, 0)
+KICK_SETTLE_S = 5e-9
+BAND_SETTLE_S = 2e-9
+BAND_EDGE_S = 200e-12
+
+# Control reads in the chosen band: the search voltage, then the second point after the vbp
+# loop has settled. The feedback path is timed over both, from PATH_START_S, on at least three
+# feedback edges.
+CONTROL_STEP_S = 16e-9
+CONTROL_SETTLE_S = 6e-9
+PATH_START_S = 5e-9
+PATH_MIN_S = 30e-9
 
 # Fifty steps a ring cycle halve the run against 8 ps. The frequency error that the coarser
 # step leaves is taken up by the loop like any other, so it does not show at the detector.
@@ -81,6 +105,20 @@ Cref2 ref2o 0 10f
 START_STATES = ["", "v(xpll.fb)={vddl}", "v(xpll.fb)=0"]
 
 
+def cpu_seconds():
+    """User and system CPU of this script and its finished ngspice runs."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
+
+
+def spent(label, since):
+    """Report the CPU of one phase and return the new mark."""
+    now = cpu_seconds()
+    print(f"  {label} took {now - since:.0f} s CPU", flush=True)
+    return now
+
+
 def corner_inputs(corner):
     """Model header, cell netlist, low supply and temperature, from sign-off or the kit runner."""
     if "SIGNOFF_HEADER" in os.environ:
@@ -97,11 +135,6 @@ def corner_inputs(corner):
         vddl = spice.corners()[corner]["params"]["vddl"]
     temp = float(re.search(r"^\.temp\s+(\S+)", header, re.M | re.I).group(1))
     return header, cells, vddl, temp
-
-
-def cold(temp):
-    """Whether the clock must start from zero rails."""
-    return temp < 0
 
 
 def kicks(prefix, at=0.0):
@@ -122,31 +155,11 @@ def top_level(delay, band, vctrl, extra_ic="", state=""):
                       vctrl=f"{vctrl:.5f}", extra_ic=extra_ic, **bits) + state
 
 
-def deck(title, header, cells, body, control):
-    parents = spice.inline(ROOT / "ip" / "pll.spice")
+
+def deck(title, header, cells, body, control, parent="pll.spice"):
+    parents = spice.inline(ROOT / "ip" / parent)
     return "\n".join([title, header, cells, parents, body, control, ".end"]) + "\n"
 
-
-OPEN_LOOP = """
-* supplies and bias
-Vdd vdda 0 {vdd}
-Vddl vddl 0 {vddl}
-XBI vbg ib_cp ib_ring ib_div ib_buf vsw vpark vdda 0 bias
-
-* control voltage and band code
-Vc vctrl 0 {vc}
-Vb0 band0 0 {b0}
-Vb1 band1 0 {b1}
-Vb2 band2 0 {b2}
-XLB0 band0 b0 b0b vdda vddl 0 lvlshift
-XLB1 band1 b1 b1b vdda vddl 0 lvlshift
-XLB2 band2 b2 b2b vdda vddl 0 lvlshift
-
-* ring, buffers and divider in mode 1, as in the loop
-Vdiv5 div5 0 {vddl}
-XCK vctrl b0 b0b b1 b1b b2 b2b ib_ring vsw 0 ib_div ib_buf div5
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 fb vdda vddl 0 clock
-"""
 
 COLD_OPEN_LOOP = """
 * supplies and bias
@@ -188,11 +201,43 @@ Ioffs 0 xck.q2p dc 2u pwl(0 2u 8n 2u 8.06n 0)
 # The operating point of the whole clock fails now and then in the bias block's bandgap, and
 # which runs fail moves with gmin, so a failed run is tried again at the next value. At 1e-10 S
 # the added junction leakage on vctrl stays under 1 nA, 0.1 ps of phase error.
+# The band and control reads run the oscillator on the rails and inputs that the cold start
+# left, from its state
+POWERED_OSCILLATOR = """
+* supplies and bias
+Vdd vdda 0 {vdd}
+Vddl vddl 0 {vddl}
+XBI vbg ib_cp ib_ring ib_div ib_buf vsw vpark vdda 0 bias
+
+* clock rails and released bypass, as after the cold start
+Vrampa vdda vdda_clock 0
+Vrampl vddl vddl_clock 0
+Vfast fast 0 0
+XLS fast st stb vdda_clock vddl_clock 0 lvlshift
+
+* control voltage and band code
+Vc vctrl 0 pwl({control})
+Vb0 band0 0 pwl({bit0})
+Vb1 band1 0 pwl({bit1})
+Vb2 band2 0 pwl({bit2})
+XLB0 band0 b0 b0b vdda_clock vddl_clock 0 lvlshift
+XLB1 band1 b1 b1b vdda_clock vddl_clock 0 lvlshift
+XLB2 band2 b2 b2b vdda_clock vddl_clock 0 lvlshift
+
+* ring, front ends and divider in mode 1
+Vdiv5 div5 vddl_clock 0
+XCK vctrl b0 b0b b1 b1b b2 b2b ib_ring vsw st ib_div ib_buf div5 fb vdda_clock vddl_clock 0
++ oscillator
+"""
+
+# The operating point of the whole clock fails now and then in the bias block's bandgap, and
+# which runs fail moves with gmin, so a failed run is tried again at the next value. At 1e-10 S
+# the added junction leakage on vctrl stays under 1 nA, 0.1 ps of phase error.
 GMIN = ["1e-12", "1e-10", "3e-11", "3e-10"]
 OPTIONS = ".option klu rshunt=1e9 gmin={gmin}"
 OP_FAILURE = r"timestep too small|stepping failed|solution failed"
 
-# The cold open clock's state at one time, written for the probe and the closed loop
+# The cold open clock's state at one time, written for every later run
 STATE_CONTROL = """.control
 set num_threads=1
 set filetype=ascii
@@ -200,23 +245,21 @@ tran {step}
 write {raw}
 .endc"""
 
-# Nets of the open clock that the closed loop drives itself, or that lie outside the PLL
+# Nets of the open clock that a later run drives itself, or that lie outside the PLL. The band
+# code's nets are left to the operating point, because the state is taken in the search's band.
 UNPINNED = {"vdda", "vddl", "vdda_clock", "vddl_clock", "vctrl", "fb", "fast", "div5",
             "band0", "band1", "band2"}
+BAND_NETS = r"b\db?|xlb\d\..*"
 
-# Each run measures three ring periods after 5 ns, once the start-up kick has grown to full swing,
-# which leaves room for rings down to 0.5 GHz, the slowest band at 1.2 V at ss.
-OPEN_LOOP_CONTROL = """
-{options}
+OSCILLATOR_CONTROL = """{options}
 .control
 set num_threads=1
-tran 10p 16n
-meas tran tstart when v(xck.r0p)=v(xck.r0n) rise=1 td=5n
-meas tran tstop when v(xck.r0p)=v(xck.r0n) rise=4 td=5n
-let freq = 3/(tstop-tstart)
-echo "freq = $&freq"
-.endc
-"""
+set wr_singlescale
+set wr_vecnames
+save {vectors}
+tran 10p {stop}
+wrdata {output} {vectors}
+.endc"""
 
 PUMP = """
 * supplies and bias
@@ -273,6 +316,10 @@ def load(name, module_name):
     return module
 
 
+AGREE = load("agree", "model_agree")
+FIT = AGREE.fit
+
+
 def read_point(path):
     """Node voltages at the last point of an ascii raw file."""
     lines = Path(path).read_text().splitlines()
@@ -297,8 +344,10 @@ def initial_conditions(nodes, title):
     return f"* {title}\n" + "\n".join(lines) + "\n"
 
 
+
 def run(make_deck, folder, name, klu=True):
-    """Run a deck, trying the next gmin when ngspice fails."""
+    """Run a deck, trying the next gmin when ngspice fails, and keep each failed run's files."""
+    folder = Path(folder)
     for index, gmin in enumerate(GMIN):
         text = make_deck(OPTIONS.format(gmin=gmin))
         if not klu:
@@ -306,10 +355,20 @@ def run(make_deck, folder, name, klu=True):
         try:
             return spice.run(text, folder, name)
         except RuntimeError:
-            log = (Path(folder) / f"{name}.log").read_text()
+            log = (folder / f"{name}.log").read_text()
+            for suffix in ("log", "sp"):
+                (folder / f"{name}.{suffix}").rename(folder / f"{name}.gmin{gmin}.{suffix}")
             if index == len(GMIN) - 1 or not re.search(OP_FAILURE, log, re.I):
-                raise
-            print(f"  {name} failed with gmin {gmin}; trying again", flush=True)
+                raise RuntimeError(f"ngspice failed in {folder}; see {name}.gmin{gmin}.log")
+            print(f"  {name} failed with gmin {gmin}; its log is {name}.gmin{gmin}.log; "
+                  "trying again", flush=True)
+
+
+def thermal_nodeset(netlist):
+    """A nodeset of no heating on every npn13G2's thermal node."""
+    items = [f"v({instance}.t)=0" for instance, _, _ in measure.npn_terminals(netlist)]
+    lines = [".nodeset " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
+    return "* thermal nodes start with no heating\n" + "\n".join(lines) + "\n"
 
 
 def open_loop(template, band, vctrl, at=0.0, kick=True):
@@ -319,30 +378,8 @@ def open_loop(template, band, vctrl, at=0.0, kick=True):
     return body + kicks("xck.", at) if kick else body
 
 
-def ring_frequency(header, cells, temp, band, vctrl, folder):
-    """Open-ring frequency in one band at one control voltage."""
-    if cold(temp):
-        body = open_loop(COLD_OPEN_LOOP, band, vctrl, COLD_START_S)
-        at = COLD_START_S * 1e9
-        control = (OPEN_LOOP_CONTROL.replace("tran 10p 16n", f"tran 10p {at + 16:.4g}n")
-                   .replace("td=5n", f"td={at + 5:.4g}n"))
-    else:
-        body = open_loop(OPEN_LOOP, band, vctrl)
-        control = OPEN_LOOP_CONTROL
-    output = run(lambda options: deck("* loop preset", header, cells, body,
-                                      control.replace("{options}", options)),
-                 folder, "preset")
-    freq = spice.figures(output).get("freq")
-    if freq is None or not freq > 0:
-        raise RuntimeError(f"no ring frequency in band {band} at {vctrl:.4f} V")
-    print(f"  band {band} at {vctrl:.4f} V: {freq / 1e9:.5f} GHz", flush=True)
-    return freq
-
-
-def clock_state(header, cells, temp, band, vctrl, folder):
-    """Initial conditions of the closed loop's bias and clock, none when it can start powered."""
-    if not cold(temp):
-        return ""
+def clock_state(header, cells, folder):
+    """Node voltages of the open clock 60 ns after a start from zero rails, in the search band."""
     print("starting the open clock from zero rails", flush=True)
 
     # Nothing switches before the kick, so a 50 ps step limit holds. KLU has stopped this run at
@@ -350,13 +387,32 @@ def clock_state(header, cells, temp, band, vctrl, folder):
     raw = "clock_state.raw"
     step = f"10p {SETTLED_S:.4g} {SETTLED_S - 50e-12:.4g} 50p"
     control = "{options}\n" + STATE_CONTROL.replace("{step}", step).replace("{raw}", raw)
-    body = open_loop(COLD_OPEN_LOOP, band, vctrl, kick=False)
+    body = open_loop(COLD_OPEN_LOOP, SEARCH_BAND, SEARCH_VCTRL, kick=False)
+    parents = spice.inline(ROOT / "ip" / "pll.spice")
+    body += thermal_nodeset("\n".join([cells, parents, body]))
     run(lambda options: deck("* loop clock state", header, cells, body,
                              control.replace("{options}", options)),
         folder, "clock_state", klu=False)
+    return settle_filters(read_point(Path(folder) / raw))
 
-    nodes = read_point(Path(folder) / raw)
-    return initial_conditions(inside_pll(nodes), "bias and clock as after a cold start")
+
+def settle_filters(nodes):
+    """The state with ring_bias's filter nodes at their inputs."""
+    settled = dict(nodes)
+    for node, source in FILTERS.items():
+        if node not in nodes or source not in nodes:
+            raise RuntimeError(f"the clock state has no {node if node not in nodes else source}")
+        settled[node] = nodes[source]
+    gaps = [(nodes[node] - nodes[source]) * 1e3 for node, source in FILTERS.items()
+            if node.endswith("f")]
+    print(f"filter nodes set to their inputs, {gaps[0]:+.2f} mV (swing) and {gaps[1]:+.2f} mV "
+          "(tail) away at 60 ns", flush=True)
+    return settled
+
+
+def pinned(node):
+    """Whether a node of the open clock is held at its state in a later run."""
+    return not (node in UNPINNED or re.search(r"\.d?t$", node) or re.fullmatch(BAND_NETS, node))
 
 
 def inside_pll(nodes):
@@ -364,43 +420,115 @@ def inside_pll(nodes):
 
     # Thermal nodes are left to the operating point. Pinned at their 60 ns values, the ring tails
     # went on heating through the closed loop and pulled its frequency down for 200 ns.
-    pinned = {}
+    return {node if re.fullmatch(r"ph\d+", node) else f"xpll.{node}": value
+            for node, value in nodes.items() if pinned(node)}
+
+
+def inside_oscillator(nodes):
+    """The open clock's node voltages under their names in the oscillator, output stages left
+    out."""
+    renamed = {}
     for node, value in nodes.items():
-        if node in UNPINNED or re.search(r"\.d?t$", node):
+        if not pinned(node) or re.fullmatch(r"ph\d+|xck\.xp\d+\.xo\..*", node):
             continue
-        pinned[node if re.fullmatch(r"ph\d+", node) else f"xpll.{node}"] = value
-    return pinned
+        buffer = re.fullmatch(r"xck\.xp(\d+)\.(xf\.)?(.*)", node)
+        if buffer and buffer.group(3) == "c2n" and not buffer.group(2):
+            node = f"xck.c{buffer.group(1)}"
+        elif buffer and buffer.group(2):
+            node = f"xck.xp{buffer.group(1)}.{buffer.group(3)}"
+        renamed[node] = value
+    return renamed
 
 
-def preset(header, cells, temp, folder):
-    """Band, control voltage and oscillator gain for 1.25 GHz, from the open ring."""
+def band_schedule():
+    """Segments (band, start, read start, end) of the band run."""
+    segments, t = [], 0.0
+    for index, band in enumerate(BAND_ORDER):
+        settle = KICK_SETTLE_S if index == 0 else BAND_SETTLE_S
+        end = t + settle + FIT.reading_length(band, 1)
+        segments.append((band, t, t + settle, end))
+        t = end
+    return segments
 
-    # search the band at 1.2 V, higher codes being slower, keeping the nearest
-    code, step, points = 4, 2, {}
-    while True:
-        points[code] = ring_frequency(header, cells, temp, code, 1.2, folder)
-        faster = points[code] > F_OUT
-        if step == 0:
-            break
-        code += step if faster else -step
-        step //= 2
-    if code == 1 and points[1] < F_OUT:
-        points[0] = ring_frequency(header, cells, temp, 0, 1.2, folder)
-    band = min(points, key=lambda c: abs(points[c] - F_OUT))
+
+def bit_source(segments, bit, vddl):
+    """PWL points of one band bit over a schedule of (band, start, ...) segments."""
+    points = [(0.0, vddl * ((segments[0][0] >> bit) & 1))]
+    for (band, start, *_) in segments[1:]:
+        points += [(start, points[-1][1]), (start + BAND_EDGE_S, vddl * ((band >> bit) & 1))]
+    return FIT.pwl(points)
+
+
+def oscillator_run(header, cells, vddl, state, segments, control, stop, vectors, folder, name):
+    """Waveforms of one run of the oscillator from the clock state."""
+    body = POWERED_OSCILLATOR.replace("{control}", FIT.pwl(control))
+    for bit in range(3):
+        body = body.replace(f"{{bit{bit}}}", bit_source(segments, bit, vddl))
+    body += kicks("xck.") + initial_conditions(inside_oscillator(state), "clock state")
+    parents = spice.inline(ROOT / "ip" / "oscillator.spice")
+    body += thermal_nodeset("\n".join([cells, parents, body]))
+    output = f"{name}.txt"
+    control_text = (OSCILLATOR_CONTROL.replace("{vectors}", " ".join(vectors))
+                    .replace("{stop}", f"{stop:.6g}").replace("{output}", output))
+    run(lambda options: deck(f"* loop {name}", header, cells, body,
+                             control_text.replace("{options}", options), "oscillator.spice"),
+        folder, name)
+    return measure.read_wrdata(Path(folder) / output)
+
+
+def read_frequency(data, start, stop, label):
+    """Ring frequency in a window, with a note when it drifts inside it."""
+    diff = data["v(xck.r0p)"] - data["v(xck.r0n)"]
+    freq = FIT.segment_frequency(data["time"], diff, start, stop)
+    drift = FIT.segment_drift(data["time"], diff, start, stop)
+    note = "" if drift is None or abs(drift) <= FIT.DRIFT_LIMIT else f", drifting {drift:+.2%}"
+    print(f"  {label}: {freq / 1e9:.5f} GHz{note}", flush=True)
+    return freq
+
+
+def preset(header, cells, vddl, state, folder):
+    """Band, control voltage, oscillator gain and the feedback path for 1.25 GHz, from the open
+    ring."""
+
+    # read every band at the search voltage in one run, keeping the nearest
+    segments = band_schedule()
+    data = oscillator_run(header, cells, vddl, state, segments, [(0.0, SEARCH_VCTRL)],
+                          segments[-1][3] + 0.1e-9, ["v(xck.r0p)", "v(xck.r0n)"], folder,
+                          "bands")
+    points = {band: read_frequency(data, start, end, f"band {band} at {SEARCH_VCTRL:.4f} V")
+              for band, _, start, end in segments}
+    band = min(points, key=lambda code: abs(points[code] - F_OUT))
 
     # second control voltage in that band, at least 50 mV away, for the gain
     shift = (F_OUT - points[band]) / (0.4 * F_OUT)
     shift = max(shift, 0.05) if shift >= 0 else min(shift, -0.05)
-    second = min(max(1.2 + shift, 0.7), 1.7)
-    f2 = ring_frequency(header, cells, temp, band, second, folder)
-    (v1, f1), (v2, f2) = sorted([(1.2, points[band]), (second, f2)])
+    second = min(max(SEARCH_VCTRL + shift, 0.7), 1.7)
+
+    # read the band at both voltages in one run, which also times the feedback path
+    read_start = CONTROL_STEP_S + CONTROL_SETTLE_S
+    stop = max(PATH_MIN_S, read_start + FIT.reading_length(band, 1))
+    control = [(0.0, SEARCH_VCTRL), (CONTROL_STEP_S, SEARCH_VCTRL),
+               (CONTROL_STEP_S + FIT.CONTROL_EDGE_S, second)]
+    vectors = ["v(xck.r0p)", "v(xck.r0n)", "v(xck.q2p)", "v(xck.q2n)", "v(xck.ck)", "v(fb)",
+               "v(vpark)"]
+    data = oscillator_run(header, cells, vddl, state, [(band,)], control, stop, vectors,
+                          folder, "control")
+    f1 = read_frequency(data, KICK_SETTLE_S, CONTROL_STEP_S,
+                        f"band {band} at {SEARCH_VCTRL:.4f} V")
+    f2 = read_frequency(data, read_start, stop, f"band {band} at {second:.4f} V")
+    (v1, f1), (v2, f2) = sorted([(SEARCH_VCTRL, f1), (second, f2)])
     kvco = (f2 - f1) / (v2 - v1)
     if not kvco > 0:
         raise RuntimeError(f"the ring does not speed up with vctrl in band {band}")
     vctrl = v1 + (F_OUT - f1) / kvco
     if not 0.6 < vctrl < 1.8:
         raise RuntimeError(f"band {band} reaches 1.25 GHz only at {vctrl:.3f} V")
-    return band, vctrl, kvco
+
+    # feedback path and vpark for the agreement
+    path = dict(fb_delay_s=AGREE.path_delay(data, PATH_START_S, stop, vddl),
+                vpark=float(np.mean(data["v(vpark)"][data["time"] > PATH_START_S])),
+                ring_freq=f1 if v1 == SEARCH_VCTRL else f2)
+    return band, vctrl, kvco, path
 
 
 def pump_and_filter(header, cells, vddl, vctrl, folder):
@@ -434,6 +562,8 @@ def probe(header, cells, vddl, band, vctrl, clock, folder):
     for index, state in enumerate(START_STATES):
         extra = state.format(vddl=vddl)
         body = top_level(40e-9, band, vctrl, extra, clock) + PROBE_EXTRA
+        body += thermal_nodeset("\n".join([cells, spice.inline(ROOT / "ip" / "pll.spice"),
+                                           body]))
         control = """{options}
 .control
 set num_threads=1
@@ -472,35 +602,57 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     header, cells, vddl, temp = corner_inputs(args.corner)
 
+    mark = cpu_seconds()
+    state = clock_state(header, cells, folder)
+    clock = initial_conditions(inside_pll(state), "bias and clock after a cold start")
+    mark = spent("cold start", mark)
+
     print("finding the preset band and control voltage on the open ring", flush=True)
-    band, vctrl, kvco = preset(header, cells, temp, folder)
+    band, vctrl, kvco, path = preset(header, cells, vddl, state, folder)
     print(f"preset band {band}, vctrl {vctrl:.4f} V", flush=True)
+    mark = spent("band and control reads", mark)
 
     print("measuring the pump and the filter at the lock voltage", flush=True)
     icp_up, icp_dn, r1, c1, c2 = pump_and_filter(header, cells, vddl, vctrl, folder)
-    equations = load("loop", "loop_equations")
-    design = equations.Loop(icp=0.5 * (icp_up + icp_dn), r1=r1, c1=c1, c2=c2, kvco=kvco, n=DIVIDE,
-                            sampling_delay=0.5 * T_REF, vbp_pole=VBP_POLE)
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
     print(f"icp_up_ua = {icp_up * 1e6:.2f}")
     print(f"icp_dn_ua = {icp_dn * 1e6:.2f}")
     print(f"r1_kohm = {r1 / 1e3:.3f}")
     print(f"c1_pf = {c1 * 1e12:.2f}")
-    print(f"c2_pf = {c2 * 1e12:.3f}")
-    print(f"ugb_mhz = {design.unity_gain() / 1e6:.2f}")
-    print(f"pm_deg = {design.phase_margin():.1f}")
-    print(f"zero_mhz = {design.f_zero / 1e6:.3f}", flush=True)
+    print(f"c2_pf = {c2 * 1e12:.3f}", flush=True)
 
-    clock = clock_state(header, cells, temp, band, vctrl, folder)
+    # Unity gain from the pump's small-signal gain at lock, which the shifters' pulse-width
+    # dependent delay puts well above the mean pump current
+    mark = spent("pump and filter", mark)
+    print("measuring the pump's gain at the lock voltage", flush=True)
+    inputs = FIT.corner_inputs(args.corner)
+    blocks = folder / "agree" / "blocks"
+    try:
+        charge = FIT.pump_charge(inputs, vctrl, blocks)
+    except Exception as error:  # noqa: BLE001
+        print(f"pump gain run failed: {error}", flush=True)
+        charge = None
+    else:
+        equations = load("loop", "loop_equations")
+        design = equations.Loop(icp=charge["pump_gain"], r1=r1, c1=c1, c2=c2, kvco=kvco,
+                                n=DIVIDE, sampling_delay=0.5 * T_REF, vbp_pole=VBP_POLE)
+        print(f"pump_gain_ua = {charge['pump_gain'] * 1e6:.2f}")
+        print(f"ugb_mhz = {design.unity_gain() / 1e6:.2f}")
+        print(f"pm_deg = {design.phase_margin():.1f}")
+        print(f"zero_mhz = {design.f_zero / 1e6:.3f}", flush=True)
+
+    mark = spent("pump gain", mark)
     print("probing the first feedback edge", flush=True)
     first_fb, ref_delay, extra = probe(header, cells, vddl, band, vctrl, clock, folder)
     delay = first_fb - STEP_S - ref_delay - 0.075e-9
     print(f"first feedback edge {first_fb * 1e9:.3f} ns, reference path {ref_delay * 1e12:.1f} ps",
           flush=True)
+    mark = spent("probe", mark)
 
     # the netlist names every npn13G2, whose collector-emitter voltages are kept as maxima
     parents = spice.inline(ROOT / "ip" / "pll.spice")
     body = top_level(delay, band, vctrl, extra, clock)
+    body += thermal_nodeset("\n".join([cells, parents, body]))
     pairs = measure.npn_terminals("\n".join([cells, parents, body]))
     nodes = sorted({node for _, c, e in pairs for node in (c, e) if node != "0"})
     stop = delay + args.cycles * T_REF + 1e-9
@@ -519,6 +671,8 @@ def main():
           flush=True)
     output = run(lambda options: deck("* closed loop", header, cells, body,
                                       "\n".join([options] + lines)), folder, "loop")
+
+    mark = spent("closed loop", mark)
 
     # phase error at the detector
     data = measure.read_wrdata(folder / "loop.txt")
@@ -572,19 +726,23 @@ def main():
     print(f"vce_worst_device = {worst}")
     print(f"worst npn13G2: {pairs[worst][0]}", flush=True)
 
-    # model on the same step
+    # model on the same step, anchored at the open-ring preset
     # A failure here leaves agree_pct unprinted, so that the transistor figures above still count
     print("running the model on the same step", flush=True)
+    lock = AGREE.lock_vctrl(time, data["v(xpll.vctrl)"], *window)
+    print(f"vctrl_offset_mv = {(lock - vctrl) * 1e3:.2f}")
     try:
-        agree = load("agree", "model_agree")
+        if charge is None:
+            raise RuntimeError("no pump gain")
         figures = dict(band=band, vctrl=vctrl, kvco=kvco, icp_up=icp_up, icp_dn=icp_dn, r1=r1,
                        c1=c1, c2=c2, ref_delay=ref_delay)
-        lock = agree.lock_vctrl(time, data["v(xpll.vctrl)"], *window)
-        pct, _, _ = agree.loop_agreement(args.corner, figures, errors, lock, folder / "agree")
+        pct, _, _ = AGREE.loop_agreement(args.corner, figures, errors, lock, folder / "agree",
+                                         charge=charge, path=path)
     except Exception as error:  # noqa: BLE001
         print(f"agreement run failed: {error}", flush=True)
     else:
         print(f"agree_pct = {pct:.1f}", flush=True)
+    spent("agreement", mark)
 
 
 if __name__ == "__main__":

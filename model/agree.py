@@ -139,22 +139,28 @@ def gain_span(table, icp_up, icp_dn, gain):
     return float(SPANS_S[np.argmin(np.sum((model - charge) ** 2, axis=1))])
 
 
-def block_figures(inputs, band, vctrl, folder, log=print):
+def block_figures(inputs, band, vctrl, folder, log=print, charge=None, path=None):
     """Pump gain and span, detector overlap, vbp pole, feedback delay and vpark, from the short
-    block decks of fit.py at the loop's preset band and control voltage."""
+    block decks of fit.py at the loop's preset band and control voltage.
+
+    A pump charge table (fit.pump_charge) or a feedback path (feedback_path's figures) that the
+    loop bench has already measured is used as given, so that no deck runs twice.
+    """
     folder = Path(folder)
 
     # measure the pump charge against offset
-    log(f"agreement: pump charge table at {vctrl:.4f} V")
-    charge = fit.pump_charge(inputs, vctrl, folder)
+    if charge is None:
+        log(f"agreement: pump charge table at {vctrl:.4f} V")
+        charge = fit.pump_charge(inputs, vctrl, folder)
 
     # find the vbp pole
     log("agreement: vbp pole")
     pole = fit.vbp_pole(inputs, vctrl, folder)
 
     # time the feedback path in the preset band alone
-    log(f"agreement: feedback path in band {band}")
-    path = feedback_path(inputs, band, vctrl, folder / "path")
+    if path is None:
+        log(f"agreement: feedback path in band {band}")
+        path = feedback_path(inputs, band, vctrl, folder / "path")
     return dict(charge_table=charge["table"], pump_gain=charge["pump_gain"],
                 pfd_overlap_s=charge["pfd_overlap"], vbp_pole_hz=pole, **path)
 
@@ -210,16 +216,16 @@ def path_delay(data, start, stop, vddl):
 def model_params(inputs, loop, blocks, lock):
     """Model parameters for the step from the loop bench's figures and the block decks.
 
-    The ring runs at F_OUT at lock (the loop's mean vctrl once settled) with the bench's
-    Kvco, because the transistor ring in the closed-loop deck need not run as fast as the open
-    ring that gave the preset. The step holds the band, so every code gets the preset band's
-    line.
+    The ring runs at F_OUT at the open-ring preset with the bench's Kvco, so the model is made
+    from the open ring alone and not fitted to the transistor loop's result. lock, the
+    transistor loop's mean vctrl once settled, is kept beside it. The step holds the band, so
+    every code gets the preset band's line.
     """
     missing = [key for key in LOOP_KEYS if key not in loop]
     if missing:
         raise ValueError(f"loop figures missing: {', '.join(missing)}")
     line = {"vctrl": list(fit.VCTRL_POINTS),
-            "freq": [F_OUT + loop["kvco"] * (v - lock) for v in fit.VCTRL_POINTS]}
+            "freq": [F_OUT + loop["kvco"] * (v - loop["vctrl"]) for v in fit.VCTRL_POINTS]}
     span = gain_span(blocks["charge_table"], loop["icp_up"], loop["icp_dn"], blocks["pump_gain"])
     params = {
         "corner": inputs["corner"],
@@ -245,12 +251,14 @@ def model_params(inputs, loop, blocks, lock):
     return params
 
 
-def loop_agreement(corner, loop, errors, lock, folder, step_s=None, log=print):
+def loop_agreement(corner, loop, errors, lock, folder, step_s=None, log=print, charge=None,
+                   path=None):
     """Agreement in percent, the model's phase errors and its parameters, for a loop run.
 
     loop holds the bench's figures in SI units (LOOP_KEYS), errors its phase error at every
     reference edge and lock its mean vctrl once settled. The model's step is the transistors'
-    first phase error unless step_s is given.
+    first phase error unless step_s is given. charge and path are block figures that the loop
+    bench has already measured (block_figures).
     """
     started = time.monotonic()
     folder = Path(folder).resolve()
@@ -258,7 +266,8 @@ def loop_agreement(corner, loop, errors, lock, folder, step_s=None, log=print):
     if errors.ndim != 1 or len(errors) < 2 or errors[0] == 0:
         raise ValueError("the transistor run needs a nonzero first phase error and one more")
     inputs = fit.corner_inputs(corner)
-    blocks = block_figures(inputs, loop["band"], loop["vctrl"], folder / "blocks", log)
+    blocks = block_figures(inputs, loop["band"], loop["vctrl"], folder / "blocks", log,
+                           charge, path)
     params = model_params(inputs, loop, blocks, lock)
     step = errors[0] if step_s is None else step_s
     log(f"agreement: model step of {step * 1e12:.1f} ps for {len(errors)} cycles")
@@ -309,6 +318,7 @@ def main():
     print(f"vbp_pole_mhz = {params['vbp_pole_hz'] / 1e6:.1f}")
     print(f"fb_delay_ps = {params['fb_delay_s'] * 1e12:.1f}")
     print(f"lock_vctrl_v = {lock:.4f}")
+    print(f"vctrl_offset_mv = {(lock - loop['vctrl']) * 1e3:.2f}")
     print("cycle  transistor_ps  model_ps")
     for index, (measured, modelled) in enumerate(zip(errors, model)):
         print(f"{index:5d}  {measured * 1e12:13.1f}  {modelled * 1e12:8.1f}")

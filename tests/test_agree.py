@@ -222,14 +222,16 @@ def test_path_delay_with_too_few_feedback_edges_fails():
 
 
 # model parameters
-def test_parameters_put_the_lock_point_on_the_ring_line(tmp_path):
+def test_parameters_put_the_open_ring_preset_on_the_ring_line(tmp_path):
     path = tmp_path / "command.log"
     path.write_text(LOOP_LOG)
     loop = agree.read_loop_log(path)
     params = agree.model_params(INPUTS, loop, blocks(), 1.0842)
     band = params["bands"][loop["band"]]
-    assert np.interp(1.0842, band["vctrl"], band["freq"]) == pytest.approx(1.25e9)
-    assert np.interp(1.0842 + 0.1, band["vctrl"], band["freq"]) == pytest.approx(1.25e9 + 53.69e6)
+    assert np.interp(1.0760, band["vctrl"], band["freq"]) == pytest.approx(1.25e9)
+    assert np.interp(1.0760 + 0.1, band["vctrl"], band["freq"]) == pytest.approx(1.25e9 + 53.69e6)
+    assert np.interp(1.0842, band["vctrl"], band["freq"]) == pytest.approx(1.25e9 + 4.403e6)
+    assert params["lock_vctrl"] == 1.0842
     assert params["pump_gain_span_s"] == pytest.approx(160e-12)
     assert params["icp_up"] == pytest.approx(92.92e-6)
     assert params["c1"] == pytest.approx(37.87e-12)
@@ -250,3 +252,19 @@ def test_parameters_with_a_negative_capacitor_fail(tmp_path):
     loop = dict(agree.read_loop_log(path), c2=-1e-12)
     with pytest.raises(ValueError, match="c2"):
         agree.model_params(INPUTS, loop, blocks(), 1.0842)
+
+
+def test_block_figures_reuse_what_the_bench_measured(tmp_path, monkeypatch):
+    def refused(*arguments):
+        raise AssertionError("a deck ran twice")
+
+    monkeypatch.setattr(agree.fit, "pump_charge", refused)
+    monkeypatch.setattr(agree, "feedback_path", refused)
+    monkeypatch.setattr(agree.fit, "vbp_pole", lambda inputs, vctrl, folder: 152e6)
+    charge = dict(table=[(-1e-11, -2e-15), (0.0, 0.0), (1e-11, 2e-15)], pump_gain=170e-6,
+                  pfd_overlap=90e-12, ref_delay=99e-12)
+    path = dict(fb_delay_s=640e-12, vpark=0.93, ring_freq=1.27e9)
+    figures = agree.block_figures(INPUTS, 5, 1.16, tmp_path, lambda text: None, charge, path)
+    assert figures["pump_gain"] == 170e-6 and figures["pfd_overlap_s"] == 90e-12
+    assert figures["vbp_pole_hz"] == 152e6
+    assert figures["fb_delay_s"] == 640e-12 and figures["vpark"] == 0.93

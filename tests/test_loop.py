@@ -326,22 +326,12 @@ def test_state_becomes_initial_conditions():
     assert text == "* state\n.ic v(xpll.xck.r0p)=1.6 v(ph0)=0\n"
 
 
-@pytest.mark.parametrize("temp, expected", [(-40, True), (27, False), (125, False)])
-def test_only_cold_corners_ramp_the_clock(temp, expected):
-    assert bench.cold(temp) is expected
-
-
-def test_warm_clock_state_runs_nothing(tmp_path):
-    assert bench.clock_state("", "", 27, 4, 1.2, tmp_path) == ""
-    assert list(tmp_path.iterdir()) == []
-
-
 def test_warm_kick_is_unchanged():
     assert "Ik0 xck.r0n xck.r0p pwl(0 0 50p 7.804e-05 250p 7.804e-05 300p 0)" in bench.kicks("xck.")
 
 
 def test_cold_open_clock_starts_every_input_at_zero():
-    text = bench.open_loop(bench.COLD_OPEN_LOOP, 5, 1.2, bench.COLD_START_S)
+    text = bench.open_loop(bench.COLD_OPEN_LOOP, 5, 1.2, 9e-9)
     assert "Vrampa vdda vdda_clock dc {vdd} pwl(0 {vdd} 2n 0)" in text
     assert "Vb0 band0 0 dc 0 pwl(0 0 2n {vddl*1})" in text
     assert "Vb1 band1 0 dc 0 pwl(0 0 2n {vddl*0})" in text
@@ -357,5 +347,90 @@ def test_cold_clock_state_has_no_kick():
 
 def test_loop_state_renames_nodes_and_leaves_heat_free():
     nodes = {"xck.r0p": 2.3, "ph3": 1.2, "vctrl": 1.1, "fb": 0.0, "vdda_clock": 2.6,
-             "xck.xr.x4.xqt.t": 9.2, "xbi.xr3a.dt": 0.0, "xck.xd2.mt": 1.4}
-    assert bench.inside_pll(nodes) == {"xpll.xck.r0p": 2.3, "ph3": 1.2, "xpll.xck.xd2.mt": 1.4}
+             "xck.xr.x4.xqt.t": 9.2, "xbi.xr3a.dt": 0.0, "xck.xd2.mt": 1.4, "b1b": 2.6,
+             "xlb2.x": 0.3, "xck.xp3.xo.a": 0.6}
+    assert bench.inside_pll(nodes) == {"xpll.xck.r0p": 2.3, "ph3": 1.2, "xpll.xck.xd2.mt": 1.4,
+                                       "xpll.xck.xp3.xo.a": 0.6}
+
+
+def test_oscillator_state_keeps_the_front_ends_and_drops_the_output_stages():
+    nodes = {"xck.r0p": 2.3, "ph3": 1.2, "xck.xp3.xf.t1": 1.9, "xck.xp3.c2n": 2.1,
+             "xck.xp3.xo.a": 0.6, "xck.xp3.xf.xq1.t": 3.0, "xck.xp12.xf.xcd.1": 2.0,
+             "b0": 0.0, "vsw": 2.3}
+    assert bench.inside_oscillator(nodes) == {"xck.r0p": 2.3, "xck.xp3.t1": 1.9, "xck.c3": 2.1,
+                                              "xck.xp12.xcd.1": 2.0, "vsw": 2.3}
+
+
+def test_filter_nodes_start_at_their_inputs():
+    nodes = {"vsw": 2.3249, "xck.xb.vswf": 2.3291, "xck.xb.xcfs.1": 2.3291,
+             "ib_ring": 0.8776, "xck.xb.ibf": 0.8830, "xck.xb.xcfi.1": 0.8830, "xck.r0p": 2.1}
+    settled = bench.settle_filters(nodes)
+    assert settled["xck.xb.vswf"] == settled["xck.xb.xcfs.1"] == 2.3249
+    assert settled["xck.xb.ibf"] == settled["xck.xb.xcfi.1"] == 0.8776
+    assert settled["xck.r0p"] == 2.1
+    assert nodes["xck.xb.ibf"] == 0.8830
+
+
+def test_state_without_a_filter_node_fails():
+    with pytest.raises(RuntimeError, match="ibf"):
+        bench.settle_filters({"vsw": 2.3, "xck.xb.vswf": 2.3, "xck.xb.xcfs.1": 2.3,
+                              "ib_ring": 0.9, "xck.xb.xcfi.1": 0.9})
+
+
+def test_band_run_reads_every_code_once_after_it_settles():
+    segments = bench.band_schedule()
+    assert sorted(band for band, *_ in segments) == list(range(8))
+    assert segments[0][:3] == (4, 0.0, 5e-9)
+    for (_, _, _, end), (_, start, read, _) in zip(segments[:-1], segments[1:]):
+        assert start == end and read == pytest.approx(start + 2e-9)
+    for band, _, read, end in segments:
+        assert end - read == pytest.approx(bench.FIT.reading_length(band, 1))
+
+
+def test_band_bits_follow_the_schedule():
+    segments = [(4, 0.0), (5, 8e-9), (3, 12e-9)]
+    assert bench.bit_source(segments, 0, 1.2) == "0 0 8e-09 0 8.2e-09 1.2 1.2e-08 1.2 1.22e-08 1.2"
+    assert bench.bit_source(segments, 2, 1.2) == "0 1.2 8e-09 1.2 8.2e-09 1.2 1.2e-08 1.2 1.22e-08 0"
+
+
+def test_thermal_nodes_of_every_npn13g2_start_cold():
+    netlist = """.subckt pair a b vss
+XQ1 a b e vss npn13G2 Nx=1
+XQ2 b a e vss npn13G2 Nx=1
+.ends pair
+XP1 p n 0 pair
+XQ3 c d 0 0 npn13G2 Nx=1
+"""
+    text = bench.thermal_nodeset(netlist)
+    assert "v(xp1.xq1.t)=0" in text and "v(xp1.xq2.t)=0" in text and "v(xq3.t)=0" in text
+    assert text.count("=0") == 3
+
+
+def test_failed_run_keeps_its_log(tmp_path, monkeypatch):
+    attempts = []
+
+    def fake_run(text, folder, name):
+        attempts.append(text)
+        (folder / f"{name}.sp").write_text(text)
+        (folder / f"{name}.log").write_text(f"attempt {len(attempts)}: timestep too small")
+        if len(attempts) < 3:
+            raise RuntimeError("failed")
+        return "done"
+
+    monkeypatch.setattr(bench.spice, "run", fake_run)
+    assert bench.run(lambda options: options, tmp_path, "probe0") == "done"
+    assert (tmp_path / "probe0.gmin1e-12.log").read_text() == "attempt 1: timestep too small"
+    assert (tmp_path / "probe0.gmin1e-10.log").read_text() == "attempt 2: timestep too small"
+    assert (tmp_path / "probe0.log").read_text() == "attempt 3: timestep too small"
+
+
+def test_last_failed_run_raises_with_its_log_name(tmp_path, monkeypatch):
+    def fake_run(text, folder, name):
+        (folder / f"{name}.sp").write_text(text)
+        (folder / f"{name}.log").write_text("singular matrix in analysis")
+        raise RuntimeError("failed")
+
+    monkeypatch.setattr(bench.spice, "run", fake_run)
+    with pytest.raises(RuntimeError, match="loop.gmin1e-12.log"):
+        bench.run(lambda options: options, tmp_path, "loop")
+    assert (tmp_path / "loop.gmin1e-12.sp").exists()
