@@ -89,7 +89,11 @@ XPLL ref band0 band1 band2 park div5 fast
 {kicks}
 
 * preset control voltage and a quiet detector
-.ic v(xpll.vctrl)={vctrl} v(xpll.xf.mid)={vctrl} v(xpll.up)=0 v(xpll.dn)=0 {extra_ic}
+* The detector's flip-flops are outside the clock state, and with up and dn alone held low the
+* operating point left dn's flip-flop set, which discharged vctrl by 0.28 V before the first
+* reference edge. Its reset is held at the operating point, so both start cleared.
+.ic v(xpll.vctrl)={vctrl} v(xpll.xf.mid)={vctrl} v(xpll.up)=0 v(xpll.dn)=0 v(xpll.xpd.reset_n)=0
++ {extra_ic}
 """
 
 # A second receiver on its own source measures the reference path's delay in the probe
