@@ -185,3 +185,50 @@ which holds no fourth crossing below about 0.8 GHz, so both stopped at ss in CI
 44b2fe5. Both runs now last 16 ns, room for 0.5 GHz. The spacing bench at ss
 then gave 0.088 ps (``signoff sim`` of the spacing bench at ss, schematic with
 estimated wire loads); the loop bench at ss has not run with the longer window.
+
+Tail reference drifting under the closed loop at ff
+---------------------------------------------------
+
+The two runs above (``Phase error held at ff``) and a third of the same bench
+on the phase buffer of 768 instances (``signoff sim`` of the loop bench at ff
+and -40 C, before the split, schematic with estimated
+wire loads, lock_err_ps 180.40) all show the same ramp of vctrl. The loop was handed the open clock's state 60 ns after a
+cold start. ring_bias's swing and tail filters (260 kohm and 4 pF each) had
+been bypassed until 8 ns, and the charge that the bypass switches release when
+they open left the filter nodes 4.1 mV (``vswf``) and 5.4 mV (``ibf``) above
+their inputs. Those nodes decay over microseconds, so the tail reference fell
+by about 0.56 % during the closed loop and the loop tracked a slowing ring.
+The pump matched within 0.2 % and Kvco was as at tt, so neither was the cause.
+
+The bench now starts once from zero rails at every corner and keeps that
+state for every later run, with each filter node (and the internal node of
+its capacitor) set to its input voltage, as on a chip that has waited out its
+bias wait. The band reads, the control reads, the probe and the closed loop
+all start from it, so the preset is read on the same settled tail that the
+loop runs on. In the runs below band 5 at 1.2 V runs at 1.2218 GHz, against
+1.2695 GHz in that third run, and the preset moves from 1.1638 V to 1.2526 V.
+
+This is the third attempt at lock at ff. Its first run (bench commit 7138df9)
+read lock_err_ps 240.36. The phase error fell to -18.9 ps by the 24th
+reference edge and then stayed within 6 ps, so the drift was gone, but the
+judged window still held the slow start: vctrl fell from 1.2526 V to 0.97 V
+before the first reference edge. The detector's flip-flops lie outside the
+clock state, and with only up and dn held low the operating point left dn's
+flip-flop set, so the pump discharged the filter for the first 6 ns. The
+detector's reset node is now held low at the operating point too, so both
+flip-flops start cleared.
+
+With both changes (bench commit 8a3cc18, ``signoff sim`` of the loop bench at
+ff and -40 C, schematic with estimated wire loads) the loop locks at ff. The
+phase error is inside 100 ps from 64 ns and lock_err_ps is 9.40 over the last
+16 cycles, against 180.40 before. vctrl settles at 1.2636 V, 10.95 mV above
+the open-ring preset, and the ring holds 1.25012 GHz. The same run gives
+spur_dbc -47.92, pj_pp_ps 3.71 and agree_pct 22.4 (the model against the
+schematic, with the model anchored at the open-ring preset).
+
+The bench's time at ff fell from 31.6 minutes of CPU (that third run) to 13.9
+and 16.1 minutes in the two runs of this attempt, which differ only in the
+detector's reset, the spread coming from the load on the machine. The closed loop (231 ns)
+takes 564 s, the cold start 83 s, the band and control reads 149 s, the pump's
+gain 73 s, the probe 74 s and the pump and filter 20 s. The 12-minute budget
+would need a shorter closed loop, which has not been confirmed at ss and ff.
