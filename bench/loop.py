@@ -27,11 +27,11 @@ LOCK_LIMIT_S = 100e-12
 EARLIEST_FB_S = 0.9e-9
 PROBE_S = 10e-9
 
-# Every corner starts once from zero rails, with the bias powered and the thermal nodes set to
-# no heating, which is how the npn13G2 decks converge without gmin retries. The open clock is held
-# 60 ns without a kick, until the self-biased inputs of cml2cmos and the phase buffers have
-# settled, and its state starts every later run: the band and control reads on the oscillator,
-# the probe and the closed loop.
+# Every corner starts the open clock once, below 0 C from zero rails behind a powered bias, with
+# the thermal nodes set to no heating, which is how the npn13G2 decks converge without gmin
+# retries. The open clock is held 60 ns without a kick, until the self-biased inputs of cml2cmos
+# and the phase buffers have settled, and its state starts every later run: the band and
+# control reads on the oscillator, the probe and the closed loop.
 SETTLED_S = 60e-9
 SEARCH_BAND = 4
 SEARCH_VCTRL = 1.2
@@ -56,7 +56,7 @@ BAND_EDGE_S = 200e-12
 CONTROL_STEP_S = 16e-9
 CONTROL_SETTLE_S = 6e-9
 PATH_START_S = 5e-9
-PATH_MIN_S = 30e-9
+PATH_MIN_S = 38e-9
 
 # Fifty steps a ring cycle halve the run against 8 ps. The frequency error that the coarser
 # step leaves is taken up by the loop like any other, so it does not show at the detector.
@@ -382,21 +382,24 @@ def open_loop(template, band, vctrl, at=0.0, kick=True):
     return body + kicks("xck.", at) if kick else body
 
 
-def clock_state(header, cells, folder):
+def clock_state(header, cells, temp, folder):
     """Node voltages of the open clock 60 ns after a start from zero rails, in the search band."""
     print("starting the open clock from zero rails", flush=True)
 
-    # Nothing switches before the kick, so a 50 ps step limit holds. KLU has stopped this run at
-    # 15 ns in cml2cmos, so it keeps the default solver.
+    # Nothing switches before the kick, so a 50 ps step limit holds below 0 C, where KLU has
+    # stopped this run at 15 ns in cml2cmos. At 27 C the same run lost its time step in cml2cmos
+    # as the rails arrived, and in the bias block when started powered, so the warm corners take
+    # KLU and the closed loop's step limit, as the model bench's band runs do.
     raw = "clock_state.raw"
-    step = f"10p {SETTLED_S:.4g} {SETTLED_S - 50e-12:.4g} 50p"
+    limit = "50p" if temp < 0 else MAX_STEP
+    step = f"10p {SETTLED_S:.4g} {SETTLED_S - 50e-12:.4g} {limit}"
     control = "{options}\n" + STATE_CONTROL.replace("{step}", step).replace("{raw}", raw)
     body = open_loop(COLD_OPEN_LOOP, SEARCH_BAND, SEARCH_VCTRL, kick=False)
     parents = spice.inline(ROOT / "ip" / "pll.spice")
     body += thermal_nodeset("\n".join([cells, parents, body]))
     run(lambda options: deck("* loop clock state", header, cells, body,
                              control.replace("{options}", options)),
-        folder, "clock_state", klu=False)
+        folder, "clock_state", klu=temp >= 0)
     return settle_filters(read_point(Path(folder) / raw))
 
 
@@ -607,7 +610,7 @@ def main():
     header, cells, vddl, temp = corner_inputs(args.corner)
 
     mark = cpu_seconds()
-    state = clock_state(header, cells, folder)
+    state = clock_state(header, cells, temp, folder)
     clock = initial_conditions(inside_pll(state), "bias and clock after a cold start")
     mark = spent("cold start", mark)
 
