@@ -232,3 +232,16 @@ detector's reset, the spread coming from the load on the machine. The closed loo
 takes 564 s, the cold start 83 s, the band and control reads 149 s, the pump's
 gain 73 s, the probe 74 s and the pump and filter 20 s. The 12-minute budget
 would need a shorter closed loop, which has not been confirmed at ss and ff.
+
+Clock state lost at tt
+----------------------
+
+The first tt run of the new start (``signoff sim`` of the loop bench at tt)
+lost its time step at 2.3 ns in ``cml2cmos`` (``xck.xc.xqn4``) at all four
+gmin values, as the rails arrived. Started powered in place of the ramp, the
+same deck found its operating point but lost its time step in the bias block
+(``xbi.xqa1``) at 2.8 to 14 ns, again at every gmin. Below 0 C the state run
+keeps the default solver and a 50 ps step limit. At 0 C and above it now takes
+KLU and the closed loop's 16 ps limit, as the model bench's band runs do, and
+the ramp then converges at tt. Every failed run's deck and log are kept beside
+the run under the gmin they failed at.
