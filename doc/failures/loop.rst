@@ -245,3 +245,11 @@ keeps the default solver and a 50 ps step limit. At 0 C and above it now takes
 KLU and the closed loop's 16 ps limit, as the model bench's band runs do, and
 the ramp then converges at tt. Every failed run's deck and log are kept beside
 the run under the gmin they failed at.
+
+With that start (bench commit 3a4d239, ``signoff sim`` of the loop bench at
+tt, schematic with estimated wire loads) the loop locks at tt with
+lock_err_ps 22.37, agree_pct 8.9 and 53.681 mW in 12.3 minutes of CPU, but
+vce_max_v reads 1.7558 V in ``xck.xp7.xf.xq1``, the split phase buffer's front
+end, against 1.6 V. The ff run above read 1.5665 V in the same device of
+another buffer. Whether the peak comes from the start out of the clock state
+or from the front end itself has not been read.
