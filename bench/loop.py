@@ -62,6 +62,12 @@ PATH_MIN_S = 38e-9
 # step leaves is taken up by the loop like any other, so it does not show at the detector.
 MAX_STEP = "16p"
 
+# Collector-emitter voltages are read from 1 ns into the closed loop. The run starts from the
+# open clock's state, taken in the search band, so its first 0.2 ns carry the step into the
+# preset band from .ic values (1.756 V at 74 ps in phbuf's input npn13G2 at tt, 1.39 V at most
+# from 0.2 ns on). Band steps on the running ring are the ring bench's case.
+VCE_FROM_S = 1e-9
+
 TOP = """
 * supplies
 Vdd vdda 0 {{vdd}}
@@ -670,7 +676,7 @@ def main():
              f"tran 2p {stop:.6g} 0 {MAX_STEP}"]
     for index, (_, collector, emitter) in enumerate(pairs):
         emitter_v = "0" if emitter == "0" else f"v({emitter})"
-        lines.append(f"let vce{index} = vecmax(v({collector}) - {emitter_v})")
+        lines.append(f"let vce{index} = vecmax((v({collector}) - {emitter_v}) * (time ge {VCE_FROM_S:g}))")
         lines.append(f'echo "vce{index} = $&vce{index}"')
     lines += ["wrdata loop.txt v(xpll.refc) v(xpll.fb) v(ph0) v(late) v(xpll.vctrl) "
               "i(vdd) i(vddl)", ".endc"]
