@@ -61,7 +61,9 @@ BENCHES = {
         "late_in_lock_hi", "cp_power_mw"]),
     "ring": dict(deck="bench/ring.spice", post="bench/ring_post.py", figures=[
         "fmin_ghz", "fmax_ghz", "overlap_pct", "kvco_band", "kvco_mhz_per_v", "min_pulse_ps",
-        "vce_max_v", "lv_max_v", "start_ratio"]),
+        "vce_max_v", "lv_max_v"]),
+    "harmonic": dict(deck="bench/harmonic.spice", post="bench/harmonic_post.py", figures=[
+        "start_ratio"]),
 }
 
 SHORT = ["ringbias", "bias", "buffer", "divider", "deadzone", "pump", "detector"]

@@ -312,10 +312,11 @@ repair" below.
      - Serious
      - CI takes 89 to 94 minutes, and the next submission passed the
        two-hour limit on every try.
-     - Open. The faster cold start, trim and logic workers of that
-       submission were taken back, because its loop bench at ff alone ran for
-       about 85 minutes in CI. Each bench's minutes key is still above twice
-       its budget.
+     - Every bench saves only what it reads, runs its simulations one after
+       another and starts each deck once; frequency reads run on the
+       oscillator parent with the buffers' front ends alone. The spacing and
+       pump benches fit their budgets; the ring, loop, model and logic
+       benches still miss theirs (``doc/signoff_time.rst``).
      - CI wall time and each bench's longest run in the README.
    * - C2
      - Serious
@@ -325,13 +326,16 @@ repair" below.
    * - C3
      - Serious
      - Lock at ff missed while ring_bias's filter nodes settle.
-     - Open. Attempt 8 of ``doc/failures/loop.rst`` locked at ff but took the
-       bench far past its budget.
+     - The loop bench starts the closed loop with ring_bias's filter nodes at
+       their inputs and the detector's reset held, and locks at ff (9.4 ps).
+       The chip-side kick of the bypass switches is a circuit repair.
      - Row lock at ff; the start-up bench.
    * - C4
      - Serious
      - Spacing samples with mismatch lose their operating point.
-     - Open.
+     - Open. The deck starts the samples from nodesets of the nominal
+       solution at tt, which moved the failing seeds (now 3 and 4) rather
+       than removing them.
      - Row spacing_mismatch with every sample read.
    * - C5
      - Serious
@@ -349,8 +353,11 @@ repair" below.
      - The pump-gain span, the lock checker's window and the park resistance
        are fixed figures in the model, and model/params_tt.json comes from a
        hand run.
-     - Open.
-     - A project row on the difference from the committed parameters.
+     - The model bench fits the pump-gain span, the lock checker's window and
+       the park resistance at its corner, and prints at tt the largest
+       difference from the committed ``model/params_tt.json``, which
+       ``make params`` regenerates.
+     - Row params_match.
    * - C8
      - Minor
      - Mode synchroniser and the pin's last value reset to different values.
@@ -371,7 +378,9 @@ repair" below.
    * - C11
      - Minor
      - The dead-zone sweep predates the present sizes and runs at 1.2 V only.
-     - Open.
+     - Rerun at ff -40, ss 125 and ss -40 C at 0.7, 1.2 and 1.7 V
+       (``doc/failures/pump.rst``): no dead zone, least gain 109 uA. The
+       pump bench prints pump_gain_min_ua.
      - Recorded run; the pump bench's least gain within 20 ps.
    * - C12
      - Minor
@@ -387,22 +396,133 @@ repair" below.
      - Minor
      - The filter fault changes seven capacitors and reruns the model bench
        at three corners.
-     - Open. The fault is planted only at a release.
+     - One slip, R1's length in nanometres, declared as ``lpf_r1_nano`` and
+       caught on row params_match at tt, so the model bench reruns once.
      - Faults in CI.
    * - C15
      - Minor
      - Stale constants in the noise plot, the loop model, the loop bench's
        unity gain and the agreement's anchor.
-     - Open.
+     - ``make noise`` and ``model/loop.py`` take the fitted parameter file;
+       the loop bench prints its unity gain from the measured pump gain and
+       anchors the agreement at the open-ring preset with the vctrl offset
+       printed.
      - Plots and figures from one run.
    * - C16
      - Minor
      - The README and the pending list name a branch.
-     - The README and the pending list now name the commit of main's history
-       that keeps the attempt. The failure notes in ``doc/failures/`` still
-       name branches.
+     - Every file names the commit of main's history that keeps an attempt,
+       never a branch.
      - Reading the docs.
 
 Every script that takes a corner also refuses an unknown corner, a missing kit
 or a missing ngspice in one line and exits non-zero, and ``make`` refuses an
 unknown ``CORNER``. ``tests/test_setup.py`` runs the made-up corner nokit.
+
+Review of the budget landing
+----------------------------
+
+The landing after the closed-loop review kept CI at 72 minutes by giving the
+ring, spacing, loop and model benches minutes keys shorter than their runs.
+Every bench was then timed at its slowest corner alone, and the cases below
+came from that reading. ``doc/signoff_time.rst`` has each bench's CPU before
+and after its cuts, with every printed figure, and the README names the
+clean-clone CI run that reads every row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - Serious
+     - Fifteen rows met before stood pending because minutes keys stopped
+       their runs, so CI read only the pump and logic rows.
+     - Every pending row whose reason was a stopped run is gone, and each
+       minutes key is a fuse at about twice a loaded run, at most four times
+       the budget.
+     - The clean-clone CI run in the README.
+   * - D2
+     - Serious
+     - phbuf's 768 lv instances were 54 % of the clock's CPU.
+     - phbuf split into phcml and phcmos, with two lv instances a device and
+       the first two inverters at twice the minimum length (192 in the
+       clock); one netlist for every run.
+     - Row buffer_sigma (ten seeds at tt); the ring bench before and after
+       (``doc/signoff_time.rst``).
+   * - D3
+     - Minor
+     - The ring deck saved 6823 vectors and read 305.
+     - It saves the 305 (peak memory 3.0 GB to 0.24 GB).
+     - Ring bench run at ff and -40 C.
+   * - D4
+     - Serious
+     - Start-ups were repeated in the ring, loop, model and spacing benches.
+     - The harmonic start has its own bench; the loop bench starts once and
+       reuses that state; the model's band table is one run; the spacing
+       trim reuses the search's reading.
+     - Bench CPU in ``doc/signoff_time.rst``.
+   * - D5
+     - Minor
+     - Windows were longer than what is read.
+     - The spacing search reads 12 ns and its record runs at 10 ps from 20 to
+       36 ns, confirmed at ss and ff. The ring's table windows are unchanged.
+     - Spacing runs at tt, ss and ff.
+   * - D6
+     - Minor
+     - The pump's step sat at its 10 ps cap.
+     - A 20 ps cap and a stop at 38.1 ns; static_pe within 0.24 ps.
+     - Pump bench at tt, ss and ff.
+   * - D7
+     - Minor
+     - The model and logic benches ran several ngspice processes at once.
+     - Both run one simulation at a time.
+     - Load of the CI run.
+   * - D8
+     - Serious
+     - The loop at ff never settled.
+     - As C3: the filter nodes start at their inputs; the loop locks at ff.
+     - Row lock at ff.
+   * - D9
+     - Minor
+     - gmin retries overwrote the failed run's log.
+     - The loop bench keeps each failed run as ``NAME.gminG.log``. The model
+       fit's retries still overwrite theirs.
+     - Loop bench logs.
+   * - D10
+     - Minor
+     - Pending rows named issues, and the README called the stopped runs the
+       fix.
+     - No project file names an issue; the README records the run that reads
+       every row.
+     - Reading the docs.
+   * - D11
+     - Serious
+     - The longest benches started last.
+     - The locked rows start the model, loop and logic benches first.
+     - CI wall time with each bench's longest run, in the README.
+   * - D12
+     - Serious
+     - A fuse at twice the time alone stops normal runs under load.
+     - Every minutes key is set from the loaded run, at most four times the
+       budget.
+     - No run stopped in the CI run.
+   * - D13
+     - Serious
+     - A 10 ns spacing search read voided the ss runs.
+     - Search reads last 12 ns, four periods of band 4 at ss after 6 ns.
+     - Spacing at ss.
+   * - D14
+     - Serious
+     - A model-row fault planted only at a release was never planted.
+     - The filter fault runs in CI on row params_match, at tt only.
+     - Faults in CI.
+   * - D15
+     - Minor
+     - 256 instances fit neither the eight-instance rule nor two a device.
+     - Two instances a device in every stage.
+     - Row buffer_sigma.
