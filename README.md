@@ -19,7 +19,7 @@ A 125 MHz reference drives the loop, which divides by 10 (1.25 GHz) or by 8 (1.0
 
 The logic (`rtl/`, SystemVerilog) starts the loop, searches the band and watches lock. The
 transistor benches drive its outputs (band, park, fast, div5) directly, and the loop model runs
-the logic itself through ngspice's d_cosim and Icarus.
+the logic itself through ngspice's d_cosim, compiled by Verilator.
 
 ## Results
 
@@ -142,7 +142,7 @@ runs that the Run column names, not from CI.
 
 | Folder | Contents |
 |---|---|
-| ip/ | One SPICE subcircuit a block; `ring.spice`, `clock.spice` and `pll.spice` are the parents that benches include |
+| ip/ | One SPICE subcircuit a block; `ring.spice`, `phbuf.spice`, `clock.spice`, `oscillator.spice` (the clock with the buffers' front ends alone, for frequency reads) and `pll.spice` are the parents that benches include |
 | bench/ | ngspice decks and the Python drivers of the ring, spacing, pump and loop benches, and block benches |
 | model/ | Loop equations, the fitted loop model with its Verilog-A ring, the fit, the noise estimate and the start-up bench |
 | sizing/ | Kit device sweeps and the tables that the circuits are sized from |

@@ -53,8 +53,9 @@ compiled by OpenVAF into `build/model/ring.osdi`. Its frequency follows a band t
 against control voltage for each band code) through the vbp pole. The pump is a pair of
 currents with the measured small-signal gain near zero offset, R1, C1 and C2 are the measured
 filter, and the detector, lock checker and dividers are XSPICE gates with the fitted delays. The
-logic runs through `d_cosim` and Icarus from `build/model/logic_cosim.vvp`, built from `rtl/` and
-`logic_cosim.sv`.
+logic runs through `d_cosim` as a Verilator library, `build/model/logic_cosim.so`, which ngspice's
+`vlnggen` script builds from `rtl/` and `logic_cosim.sv`. Icarus, run in its own thread, cost
+about 40 % more CPU a case; it still runs the reset and watchdog tests.
 
 | Function | Result |
 |---|---|
