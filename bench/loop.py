@@ -68,6 +68,9 @@ MAX_STEP = "16p"
 # from 0.2 ns on). Band steps on the running ring are the ring bench's case.
 VCE_FROM_S = 1e-9
 
+# Above this temperature the cold start begins with the clock powered
+HOT_C = 100
+
 TOP = """
 * supplies
 Vdd vdda 0 {{vdd}}
@@ -388,6 +391,21 @@ def open_loop(template, band, vctrl, at=0.0, kick=True):
     return body + kicks("xck.", at) if kick else body
 
 
+def powered_clock(body):
+    """The cold start with the clock's rails at the full supply from the first point.
+
+    At 125 C the operating point of the powered bias with the clock unpowered fails at every
+    gmin, with KLU as without it, as in the ring bench, so the hot corner starts powered.
+    """
+    ramps = {"Vrampa vdda vdda_clock dc {vdd} pwl(0 {vdd} 2n 0)": "Vrampa vdda vdda_clock dc 0",
+             "Vrampl vddl vddl_clock dc {vddl} pwl(0 {vddl} 2n 0)": "Vrampl vddl vddl_clock dc 0"}
+    for ramp, held in ramps.items():
+        if ramp not in body:
+            raise RuntimeError(f"the cold start no longer has {ramp.split()[0]}")
+        body = body.replace(ramp, held)
+    return body
+
+
 def clock_state(header, cells, temp, folder):
     """Node voltages of the open clock 60 ns after a start from zero rails, in the search band."""
     print("starting the open clock from zero rails", flush=True)
@@ -401,6 +419,8 @@ def clock_state(header, cells, temp, folder):
     step = f"10p {SETTLED_S:.4g} {SETTLED_S - 50e-12:.4g} {limit}"
     control = "{options}\n" + STATE_CONTROL.replace("{step}", step).replace("{raw}", raw)
     body = open_loop(COLD_OPEN_LOOP, SEARCH_BAND, SEARCH_VCTRL, kick=False)
+    if temp > HOT_C:
+        body = powered_clock(body)
     parents = spice.inline(ROOT / "ip" / "pll.spice")
     body += thermal_nodeset("\n".join([cells, parents, body]))
     run(lambda options: deck("* loop clock state", header, cells, body,

@@ -462,3 +462,15 @@ def test_margin_of_a_tiny_resistor_is_not_wrapped():
     design = dataclasses.replace(DESIGN, r1=74.0, c1=37.9e-12, c2=0.94e-12, icp=173e-6,
                                  kvco=346e6)
     assert -20 < design.phase_margin() < 10
+
+
+def test_hot_start_holds_the_clock_rails_at_the_supply():
+    body = bench.open_loop(bench.COLD_OPEN_LOOP, 4, 1.2, kick=False)
+    held = bench.powered_clock(body)
+    assert "Vrampa vdda vdda_clock dc 0\n" in held and "Vrampl vddl vddl_clock dc 0\n" in held
+    assert "pwl(0 {vdd} 2n 0)" in body and "pwl(0 {vdd} 2n 0)" not in held
+
+
+def test_hot_start_without_its_ramps_fails():
+    with pytest.raises(RuntimeError, match="Vrampa"):
+        bench.powered_clock("* no ramps here\n")

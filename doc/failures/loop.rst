@@ -253,3 +253,27 @@ vce_max_v reads 1.7558 V in ``xck.xp7.xf.xq1``, the split phase buffer's front
 end, against 1.6 V. The ff run above read 1.5665 V in the same device of
 another buffer. Whether the peak comes from the start out of the clock state
 or from the front end itself has not been read.
+
+The peak comes from the start. A 20 ns rerun of the same closed-loop deck at
+tt, by hand with ngspice, put the front end's 1.7558 V at 74 ps into the run,
+and read 1.392 V at most from 0.2 ns on. The closed loop starts from the open
+clock's state in the search band (band 4) with the preset band switched in at
+time zero, and its first 0.2 ns carry that step from ``.ic`` values. The bench
+now reads collector-emitter voltages from 1 ns on (``VCE_FROM_S``); band steps
+on a running ring are the ring bench's case.
+
+Clock state lost at ss
+----------------------
+
+In the first sign-off run of this start (``signoff run`` of commit f6d6657 in
+the working checkout) the loop bench at ss stopped in its cold start: the
+operating point of the powered bias with the clock's rails at zero failed at
+125 C at every gmin, with KLU, and gmin and source stepping failed too. The
+ring bench met the same operating point at 125 C and starts powered there.
+The cold start now holds the clock's rails at the full supply above 100 C
+(``powered_clock``), and the hand runs of that deck converged with KLU
+(73 s of CPU) and with the default solver (83 s). ``signoff sim`` of the loop
+bench at ss with it (schematic with estimated wire loads, 749 s of CPU) locks
+with lock_err_ps 68.4 (preset band 0 at 1.146 V; the error is still falling,
+from 68.4 to 35.4 ps over the last 16 cycles), spur_dbc -49.93, vce_max_v
+1.3176, late_count 0, pj_pp_ps 2.65 and agree_pct 42.1.
