@@ -136,6 +136,21 @@ def committed_difference(params, path):
     return differences
 
 
+def bounded(function, no_lock):
+    """A lock or relock time, or for a run that ended without lock the time that it covered.
+
+    That bound is a lower limit of the lock time and lies past its row's limit, so a loop that
+    never locks misses the row instead of leaving it unread.
+    """
+    def measure(*arguments):
+        try:
+            return function(*arguments)
+        except no_lock as error:
+            print(f"  {error}; printed as at least {error.bound_us:.3f} us", flush=True)
+            return error.bound_us
+    return measure
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -303,8 +318,8 @@ def main():
                 for mode in fit.MODES:
                     name = f"{kind} mode {mode}"
                     print(f"starting {name} in the model", flush=True)
-                    jobs[kind, mode] = pool.submit(part, name, function, params, mode,
-                                                   folder / "model")
+                    jobs[kind, mode] = pool.submit(part, name, bounded(function, pll_model.NoLock), params,
+                                                   mode, folder / "model")
 
     # cold lock and relock
     for kind in ("cold", "relock"):

@@ -572,6 +572,17 @@ def cold_lock_us(params, mode, folder):
     return cold_lock_figure(params, results, RESET_RELEASE_S)
 
 
+class NoLock(RuntimeError):
+    """The loop ran to the end of its run without the lock that it was asked for.
+
+    bound_us is the time that the run covered, so the lock time is at least that.
+    """
+
+    def __init__(self, text, bound_us):
+        super().__init__(text)
+        self.bound_us = bound_us
+
+
 def cold_lock_figure(params, results, release):
     """Cold lock time in us from a run_case result, after checking the logic's bias wait."""
     if len(results["fast_fall_s"]) == 0:
@@ -582,7 +593,8 @@ def cold_lock_figure(params, results, release):
                            f"{params['bias_wait_s'] * 1e6:.3f} us")
     rises = results["lock_rise_s"]
     if len(rises) == 0:
-        raise RuntimeError(f"no lock within {(results['edges_s'][-1] - release) * 1e6:.2f} us")
+        span = (results["edges_s"][-1] - release) * 1e6
+        raise NoLock(f"no lock within {span:.2f} us", span)
     return (rises[0] - release) * 1e6
 
 
@@ -600,10 +612,11 @@ def relock_us(params, from_mode, folder):
     relock_us.seconds = results["seconds"]
     rises = results["lock_rise_s"]
     if not np.any(rises < change):
-        raise RuntimeError(f"no lock in mode {from_mode} before the mode change")
+        raise NoLock(f"no lock in mode {from_mode} before the mode change", RELOCK_STOP_S * 1e6)
     after = rises[rises > change]
     if len(after) == 0:
-        raise RuntimeError(f"no relock within {RELOCK_STOP_S * 1e6:.1f} us of the mode change")
+        raise NoLock(f"no relock within {RELOCK_STOP_S * 1e6:.1f} us of the mode change",
+                     RELOCK_STOP_S * 1e6)
     if results["div5"][-1] != 1 - from_mode:
         raise RuntimeError(f"div5 is {results['div5'][-1]} after the change to mode "
                            f"{1 - from_mode}")

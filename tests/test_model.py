@@ -183,3 +183,29 @@ def test_detector_overlap_and_late(tmp_path):
     late = pll_model.rising(events, "late")
     assert len(late) == 1
     assert late[0] == pytest.approx(up_rise[1] + 0.55e-9, abs=5e-12)
+
+
+
+def test_run_without_lock_gives_its_span_as_a_lower_bound():
+    results = {"fast_fall_s": np.array([1.6e-6]), "lock_rise_s": np.array([]),
+               "edges_s": np.array([0.1e-6, 7.5e-6])}
+    params = {"bias_wait_s": 1.0e-6}
+    with pytest.raises(pll_model.NoLock) as caught:
+        pll_model.cold_lock_figure(params, results, 0.5e-6)
+    assert caught.value.bound_us == pytest.approx(7.0)
+
+
+def test_bounded_lock_time_gives_the_bound_and_passes_other_errors():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+
+    def never(*_):
+        raise pll_model.NoLock("no lock within 7.47 us", 7.47)
+
+    def broken(*_):
+        raise RuntimeError("ngspice failed")
+
+    assert bench.bounded(never, pll_model.NoLock)() == pytest.approx(7.47)
+    with pytest.raises(RuntimeError, match="ngspice"):
+        bench.bounded(broken, pll_model.NoLock)()
