@@ -149,7 +149,7 @@ Filter fault
 
 The planted filter fault (``tests/faults/lpf_r1_nano.patch``) enters the
 length of R1 in nanometres in place of micrometres. R1 falls from 4.3 kohm to
-about 74 ohm as the fit reads it, and the fault is caught on phase_margin. A
+about 74 ohm as the fit reads it. A
 hand run of the patched copy at tt (``bench/model.py --corner tt --loop-only``,
 model figures from the schematic's fit) gave r1_kohm 0.0743, ugb_min_mhz 2.211
 and ugb_max_mhz 2.464 against 5.086 and 6.249 unpatched, and printed
@@ -161,3 +161,19 @@ degrees at the lowest frequency of the unwrap, and there ``angle()`` returned
 of it. The unwrap in ``model/loop.py`` now starts below zero. The same run's
 fit recomputed with it gives pm_min_deg -1.88, so the patched copy misses
 phase_margin (at least 55 degrees) as well as ugb_low (at least 3 MHz).
+
+Filter fault that stopped the bench
+-----------------------------------
+
+The fault is now caught on row params_match at tt, so that sign-off reruns the
+model bench once and not at three corners. In the first sign-off run with it
+(``signoff run`` of commit f6d6657 in the working checkout) the patched copy
+printed params_diff_pct 98.286, ugb_min_mhz 2.211 and pm_min_deg -1.88, but
+its model runs found no lock in mode 0 within 7.47 us and no relock within
+5.0 us, the bench exited with 1, and sign-off counts a bench that exits with
+an error as no catch. A loop model run that ends without lock is a measured
+outcome, not a failed simulation. ``model/pll_model.py`` now raises
+``NoLock`` with the span that the run covered, and the bench prints that span
+as lock_us or relock_us, a lower bound past the row's limit, and exits
+cleanly. A failed simulation still exits with 1. The CI run named in the
+README is the first to plant the fault with this change.
