@@ -28,11 +28,13 @@ spacing       ff, -40 C          786 (tt)    232          spacing branch, ff58b9
 pump          ff, -40 C          135         127          pump branch, e9ee84b
 loop          ff, -40 C          1892        969          loop branch, 8a3cc18
 model         ff, -40 C          2997        about 1700   estimate, see below
-logic         none               822         see below    main
+logic         none               822         537          main, fdca00d
 bufdelay      tt                 none        4            buffer branch, ad64ddc
 ============  =================  ==========  ===========  =====================
 
-The model bench ran two ngspice processes at a time before, so its 2997 s of
+The logic bench's figures are one hand run of ``bench/logic.py`` each, with
+its 30 cases one after another (the before figure on Icarus, the after figure
+on the Verilator library). The model bench ran two ngspice processes at a time before, so its 2997 s of
 CPU took 31.6 minutes of wall time. After the cuts it ran whole at tt only
 (1410 s). Its run at ff was stopped in the bias wait, and the band table and
 pump runs that it finished cost 630 and 127 s against 482 and 88 s at tt, so
