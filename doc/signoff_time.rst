@@ -148,3 +148,13 @@ which moved min_pulse_ps by 2.2 ps in one run. The loop's closed loop alone is
 564 s. The model bench's bias wait, noise estimate and model runs come to
 about 840 s at tt even without the band table. The logic bench's cost follows
 the ring model's time points, about 72 a ring cycle.
+
+The clean-clone CI run
+----------------------
+
+The clean-clone ``.ci/run`` of commit 4f7f5ac with an empty HOME, on an
+otherwise idle 8-core machine, was green (SIGNOFF OPEN, every failure on the
+pending list) in 59 minutes: 35 minutes for the 55 row runs (267 core-minutes)
+and 23 for the three faults, of which the filter fault's model bench at tt
+took the most. No run was stopped by its minutes key. The README lists each
+bench's longest run in it.
