@@ -106,7 +106,7 @@ class Loop:
         phases = np.unwrap(np.angle(self.open_loop(grid)))
 
         # Both integrators put G near -180 degrees at F_LOW, which angle() can return as +180
-        # when the lag there is a hair larger than the lead, so start the unwrap below zero.
+        # when the phase there sits a hair past -180 degrees, so start the unwrap below zero.
         if phases[0] > 0:
             phases -= 2 * np.pi
         return math.degrees(phases[-1])
