@@ -78,7 +78,8 @@ WARMUP_CYCLES = 3
 GAIN_SPAN_PS = 20
 SPAN_MIN_OFFSET_PS = 300
 
-BAND_TABLE = """
+# supplies, bias, rails and bypass, shared by the band decks
+BAND_START = """
 * bias on its own supply
 Vddb vddb 0 {{vdd}}
 XBI vbg ib_cp ib_ring ib_div ib_buf vsw vpark vddb 0 bias
@@ -92,91 +93,64 @@ Bddl vddl 0 v = temper < 0 ? vddl*min(time/{ramp:.6g}, 1) : vddl
 * filter bypass until 8 ns after the wait, as in the bias wait
 Vfast fastl 0 dc 0 pwl(0 {{vddl}} {bypass_end:.6g} {{vddl}} {bypass_off:.6g} 0)
 XLF fastl fast fastb vdda vddl 0 lvlshift
+"""
 
+BAND_SHIFTERS = """XLB0 band0 b0 b0b vdda vddl 0 lvlshift
+XLB1 band1 b1 b1b vdda vddl 0 lvlshift
+XLB2 band2 b2 b2b vdda vddl 0 lvlshift
+"""
+
+# divider offset and start kick, then the run, after the solver's option line
+BAND_KICK = """
+* divider latch offset, so that div2 starts resolved
+Ioffm 0 xck.xd2.mp 2u
+Ioffs 0 xck.q2p 2u
+
+* start kick along the ring 9 ns after the wait, the fundamental
+{kicks}
+
+"""
+
+BAND_CONTROL = """.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xck.r0p) v(xck.r0n) v(xck.q2p) v(xck.q2n) v(xck.ck) v(fb) v(vpark)
+tran 10p {stop:.6g} 0 {step}
+wrdata band.txt v(xck.r0p) v(xck.r0n) v(xck.q2p) v(xck.q2n) v(xck.ck) v(fb) v(vpark)
+.endc
+"""
+
+BAND_TABLE = BAND_START + """
 * control voltage stepped through the window, band code stepped between sweeps
 Vc vctrl 0 pwl({control})
 Vb0 band0 0 pwl({bit0})
 Vb1 band1 0 pwl({bit1})
 Vb2 band2 0 pwl({bit2})
-XLB0 band0 b0 b0b vdda vddl 0 lvlshift
-XLB1 band1 b1 b1b vdda vddl 0 lvlshift
-XLB2 band2 b2 b2b vdda vddl 0 lvlshift
-
+""" + BAND_SHIFTERS + """
 * oscillator in mode 1, phase buffer front ends only
 Vdiv5 div5 0 dc 0 pwl(0 0 {ramp:.6g} {{vddl}})
 XCK vctrl b0 b0b b1 b1b b2 b2b ib_ring vsw fast ib_div ib_buf div5 fb vdda vddl 0 oscillator
-
-* divider latch offset, so that div2 starts resolved
-Ioffm 0 xck.xd2.mp 2u
-Ioffs 0 xck.q2p 2u
-
-* start kick along the ring 9 ns after the wait, the fundamental
-{kicks}
-
-.option klu rshunt=1e9 gmin={{gmin}}
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(xck.r0p) v(xck.r0n) v(xck.q2p) v(xck.q2n) v(xck.ck) v(fb) v(vpark)
-tran 10p {stop:.6g} 0 {step}
-wrdata band.txt v(xck.r0p) v(xck.r0n) v(xck.q2p) v(xck.q2n) v(xck.ck) v(fb) v(vpark)
-.endc
-"""
+""" + BAND_KICK + ".option klu rshunt=1e9 gmin={{gmin}}\n" + BAND_CONTROL
 
 # A deck of one band held at one control schedule on the whole clock, as model/agree.py
 # times the feedback path with it.
 HELD_STEP = "16p"
 
-BAND_HELD = """
-* bias on its own supply
-Vddb vddb 0 {{vdd}}
-XBI vbg ib_cp ib_ring ib_div ib_buf vsw vpark vddb 0 bias
-
-* ring rails
-* Below 0 C the rails ramp from zero behind a settled bias, because the operating point of the
-* powered clock fails at -40 C. Above it they start at the full supply.
-Bdd vdda 0 v = temper < 0 ? vdd*min(time/{ramp:.6g}, 1) : vdd
-Bddl vddl 0 v = temper < 0 ? vddl*min(time/{ramp:.6g}, 1) : vddl
-
-* filter bypass until 8 ns after the wait, as in the bias wait
-Vfast fastl 0 dc 0 pwl(0 {{vddl}} {bypass_end:.6g} {{vddl}} {bypass_off:.6g} 0)
-XLF fastl fast fastb vdda vddl 0 lvlshift
-
+BAND_HELD = BAND_START + """
 * control voltage stepped through the window, band code held
 Vc vctrl 0 pwl({control})
 Vb0 band0 0 dc {bit0}
 Vb1 band1 0 dc {bit1}
 Vb2 band2 0 dc {bit2}
-XLB0 band0 b0 b0b vdda vddl 0 lvlshift
-XLB1 band1 b1 b1b vdda vddl 0 lvlshift
-XLB2 band2 b2 b2b vdda vddl 0 lvlshift
-
+""" + BAND_SHIFTERS + """
 * clock as in the loop, mode 1, each phase into a 50 fF sampler
 Vdiv5 div5 0 dc 0 pwl(0 0 {ramp:.6g} {{vddl}})
 XCK vctrl b0 b0b b1 b1b b2 b2b ib_ring vsw fast ib_div ib_buf div5
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 fb vdda vddl 0 clock
 {samplers}
-
-* divider latch offset, so that div2 starts resolved
-Ioffm 0 xck.xd2.mp 2u
-Ioffs 0 xck.q2p 2u
-
-* start kick along the ring 9 ns after the wait, the fundamental
-{kicks}
-
-.option rshunt=1e9 gmin={{gmin}}
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(xck.r0p) v(xck.r0n) v(xck.q2p) v(xck.q2n) v(xck.ck) v(fb) v(vpark)
-tran 10p {stop:.6g} 0 {step}
-wrdata band.txt v(xck.r0p) v(xck.r0n) v(xck.q2p) v(xck.q2n) v(xck.ck) v(fb) v(vpark)
-.endc
-"""
+""" + BAND_KICK + ".option rshunt=1e9 gmin={{gmin}}\n" + BAND_CONTROL
 
 PUMP_STATIC = """
 * supplies and bias
@@ -504,17 +478,23 @@ def feedback_delay(runs, vddl):
     return total
 
 
-def band_body(inputs, temp, band, control, stop):
-    """Band deck with the band code held and vctrl on the given PWL points."""
-    ramp, wait = start_wait(temp)
-    vddl = inputs["vddl"]
-    samplers = "\n".join(f"Cs{k} ph{k} 0 50f" for k in range(measure.PHASES))
+def start_kicks(wait):
+    """Current kicks along the ring, shaped as its fundamental, 9 ns after the wait."""
     kicks = []
     for k in range(8):
         amplitude = f"{0.4e-3 * np.sin(np.pi * (k + 0.5) / 8):.4g}"
         edges = [wait + offset for offset in (9.05e-9, 9.25e-9, 9.3e-9)]
         kicks.append(f"Ik{k} xck.r{k}n xck.r{k}p pwl(0 0 {edges[0]:.6g} {amplitude} "
                      f"{edges[1]:.6g} {amplitude} {edges[2]:.6g} 0)")
+    return kicks
+
+
+def band_body(inputs, temp, band, control, stop):
+    """Band deck with the band code held and vctrl on the given PWL points."""
+    ramp, wait = start_wait(temp)
+    vddl = inputs["vddl"]
+    samplers = "\n".join(f"Cs{k} ph{k} 0 50f" for k in range(measure.PHASES))
+    kicks = start_kicks(wait)
     bits = [f"{vddl * ((band >> k) & 1):.6g}" for k in range(3)]
     return BAND_HELD.format(control=pwl(control), bit0=bits[0], bit1=bits[1], bit2=bits[2],
                             samplers=samplers, kicks="\n".join(kicks), stop=stop,
@@ -526,12 +506,7 @@ def table_body(inputs, temp, segments, stop):
     """Band table deck with the band code and vctrl stepped through the given segments."""
     ramp, wait = start_wait(temp)
     vddl = inputs["vddl"]
-    kicks = []
-    for k in range(8):
-        amplitude = f"{0.4e-3 * np.sin(np.pi * (k + 0.5) / 8):.4g}"
-        edges = [wait + offset for offset in (9.05e-9, 9.25e-9, 9.3e-9)]
-        kicks.append(f"Ik{k} xck.r{k}n xck.r{k}p pwl(0 0 {edges[0]:.6g} {amplitude} "
-                     f"{edges[1]:.6g} {amplitude} {edges[2]:.6g} 0)")
+    kicks = start_kicks(wait)
     control = control_source([segment[1:] for segment in segments])
     bits = [pwl(band_source(segments, bit, vddl)) for bit in range(3)]
     return BAND_TABLE.format(control=pwl(control), bit0=bits[0], bit1=bits[1], bit2=bits[2],
