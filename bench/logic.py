@@ -25,7 +25,11 @@ RELEASE_S = 20e-9
 BIAS_CYCLES = 150
 SETTLE_CYCLES = 4
 WINDOW_CYCLES = 64
-STEP_CYCLES = SETTLE_CYCLES + WINDOW_CYCLES
+LATE_QUIET = 64
+# The window opens two cycles past the settle, since its count is sampled 1.5 cycles before it
+# is read, and a step whose band change clears a bit takes one make-before-break cycle more.
+STEP_CYCLES = SETTLE_CYCLES + 2 + WINDOW_CYCLES
+BAND_RESET = 4
 WATCHDOG_CYCLES = 16
 COLD_LOCK_S = 6e-6
 RELOCK_S = 4e-6
@@ -33,8 +37,12 @@ RELOCK_S = 4e-6
 # bias wait, four search steps, three lock windows and a margin
 LOCK_CYCLES = BIAS_CYCLES + 4 * STEP_CYCLES + 3 * WINDOW_CYCLES + 40
 
+ADDR_CTRL = 0
 ADDR_STATUS = 1
 ADDR_BAND_COUNT = 8
+CTRL_MODE = 0x01
+CTRL_RELOCK = 0x02
+CTRL_MANUAL = 0x04
 STATUS_LOST = 0x02
 STATUS_CAL_FAIL = 0x04
 STATUS_REF_LOST = 0x08
@@ -110,6 +118,25 @@ Astim [{' '.join(STIMULI)}] stim
         analog = f"\n* open loop\nVring s0 0 sin(0 0.3 {case['ring_hz']:.9g})\n"
         # Step the stand-in at 50 points a cycle, as the ring model bounds its own step
         step = min(step, 1 / (50 * case["ring_hz"]))
+    elif case.get("parked_ring"):
+        # The pump never acts on this stand-in, which runs each band at its parked frequency
+        # from the fitted table. Its phase jumps when the band moves, which only falls in a
+        # settle, so no window count sees it.
+        freqs = [model.band_frequency(params, b, params["vpark"]) for b in range(8)]
+        points = ", ".join(f"{b}, {f / 1e9:.9g}" for b, f in enumerate(freqs))
+        analog = f"""
+* open loop, band table at vpark
+Bcode code 0 v=v(b0a) + 2 * v(b1a) + 4 * v(b2a)
+Bring s0 0 v=0.3 * sin(6.283185307179586e9 * pwl(v(code), {points}) * time)
+"""
+        step = min(step, 1 / (50 * max(freqs)))
+    elif "ring_square_hz" in case:
+        # Every edge of the square is a breakpoint, so its crossings are exact at any step,
+        # and the run steps only at edges and events.
+        period = 1 / case["ring_square_hz"]
+        analog = (f"\n* open loop, square\nVring s0 0 pulse(-0.3 0.3 0 {model.EDGE_S:g} "
+                  f"{model.EDGE_S:g} {period / 2 - model.EDGE_S:.9g} {period:.9g})\n")
+        step = period / 2
     else:
         analog = model.analog(params, float(case.get("vctrl", params["vpark"])))
     body = analog + model.digital(params) + logic_block(folder) + sources
@@ -181,6 +208,45 @@ def common_checks(checks, events, stop):
         checks.expect(level(events, "park", when + 1e-12) == 0,
                       f"lock rose at {when * 1e6:.3f} us with the pump parked")
 
+    # Every band change is make-before-break: no step both sets and clears a bit. A reset
+    # moves the band to 4 at once, so its own step is left out.
+    for when, before, after in band_moves(events):
+        if when <= RELEASE_S or min(before, after) < 0 or level(events, "rst_n", when + 1e-13) == 0:
+            continue
+        checks.expect(not (after & ~before and before & ~after),
+                      f"band {before} to {after} in one step at {when * 1e6:.4f} us")
+        checks.expect(level(events, "fast", when) == 0,
+                      f"band moved to {after} at {when * 1e6:.4f} us in the bias wait")
+
+    # the bias wait holds band 4, the search's first trial
+    for when in changes(events, "fast", 0):
+        if when > RELEASE_S:
+            checks.expect(band_at(events, when) == BAND_RESET,
+                          f"band {band_at(events, when)} in the bias wait")
+
+
+def band_moves(events):
+    """Band changes as (time, code before, code after)."""
+    times = np.unique(np.concatenate([events[f"band{k}"][0] for k in range(3)]))
+    return [(when, band_at(events, when), band_at(events, when + 1e-13)) for when in times]
+
+
+def late_stretch(events, start, stop):
+    """Longest run of reference cycles with late low, as the logic samples it."""
+    rises = changes(events, "ref", 1)
+    rises = rises[(rises > start) & (rises < stop)]
+    longest = run = 0
+    for low in model.level_at(events, "late", rises) == 0:
+        run = run + 1 if low else 0
+        longest = max(longest, run)
+    return longest
+
+
+def search_steps_fit(length, steps):
+    """Whether a search length in cycles fits that many steps with their band changes."""
+    return length is not None and \
+        steps * STEP_CYCLES + 2 <= round(length) <= steps * (STEP_CYCLES + 1) + 2
+
 
 def last_lock(events, after):
     """First rise of lock after a time, if lock then holds to the end of the run."""
@@ -193,12 +259,18 @@ def last_lock(events, after):
     return rises[0], held
 
 
-def search_rule(counts):
-    """Band that the search picks from the window count of every band."""
+def search_code(counts):
+    """Band that the three trials end on."""
     code = 0
     for bit in (4, 2, 1):
         if counts[code | bit] >= WINDOW_CYCLES:
             code |= bit
+    return code
+
+
+def search_rule(counts):
+    """Band that the search picks from the window count of every band."""
+    code = search_code(counts)
     if code == 7 or counts[code] < WINDOW_CYCLES:
         return code
     upper = code + 1
@@ -284,19 +356,25 @@ def case_mode_in_lock(params, folder):
     return checks, seconds, ", ".join(details)
 
 
-def case_mode_in_search(params, folder):
+def case_mode_in_search(params, folder, mode):
+    """Mode pin moved to mode in the middle of the search, which must start over."""
     checks = Checks()
     change, stop = 2.0e-6, 5.6e-6
-    case = {"stop_s": stop, "reference": [(0.0, F_REF)], "mode": [(change, 0)]}
+    case = {"stop_s": stop, "reference": [(0.0, F_REF)], "mode0": 1 - mode,
+            "mode": [(change, mode)]}
     events, seconds = run_case(params, case, folder)
     common_checks(checks, events, stop)
     checks.expect(level(events, "park", change) == 1 and level(events, "fast", change) == 0,
                   "mode change did not fall in the search")
+    releases = changes(events, "park", 0)
+    releases = releases[releases > change]
+    checks.expect(len(releases) > 0 and releases[0] - change >= 3 * STEP_CYCLES * T_REF,
+                  "no whole search after the change")
     rise, held = last_lock(events, change)
     detail = ""
     if checks.expect(rise is not None and held, "no lasting lock after the change"):
-        checks.expect(level(events, "div5", rise) == 0, "div5 still 1")
-        want, _ = expected_bands(params, F_REF, 8)
+        checks.expect(level(events, "div5", rise) == mode, f"div5 not {mode}")
+        want, _ = expected_bands(params, F_REF, 10 if mode else 8)
         checks.expect(band_at(events, rise) in want,
                       f"band {band_at(events, rise)}, rule gives {sorted(want)}")
         detail = f"lock {(rise - change) * 1e6:.3f} us after the change on band {band_at(events, rise)}"
@@ -324,12 +402,26 @@ def case_reset_in_search(params, folder):
     return checks, seconds, detail
 
 
+def first_release(events, period):
+    """Fall of fast, release of the pump after it and the band a cycle and a half later, when
+    the make-before-break step has ended."""
+    falls = changes(events, "fast", 0)
+    if len(falls) == 0:
+        return None, None, None
+    releases = changes(events, "park", 0)
+    releases = releases[releases > falls[0]]
+    if len(releases) == 0:
+        return falls[0], None, None
+    return falls[0], releases[0], band_at(events, releases[0] + 1.5 * period)
+
+
 def case_count(params, folder, band, count):
-    """Reference set so that the band counts count when parked; the search must take it."""
+    """Reference set so that the band counts count when parked; the search must take it and
+    the loop lock on it."""
     checks = Checks()
     f_ref = reference_for(params, band, 10, count)
-    # band 0 is counted only in a fourth step, and so is band 7 when it is fast enough
-    end_band = band == 0 or (band == 7 and count > WINDOW_CYCLES)
+    # band 0 is counted only in a fourth step
+    end_band = band == 0
     stop = RELEASE_S + (LOCK_CYCLES - (0 if end_band else STEP_CYCLES)) / f_ref
     events, seconds = run_case(params, {"stop_s": stop, "reference": [(0.0, f_ref)]}, folder)
     common_checks(checks, events, stop)
@@ -343,44 +435,134 @@ def case_count(params, folder, band, count):
     return checks, seconds, detail
 
 
-def case_end_band(params, folder, band):
-    """Band 0 too slow or band 7 too fast when parked: no bracket, the end band counted again."""
+def case_search(params, folder, band, count, read=None):
+    """Reference set so that the band counts count when parked, on the parked stand-in: the
+    search must release the pump on that band after its own number of steps.
+
+    A search runs with the pump parked, so it reads nothing of the loop but the parked
+    frequencies. Lock on the chosen band is the closed-loop cases' check.
+    """
     checks = Checks()
-    count = 62 if band == 0 else 66
     f_ref = reference_for(params, band, 10, count)
-    stop = RELEASE_S + LOCK_CYCLES / f_ref
-    case = {"stop_s": stop, "reference": [(0.0, f_ref)],
-            "writes": [(5e-9, ADDR_BAND_COUNT + band, 0)]}
+    counts = [WINDOW_CYCLES * model.band_frequency(params, b, params["vpark"]) / 10 / f_ref
+              for b in range(8)]
+    steps = 4 if search_code(np.floor(counts).astype(int)) == 0 else 3
+    stop = RELEASE_S + (BIAS_CYCLES + steps * (STEP_CYCLES + 1) + 8) / f_ref
+    writes = [(5e-9, ADDR_BAND_COUNT + (band if read is None else read), 0)]
+    case = {"stop_s": stop, "reference": [(0.0, f_ref)], "parked_ring": True, "writes": writes}
     events, seconds = run_case(params, case, folder)
     common_checks(checks, events, stop)
-    falls = changes(events, "fast", 0)
-    detail = ""
-    if checks.expect(len(falls) > 0, "fast never fell"):
-        length = search_length(events, falls[0], 1 / f_ref)
-        checks.expect(length is not None and abs(length - 4 * STEP_CYCLES) <= 4,
-                      f"search took {length} cycles, four steps expected")
-        kept = rdata_at(events, stop - T_REF)
+    fall, release, chosen = first_release(events, 1 / f_ref)
+    detail = f"reference {f_ref / 1e6:.3f} MHz"
+    if checks.expect(fall is not None and release is not None, "no release"):
+        length = (release - fall) * f_ref
+        checks.expect(search_steps_fit(length, steps),
+                      f"search took {length:.1f} cycles, {steps} steps expected")
+        checks.expect(chosen == band, f"released on band {chosen}, band {band} expected")
+        kept = rdata_at(events, stop - 0.5 / f_ref)
         checks.expect(abs(kept - count) <= 1, f"band {band} count {kept}, {count} expected")
-        detail = f"search {length:.0f} cycles, band {band} count {kept}"
-    rise, held = last_lock(events, RELEASE_S)
-    if checks.expect(rise is not None and held, "no lasting lock"):
-        checks.expect(band_at(events, rise) == band, f"band {band_at(events, rise)}")
+        detail += (f", search {length:.0f} cycles, released on band {chosen}, "
+                   f"band {band} count {kept}")
     return checks, seconds, detail
 
 
-def case_offset(params, folder):
-    """Open loop with the ring 0.4% slow: the count mostly reads 64, lock must never show."""
+def case_end_band(params, folder, band):
+    """Band 0 too slow or band 7 too fast when parked: no bracket. Band 0 is counted in a
+    fourth step, band 7 keeps the count of its own trial."""
+    return case_search(params, folder, band, 62 if band == 0 else 66)
+
+
+def case_offset(params, folder, form):
+    """Open loop with the ring 0.4% slow: the count mostly reads 64, lock must never show,
+    and late never stays low for as long as the lock rule asks."""
     checks = Checks()
     stop = 16e-6
-    case = {"stop_s": stop, "reference": [(0.0, F_REF)], "ring_hz": 10 * F_REF * 0.996,
+    case = {"stop_s": stop, "reference": [(0.0, F_REF)], form: 10 * F_REF * 0.996,
             "writes": [(5e-9, ADDR_STATUS, 0)]}
     events, seconds = run_case(params, case, folder)
     common_checks(checks, events, stop)
     rises = changes(events, "lock", 1)
     checks.expect(len(rises) == 0, f"lock shown at {rises[:1] * 1e6} us")
+    stretch = late_stretch(events, RELEASE_S + BIAS_CYCLES * T_REF, stop)
+    checks.expect(0 < stretch < LATE_QUIET, f"late low for {stretch} cycles")
     status = rdata_at(events, stop - T_REF)
     checks.expect(status >= 0 and status & STATUS_CAL_FAIL, f"status {status:#04x}, no failure")
-    return checks, seconds, f"status {status:#04x}"
+    return checks, seconds, f"longest late-low stretch {stretch} cycles, status {status:#04x}"
+
+
+def case_offset_sweep(params, folder):
+    """Open loop 0.3% slow on a manual band, restarted until the window ends have crossed every
+    phase of the slip: lock must never show.
+
+    The sequencer gives up after 16 windows, so a relock write starts each round again, and
+    the restart period is chosen so that the rounds interleave. A lock rule shorter than the
+    longest late-low stretch by the largest phase gap or more would show lock here.
+    """
+    checks = Checks()
+    offset, rounds, restart_cycles, gap_cycles = 0.003, 9, 1093, 4
+    f_ring = 10 * F_REF * (1 - offset)
+    slip = 1 / (F_REF - f_ring / 10)
+    first = RELEASE_S + (BIAS_CYCLES + 3) * T_REF
+    stop = first + rounds * restart_cycles * T_REF
+    manual = CTRL_MODE | CTRL_MANUAL | (BAND_RESET << 3)
+    writes = [(100e-9, ADDR_CTRL, manual), (100e-9 + 2 * T_REF, ADDR_STATUS, 0)]
+    for round_ in range(1, rounds):
+        when = first + round_ * restart_cycles * T_REF - 0.5 * T_REF
+        writes += [(when, ADDR_CTRL, manual | CTRL_RELOCK), (when + 2 * T_REF, ADDR_STATUS, 0)]
+    case = {"stop_s": stop, "reference": [(0.0, F_REF)], "ring_square_hz": f_ring,
+            "writes": writes}
+    events, seconds = run_case(params, case, folder)
+    common_checks(checks, events, stop)
+    rises = changes(events, "lock", 1)
+    checks.expect(len(rises) == 0, f"lock shown at {rises[:1] * 1e6} us")
+    stretch = late_stretch(events, first, stop)
+    checks.expect(0 < stretch < LATE_QUIET, f"late low for {stretch} cycles")
+
+    # window ends: every 64 cycles from each release until the pump parks again
+    ends = []
+    parks = changes(events, "park", 1)
+    for release in changes(events, "park", 0):
+        later = parks[parks > release]
+        until = later[0] if len(later) else stop
+        ends += [release + k * WINDOW_CYCLES * T_REF for k in range(1, 9)
+                 if release + k * WINDOW_CYCLES * T_REF <= until + 0.5 * T_REF]
+    phases = np.sort(np.mod(ends, slip)) / T_REF
+    gaps = np.diff(np.concatenate([phases, phases[:1] + slip / T_REF]))
+    largest = gaps.max() if len(gaps) else slip / T_REF
+    checks.expect(len(ends) >= 8 * rounds and largest <= gap_cycles,
+                  f"{len(ends)} window ends, largest phase gap {largest:.1f} cycles")
+    return checks, seconds, (f"{len(ends)} windows, largest phase gap {largest:.1f} of "
+                             f"{slip / T_REF:.1f} cycles, longest late-low stretch {stretch} cycles")
+
+
+def case_reference_stop_in_search(params, folder):
+    """Reference stopped for 0.6 us in a search step: parked throughout, a whole new search."""
+    checks = Checks()
+    stop_at, restart_at, stop = 2.0e-6, 2.6e-6, 6.2e-6
+    case = {"stop_s": stop, "reference": [(0.0, F_REF), (stop_at, None), (restart_at, F_REF)],
+            "writes": [(5e-9, ADDR_STATUS, 0)]}
+    events, seconds = run_case(params, case, folder)
+    common_checks(checks, events, stop)
+    checks.expect(level(events, "park", stop_at) == 1 and level(events, "fast", stop_at) == 0,
+                  "the stop did not fall in the search")
+    releases = changes(events, "park", 0)
+    checks.expect(len(releases[(releases > stop_at) & (releases < restart_at)]) == 0,
+                  "pump released in the stop")
+    releases = releases[releases > restart_at]
+    detail = ""
+    if checks.expect(len(releases) > 0 and releases[0] - restart_at >= 3 * STEP_CYCLES * T_REF,
+                     "no whole search after the restart"):
+        want, _ = expected_bands(params, F_REF, 10)
+        chosen = band_at(events, releases[0] + 1.5 * T_REF)
+        checks.expect(chosen in want, f"band {chosen}, rule gives {sorted(want)}")
+        detail = (f"release {(releases[0] - restart_at) / T_REF:.0f} cycles after the restart "
+                  f"on band {chosen}")
+    rise, held = last_lock(events, restart_at)
+    if checks.expect(rise is not None and held, "no lasting lock after the restart"):
+        detail += f", lock {(rise - restart_at) * 1e6:.3f} us after the restart"
+    status = rdata_at(events, stop - T_REF)
+    checks.expect(status >= 0 and status & STATUS_REF_LOST, f"status {status:#04x}")
+    return checks, seconds, detail
 
 
 def case_reference_stop(params, folder):
@@ -417,11 +599,13 @@ def case_reference_stop(params, folder):
 
 
 def case_out_of_range(params, folder):
-    """A reference that no band reaches: two searches, then calibration failure."""
+    """A reference that no band reaches, on the parked stand-in, since the loop cannot reach it
+    either: two searches, then calibration failure."""
     checks = Checks()
     f_ref = 1.1 * model.band_frequency(params, 0, model.VCTRL_HIGH) / 10
     stop = RELEASE_S + (BIAS_CYCLES + 2 * (4 * STEP_CYCLES + 8 * WINDOW_CYCLES) + 60) / f_ref
-    case = {"stop_s": stop, "reference": [(0.0, f_ref)], "writes": [(5e-9, ADDR_STATUS, 0)]}
+    case = {"stop_s": stop, "reference": [(0.0, f_ref)], "parked_ring": True,
+            "writes": [(5e-9, ADDR_STATUS, 0)]}
     events, seconds = run_case(params, case, folder)
     common_checks(checks, events, stop)
     checks.expect(len(changes(events, "lock", 1)) == 0, "lock shown")
@@ -432,6 +616,33 @@ def case_out_of_range(params, folder):
     checks.expect(status >= 0 and status & STATUS_CAL_FAIL, f"status {status:#04x}")
     checks.expect(status >= 0 and (status >> 4) & 7 == 0, f"status {status:#04x}, band 0 expected")
     return checks, seconds, f"reference {f_ref / 1e6:.1f} MHz, status {status:#04x}"
+
+
+def case_below_band7(params, folder):
+    """A reference below band 7's range, on the parked stand-in: every trial is kept, band 7 is
+    not counted again, and the pump is released on band 7 without lock."""
+    checks = Checks()
+    f_ref = 0.9 * model.band_frequency(params, 7, model.VCTRL_LOW) / 10
+    stop = RELEASE_S + (BIAS_CYCLES + 3 * (STEP_CYCLES + 1) + 2 * WINDOW_CYCLES + 20) / f_ref
+    case = {"stop_s": stop, "reference": [(0.0, f_ref)], "parked_ring": True,
+            "writes": [(5e-9, ADDR_BAND_COUNT + 7, 0)]}
+    events, seconds = run_case(params, case, folder)
+    common_checks(checks, events, stop)
+    checks.expect(len(changes(events, "lock", 1)) == 0, "lock shown")
+    falls = changes(events, "fast", 0)
+    detail = f"reference {f_ref / 1e6:.1f} MHz"
+    if checks.expect(len(falls) > 0, "fast never fell"):
+        length = search_length(events, falls[0], 1 / f_ref)
+        checks.expect(search_steps_fit(length, 3), f"search took {length} cycles, 3 expected")
+        releases = changes(events, "park", 0)
+        releases = releases[releases > falls[0]]
+        if checks.expect(len(releases) > 0, "pump never released"):
+            checks.expect(band_at(events, releases[0] + 1e-9) == 7,
+                          f"released on band {band_at(events, releases[0] + 1e-9)}")
+        kept = rdata_at(events, stop - T_REF)
+        checks.expect(kept > WINDOW_CYCLES, f"band 7 count {kept}")
+        detail += f", search {length:.0f} cycles, band 7 count {kept}"
+    return checks, seconds, detail
 
 
 def case_lasting_loss(params, folder):
@@ -510,19 +721,25 @@ def main():
         ("cold_mode1", lambda p, f: case_cold(p, f, 1)),
         ("cold_mode0", lambda p, f: case_cold(p, f, 0)),
         ("mode_in_lock", case_mode_in_lock),
-        ("mode_in_search", case_mode_in_search),
+        ("mode_in_search", lambda p, f: case_mode_in_search(p, f, 0)),
+        ("mode_0to1_in_search", lambda p, f: case_mode_in_search(p, f, 1)),
         ("reset_in_search", case_reset_in_search),
     ]
+    # The fault's case locks in the closed loop, the others search on the parked stand-in.
     for band in range(8):
         for count in (65, 63):
+            function = case_count if (band, count) == (2, 65) else case_search
             model_cases.append((f"band{band}_count{count}",
-                                lambda p, f, b=band, c=count: case_count(p, f, b, c)))
+                                lambda p, f, b=band, c=count, fn=function: fn(p, f, b, c)))
     model_cases += [
         ("end_band0", lambda p, f: case_end_band(p, f, 0)),
         ("end_band7", lambda p, f: case_end_band(p, f, 7)),
-        ("offset_0p4pct", case_offset),
+        ("offset_0p4pct", lambda p, f: case_offset(p, f, "ring_hz")),
+        ("offset_0p3pct_sweep", case_offset_sweep),
         ("reference_stop", case_reference_stop),
+        ("reference_stop_in_search", case_reference_stop_in_search),
         ("out_of_range", case_out_of_range),
+        ("below_band7", case_below_band7),
         ("lasting_loss", case_lasting_loss),
     ]
 

@@ -96,11 +96,20 @@ module pirlane_logic #(
         .ref_lost    (ref_lost_fb)
     );
 
-    pirlane_sync #(.WIDTH(2)) sync_ref (
+    pirlane_sync #(.WIDTH(1)) sync_ref_lost (
         .clk  (clk_ref),
         .rst_n(rst_ref_n),
-        .d    ({ref_lost_fb, mode}),
-        .q    ({ref_lost, mode_pin})
+        .d    (ref_lost_fb),
+        .q    (ref_lost)
+    );
+
+    // Reset the mode synchronizer to the same 1 as the pin's last value, so a pin held
+    // high reads as no change and a pin held low as one change to 0.
+    pirlane_sync #(.WIDTH(1), .RESET_VALUE(1'b1)) sync_mode (
+        .clk  (clk_ref),
+        .rst_n(rst_ref_n),
+        .d    (mode),
+        .q    (mode_pin)
     );
 
     // register writes, bits 7:6 of CTRL are spare

@@ -64,7 +64,9 @@ module pirlane_sequencer #(
     logic [TICK_BITS-1:0]  tick;
     logic                  measuring;
     logic [2:0]            code;
+    logic [2:0]            trial;
     logic [2:0]            kept;
+    logic [2:0]            choice;
     logic [WIN_BITS-1:0]   windows;
     logic [QUIET_BITS-1:0] quiet;
     logic [RUN_BITS-1:0]   late_run;
@@ -128,16 +130,27 @@ module pirlane_sequencer #(
         end
     end
 
+    // The count that opens a window was sampled a cycle and a half before it is read, so the
+    // window opens SETTLE_CYCLES + 2 cycles after the band's last change to settle for
+    // SETTLE_CYCLES counted from the sample.
     assign window_end  = measuring && tick == TICK_BITS'(WINDOW_CYCLES - 1);
-    assign settled_now = state == SEARCH && !measuring && tick == TICK_BITS'(SETTLE_CYCLES - 1);
+    assign settled_now = state == SEARCH && !measuring && tick == TICK_BITS'(SETTLE_CYCLES + 1);
     assign locked_now  = count == TARGET && quiet == QUIET_BITS'(LATE_QUIET);
     assign mode_change = mode != div5;
 
     // finished search: the bracket is code and the slower band above it
-    assign kept  = (count >= TARGET) ? band : code;
+    assign kept  = (count >= TARGET) ? trial : code;
     assign upper = code + 3'd1;
     assign above = counts[code] - TARGET;
     assign below = TARGET - counts[upper];
+
+    // take the bracketing band nearer the target
+    always_comb begin
+        if (code == 3'd7 || counts[code] < TARGET)
+            choice = code;
+        else
+            choice = (below < above) ? upper : code;
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -146,12 +159,13 @@ module pirlane_sequencer #(
             measuring     <= 1'b0;
             step          <= TRIAL2;
             code          <= 3'd0;
+            trial         <= 3'd4;
             windows       <= '0;
             window_start  <= '0;
             park          <= 1'b1;
             fast          <= 1'b1;
             div5          <= 1'b1;
-            band          <= 3'd0;
+            band          <= 3'd4;
             lock          <= 1'b0;
             lost_lock     <= 1'b0;
             cal_fail      <= 1'b0;
@@ -164,11 +178,19 @@ module pirlane_sequencer #(
             lost_lock    <= 1'b0;
             ref_lost_ack <= ref_lost;
 
-            // run the settle and window timer
+            // A band change is make-before-break. Each new trial drives the OR of the old
+            // and new codes for a cycle, and the new code follows here, so the ring never
+            // passes through a faster band while the three bits switch.
+            if (band != trial)
+                band <= trial;
+
+            // run the settle and window timer, the settle from the band's last change
             if (settled_now || window_end) begin
                 tick         <= '0;
                 measuring    <= 1'b1;
                 window_start <= fb_count;
+            end else if (!measuring && band != trial) begin
+                tick <= '0;
             end else begin
                 tick <= tick + 1'b1;
             end
@@ -205,7 +227,8 @@ module pirlane_sequencer #(
                         tick      <= '0;
                         measuring <= 1'b0;
                         if (manual_enable) begin
-                            band         <= manual_band;
+                            trial        <= manual_band;
+                            band         <= band | manual_band;
                             park         <= 1'b0;
                             windows      <= '0;
                             measuring    <= 1'b1;
@@ -213,7 +236,8 @@ module pirlane_sequencer #(
                             state        <= ACQUIRE;
                         end else begin
                             code  <= 3'd0;
-                            band  <= 3'd4;
+                            trial <= 3'd4;
+                            band  <= band | 3'd4;
                             step  <= TRIAL2;
                             state <= SEARCH;
                         end
@@ -221,11 +245,8 @@ module pirlane_sequencer #(
 
                     SEARCH: begin
                         if (step == DECIDE) begin
-                            // take the bracketing band nearer the target and release
-                            if (code == 3'd7 || counts[code] < TARGET)
-                                band <= code;
-                            else
-                                band <= (below < above) ? upper : code;
+                            trial        <= choice;
+                            band         <= band | choice;
                             park         <= 1'b0;
                             windows      <= '0;
                             tick         <= '0;
@@ -233,28 +254,32 @@ module pirlane_sequencer #(
                             window_start <= fb_count;
                             state        <= ACQUIRE;
                         end else if (window_end) begin
-                            counts[band] <= count;
+                            counts[trial] <= count;
                             measuring    <= 1'b0;
                             tick         <= '0;
                             case (step)
                                 TRIAL2: begin
-                                    code <= kept;
-                                    band <= kept | 3'd2;
-                                    step <= TRIAL1;
+                                    code  <= kept;
+                                    trial <= kept | 3'd2;
+                                    band  <= band | kept | 3'd2;
+                                    step  <= TRIAL1;
                                 end
                                 TRIAL1: begin
-                                    code <= kept;
-                                    band <= kept | 3'd1;
-                                    step <= TRIAL0;
+                                    code  <= kept;
+                                    trial <= kept | 3'd1;
+                                    band  <= band | kept | 3'd1;
+                                    step  <= TRIAL0;
                                 end
                                 TRIAL0: begin
-                                    // band 0 was never counted, band 7 has no slower neighbour
+                                    // Count band 0 once more, since no trial counted it. Any
+                                    // other end keeps the last trial's band until the choice.
                                     code <= kept;
-                                    band <= kept;
-                                    if (kept == 3'd0 || kept == 3'd7)
-                                        step <= END_BAND;
-                                    else
-                                        step <= DECIDE;
+                                    if (kept == 3'd0) begin
+                                        trial <= 3'd0;
+                                        step  <= END_BAND;
+                                    end else begin
+                                        step  <= DECIDE;
+                                    end
                                 end
                                 default: step <= DECIDE;
                             endcase

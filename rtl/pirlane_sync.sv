@@ -3,7 +3,8 @@
 `timescale 1ns/1ps
 
 module pirlane_sync #(
-    parameter int WIDTH = 1
+    parameter int               WIDTH       = 1,
+    parameter logic [WIDTH-1:0] RESET_VALUE = '0
 ) (
     input  logic             clk,
     input  logic             rst_n,
@@ -15,8 +16,8 @@ module pirlane_sync #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            meta <= '0;
-            q    <= '0;
+            meta <= RESET_VALUE;
+            q    <= RESET_VALUE;
         end else begin
             meta <= d;
             q    <= meta;

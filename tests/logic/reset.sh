@@ -5,13 +5,16 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 work=${WORK:-$root/build/logic}
 mkdir -p "$work"
 
-# run with clk_fb running, then stopped
+# run with clk_fb running and stopped, the mode pin held high and low
 status=0
 for running in 1 0; do
-    iverilog -g2012 -o "$work/reset_$running.vvp" -P reset_tb.FB_RUNNING=$running \
-        "$root"/rtl/*.sv "$root/tests/logic/reset_tb.sv"
-    vvp -n "$work/reset_$running.vvp" | tee "$work/reset_$running.log"
-    grep -q '^PASS$' "$work/reset_$running.log" || status=1
+    for pin in 1 0; do
+        name=reset_${running}_$pin
+        iverilog -g2012 -o "$work/$name.vvp" -P reset_tb.FB_RUNNING=$running \
+            -P reset_tb.MODE_PIN=$pin "$root"/rtl/*.sv "$root/tests/logic/reset_tb.sv"
+        vvp -n "$work/$name.vvp" | tee "$work/$name.log"
+        grep -q '^PASS$' "$work/$name.log" || status=1
+    done
 done
 
 if [ $status -eq 0 ]; then

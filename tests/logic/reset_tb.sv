@@ -5,13 +5,14 @@
 module reset_tb;
 
     parameter bit FB_RUNNING = 1'b1;
+    parameter bit MODE_PIN   = 1'b1;
     parameter int CYCLES     = 600;
 
     logic       clk_ref = 1'b0;
     logic       clk_fb  = 1'b0;
     logic       late    = 1'b0;
     logic       rst_n;
-    logic       mode    = 1'b1;
+    logic       mode    = MODE_PIN;
     logic       reg_we  = 1'b0;
     logic [3:0] reg_addr  = 4'd0;
     logic [7:0] reg_wdata = 8'd0;
@@ -23,6 +24,8 @@ module reset_tb;
     logic       div5;
     int         errors = 0;
     int         checks = 0;
+    int         div5_moves = 0;
+    realtime    released = 0;
 
     pirlane_logic #(.BIAS_CYCLES(150)) dut (.*);
 
@@ -41,6 +44,33 @@ module reset_tb;
         end
     endtask
 
+    // With the pin held, div5 takes the pin's value in one move at most and then holds it.
+    // The move comes six cycles after the release (reset synchronizer, pin synchronizer,
+    // mode bit, div5), so the test allows eight.
+    always @(div5) begin
+        if (rst_n === 1'b1 && $realtime > released) begin
+            div5_moves++;
+            checks++;
+            if (div5_moves > (MODE_PIN ? 0 : 1) || $realtime > released + 64.0) begin
+                errors++;
+                $display("FAIL div5 moved to %b at t=%0t, move %0d after the release", div5,
+                         $time, div5_moves);
+            end
+        end
+    end
+
+    task automatic release_reset;
+        rst_n      = 1'b1;
+        released   = $realtime;
+        div5_moves = 0;
+        repeat (8) @(posedge clk_ref);
+        checks++;
+        if (div5 !== MODE_PIN) begin
+            errors++;
+            $display("FAIL div5=%b eight cycles after the release, pin %b", div5, MODE_PIN);
+        end
+    endtask
+
     // check both clock edges and the middle of each reference cycle
     always @(posedge clk_ref) begin
         #0.5 check("after rising refclk");
@@ -51,18 +81,18 @@ module reset_tb;
 
     initial begin
         rst_n = 1'b0;
-        $display("reset test: clk_fb %s, %0d cycles", FB_RUNNING ? "running" : "stopped", CYCLES);
+        $display("reset test: clk_fb %s, mode pin %b, %0d cycles",
+                 FB_RUNNING ? "running" : "stopped", MODE_PIN, CYCLES);
         #1 check("in reset");
-        #40 rst_n = 1'b1;
+        #40 release_reset();
         repeat (CYCLES / 2) @(posedge clk_ref);
         late = 1'b1;
-        mode = 1'b0;
         repeat (CYCLES / 2) @(posedge clk_ref);
 
         // reset again mid-run
         rst_n = 1'b0;
         #1 check("in second reset");
-        #20 rst_n = 1'b1;
+        #20 release_reset();
         repeat (100) @(posedge clk_ref);
 
         $display("reset test: %0d checks, %0d failed", checks, errors);

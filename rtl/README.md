@@ -34,29 +34,50 @@ the reference. The top is `pirlane_logic` in `pirlane_logic.sv`.
 
 ## Start-up
 
-After reset the pump is parked, fast is raised and div5 follows the mode. The sequencer waits
-150 reference cycles (1.2 µs) for the bias, drops fast and starts the band search with the pump
-still parked. When the search has chosen a band, park is released and the lock detector runs.
+After reset the pump is parked, fast is raised, the band is 4 and div5 follows the mode. The
+sequencer waits 150 reference cycles (1.2 µs) for the bias, drops fast and starts the band
+search with the pump still parked. When the search has chosen a band, park is released and the
+lock detector runs.
 
 | Step | Reference cycles | Time |
 |---|---|---|
 | Bias wait | 150 | 1.20 µs |
-| Band search, three steps of 4 + 64 | 204 | 1.63 µs |
-| End band counted once more (bands 0 and 7 only) | 68 | 0.54 µs |
+| Band search, three steps, from the fall of fast to the release | 212 to 215 | 1.70 to 1.72 µs |
+| Band 0 counted once more, when every trial was rejected | 71 | 0.57 µs |
 | Lock, first clean window after release | 64 to 128 | 0.51 to 1.02 µs |
 
 ## Band search
 
-Each search step sets a band, waits 4 cycles for the ring to settle and counts feedback edges
-over a window of 64 reference cycles. In lock the count is exactly 64. The search is binary from
-the top bit: a trial band is kept when it counts 64 or more, so after three steps the search
-holds the slowest band that is still fast enough, and its slower neighbour has been counted too.
-Of these two bands, the one whose count is nearer 64 is chosen (the faster one on a tie).
+Each search step sets a band, lets the ring settle and counts feedback edges over a window of
+64 reference cycles. In lock the count is exactly 64. The search is binary from the top bit: a
+trial band is kept when it counts 64 or more, so after three steps the search holds the slowest
+band that is still fast enough, and its slower neighbour has been counted too. Of these two
+bands, the one whose count is nearer 64 is chosen (the faster one on a tie).
 
-When every trial was rejected, band 0 has not been counted yet, and when every trial was kept,
-band 7 has no slower neighbour. In both cases the end band is counted once more. Band 0 is then
-chosen when it still counts under 64 (no bracket), or bracketed with band 1 otherwise. Band 7 is
-chosen when it counts 64 or more. Every step's count is kept and can be read at addresses 8 to 15.
+The settle is 4 cycles counted from the sample that opens the window. The count is sampled on a
+falling edge and read 1.5 cycles later, so the window opens 6 cycles after the band's last
+change. A step takes 70 cycles, and 71 when its band change clears a bit (below).
+
+When every trial was rejected, band 0 has not been counted yet, so it is counted in a fourth
+step. Band 0 is then chosen when it still counts under 64 (no bracket), or bracketed with band 1
+otherwise. When every trial was kept, band 7 is chosen on its own trial's count, since it has no
+slower neighbour and a second count could not change the choice. After the last trial the band
+stays where it is until the choice, so the ring sees at most one band change between the last
+window and the release. Every step's count is kept and can be read at addresses 8 to 15.
+
+## Band changes
+
+The band bits reach the ring's capacitor switches through level shifters, and the three bits
+can switch up to 1.25 ns apart. A step that sets one bit and clears another (3 to 4, for
+example) could pass through a faster band on the way, such as band 0, and give the lanes a runt
+pulse. Every band change is therefore make-before-break. The logic first drives the OR of the
+old and new codes for one reference cycle, which only adds capacitance, and then the new code,
+which only removes it. A change that only sets bits or only clears them takes one step, since
+the OR is then one of the two codes.
+
+The band resets to 4, the search's first trial, so the ring never runs in its fastest band
+during the bias wait. Note that the asynchronous reset moves the band to 4 at once, so a reset
+from bands 1 to 3 sets bit 2 and clears bits 1:0 in the same instant.
 
 The feedback count is taken in the clk_fb domain by a free-running Gray counter. Two flops on the
 falling edge of clk_ref sample it, so each window opens and closes on a falling edge, half a
@@ -86,7 +107,9 @@ A change of the mode pin or of CTRL.mode parks the pump at once and switches div
 reference cycle, while the pump is parked. The band search then runs again, the pump is released
 and the loop relocks. The ring is never stopped. A mode change during a search restarts the
 search. The mode bit follows the pin on each pin edge and the register on each write, so the last
-change wins. It starts at 1 after reset and takes a low pin within three reference cycles.
+change wins. It starts at 1 after reset, and the pin's synchronizer and its last value also
+reset to 1. A pin held high therefore reads as no change, and a pin held low changes the mode
+once, so div5 falls six reference cycles after the reset release and never toggles.
 
 ## Reference loss
 
@@ -141,9 +164,9 @@ You run the checks from the repository root.
 | Command | Check |
 |---|---|
 | `sh tests/logic/lint.sh` | Verilator `-Wall` lint of rtl/ and an Icarus compile with the co-simulation wrapper, failing on any warning |
-| `sh tests/logic/reset.sh` | Icarus reset test, every output checked for unknown or floating values on every clock edge, with clk_fb running and stopped |
+| `sh tests/logic/reset.sh` | Icarus reset test, every output checked for unknown or floating values on every clock edge, with clk_fb running and stopped and the mode pin held high and low; div5 must take the pin's value in one move at most after each reset |
 | `sh tests/logic/watchdog.sh` | Icarus watchdog test at six ratios of reference to feedback clock, no false loss and park within 15 to 18 feedback cycles of a stop |
-| `build/venv/bin/python bench/logic.py --params FILE` | Logic bench around the fitted loop model, which prints one line per case and `failures = N`. Without `--params` it takes the single `model/*tt*.json`. `tests/logic/dev_params.json` holds hand-made parameters from the band plan, not a fit |
+| `build/venv/bin/python bench/logic.py --params FILE` | Logic bench around the fitted loop model, which prints one line per case and `failures = N`. Cases that end at the release of the pump, or never lock, run on an open-loop stand-in that holds each band at its parked frequency from the fitted table. Without `--params` it takes the single `model/*tt*.json`. `tests/logic/dev_params.json` holds hand-made parameters from the band plan, not a fit |
 
 ## Co-simulation
 
