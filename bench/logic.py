@@ -213,7 +213,7 @@ def common_checks(checks, events, stop):
     for when, before, after in band_moves(events):
         if when <= RELEASE_S or min(before, after) < 0 or level(events, "rst_n", when + 1e-13) == 0:
             continue
-        checks.expect(not (after & ~before and before & ~after),
+        checks.expect(not sets_and_clears(before, after),
                       f"band {before} to {after} in one step at {when * 1e6:.4f} us")
         checks.expect(level(events, "fast", when) == 0,
                       f"band moved to {after} at {when * 1e6:.4f} us in the bias wait")
@@ -223,6 +223,11 @@ def common_checks(checks, events, stop):
         if when > RELEASE_S:
             checks.expect(band_at(events, when) == BAND_RESET,
                           f"band {band_at(events, when)} in the bias wait")
+
+
+def sets_and_clears(before, after):
+    """Whether a band step sets one bit and clears another."""
+    return bool(after & ~before) and bool(before & ~after)
 
 
 def band_moves(events):
@@ -240,6 +245,14 @@ def late_stretch(events, start, stop):
         run = run + 1 if low else 0
         longest = max(longest, run)
     return longest
+
+
+def largest_phase_gap(times, period, cycle):
+    """Largest gap, in cycles, between the phases of times within a period."""
+    if len(times) == 0:
+        return period / cycle
+    phases = np.sort(np.mod(times, period)) / cycle
+    return float(np.diff(np.concatenate([phases, phases[:1] + period / cycle])).max())
 
 
 def search_steps_fit(length, steps):
@@ -526,9 +539,7 @@ def case_offset_sweep(params, folder):
         until = later[0] if len(later) else stop
         ends += [release + k * WINDOW_CYCLES * T_REF for k in range(1, 9)
                  if release + k * WINDOW_CYCLES * T_REF <= until + 0.5 * T_REF]
-    phases = np.sort(np.mod(ends, slip)) / T_REF
-    gaps = np.diff(np.concatenate([phases, phases[:1] + slip / T_REF]))
-    largest = gaps.max() if len(gaps) else slip / T_REF
+    largest = largest_phase_gap(ends, slip, T_REF)
     checks.expect(len(ends) >= 8 * rounds and largest <= gap_cycles,
                   f"{len(ends)} window ends, largest phase gap {largest:.1f} cycles")
     return checks, seconds, (f"{len(ends)} windows, largest phase gap {largest:.1f} of "
