@@ -158,3 +158,40 @@ pending list) in 59 minutes: 35 minutes for the 55 row runs (267 core-minutes)
 and 23 for the three faults, of which the filter fault's model bench at tt
 took the most. No run was stopped by its minutes key. The README lists each
 bench's longest run in it.
+
+The logic bench with the closed-loop repairs
+--------------------------------------------
+
+The repairs of the band search and the lock rule added four cases to the
+logic bench (a 0 to 1 mode change in a search, a reference stop in a search,
+a reference below band 7's range and a 0.3 % offset sweep), which then had to
+fit its 360 s. Its cost follows the ring cycles that it simulates with the
+fitted ring model, 2 to 3 ms of CPU a ring cycle against about a tenth of
+that for an open-loop sine. Every case that only searches with the pump
+parked, or whose loop can never lock, now runs on an open-loop stand-in
+whose frequency is the fitted table's parked frequency for the band that the
+logic drives, and stops just after the release. The cases that lock keep the
+ring model. On three count cases the stand-in and the ring model gave the
+same search length, released band and band count (bands 6, 1 and 0, one
+``bench/logic.py`` run of each form on commit 49a11b0). The offset sweep runs
+its open-loop ring as a square wave, whose edges fall on breakpoints.
+
+The table gives CPU seconds alone by group of cases. "Before" is ``signoff
+sim signoff/pirlane.toml logic`` on commit 422c924 (30 cases), "after" the
+same command on commit 49a11b0 (34 cases). The bench has no corner and runs
+on the model's typical parameters.
+
+=================================================  ========  ========
+Cases                                              Before    After
+=================================================  ========  ========
+Lint, reset and watchdog tests                     1         0
+Cold starts, mode changes, reset, band2_count65    115       115
+Searches and unreachable references (19 after)     303       38
+Offset cases                                       5         23
+Reference stops and lasting loss                   75        85
+Whole bench, User plus System time                 507       264
+Wall time                                          8:28      4:28
+=================================================  ========  ========
+
+The printed figure is ``failures = 0`` in both runs. The minutes key is 16,
+about 3.5 times the run alone.

@@ -173,3 +173,118 @@ analysis" and the case failed without a run (commit 7d66e68). The bench now
 saves s0, which both forms of the deck have. The same case stepped its
 1.245 GHz sine at the 50 ps cap, 16 points a cycle, and now takes 50 points a
 cycle like the ring model.
+
+Band steps through faster bands
+-------------------------------
+
+The first search moved the band code in one reference cycle, so a step such
+as 3 to 4 or 4 to 2 set one bit and cleared another at the same edge. The
+three bits reach the ring through level shifters and switch up to 1.25 ns
+apart, and when bits 0 and 1 fall before bit 2 rises, a step from 3 to 4
+passes through band 0 for about 0.5 ns. The band also reset to 0, so the
+ring ran in its fastest band at vpark through the whole bias wait and after
+any reset in lock.
+
+Every band change is now make-before-break. The new trial drives the OR of
+the old and new codes for one reference cycle, and the new code follows on
+the next, so a step only adds capacitance and then only removes it. The band
+resets to 4, the search's first trial. The logic bench checks, in every case,
+that no band step sets one bit and clears another and that the band reads 4
+at the end of the bias wait. The same bench on the previous logic fails both
+checks (``band 4 to 2 in one step``, ``band 0 in the bias wait``).
+
+The asynchronous reset still moves the band to 4 at once, and from bands 1 to
+3 it sets bit 2 and clears bits 1:0 in the same instant. The bench leaves
+that step out of the check, and ``reset_in_search`` meets it. A reset is
+asserted without a clock, so no sequence of codes can be driven through it.
+
+Mode read 1, 0, 1 after reset
+-----------------------------
+
+The mode pin's synchronizer reset to 0 and the pin's last value to 1. With
+the pin held high, the first synchronized sample differed from the last
+value, so the mode bit read 1, 0, 1 and div5 toggled for two reference cycles
+during the bias wait. Both now reset to 1. The Icarus reset test runs with
+the pin held high and held low, with clk_fb running and stopped, and requires
+div5 to take the pin's value in one move at most after each reset release
+and to hold it. The previous logic fails it with the pin high (div5 falls
+at 68 ns and rises at 84 ns).
+
+Search timing against the plan
+------------------------------
+
+The plan asks for a settle of 4 cycles before each window. The window opened
+on a count that was sampled on a falling edge and read 1.5 cycles later, so
+the ring had settled only 2.5 cycles when the window's first sample was
+taken. A window now opens 6 cycles after the band's last change, which puts
+its first sample 4.5 cycles after the change. The last trial also switched
+the band to the bracket's faster end and then, at the choice, often back
+again, two changes on the running ring just before the release. After the
+last trial the band now stays until the choice. Band 7 was counted once more
+when every trial was kept, although its own trial's count already decides
+the choice, so that recount is gone. Band 0 is still counted in a fourth
+step, since no trial counts it.
+
+The search takes these numbers of reference cycles from the fall of fast to
+the release. They come from the logic bench at tt on the model's parameters,
+before on commit 422c924 and after on commit 49a11b0.
+
+=============================  ======  ==========
+Search                         Before  After
+=============================  ======  ==========
+Three steps                    206     212 to 215
+Ending on band 0, four steps   274     285
+Ending on band 7               274     212
+=============================  ======  ==========
+
+A step takes 70 cycles, and 71 when its change clears a bit. The cold lock
+of ``cold_mode1`` moved from 3.885 to 3.941 µs, and the mode changes of
+``mode_in_lock`` from 2.697 and 2.685 µs to 2.761 and 2.741 µs (loop model at
+tt, logic bench).
+
+Lock rule not shown by the offset case
+--------------------------------------
+
+The 0.4% offset case showed no lock, but a logic that asked for only 32
+quiet cycles would have passed it too, because its 16 windows ended in a
+long late-low stretch only by chance. The case now reads the longest run of
+reference cycles with late low, as the logic samples it, and requires it to
+stay under the 64 cycles of the lock rule. It reads 42 cycles. A second case
+runs the ring 0.3% slow on a manual band and restarts the sequencer with a
+relock write after each calibration failure, nine rounds 1093 cycles apart,
+so its 144 window ends fall at every phase of the 333-cycle slip with no gap
+over 3.7 cycles. Its longest stretch is 57 cycles and lock never shows.
+Some window ends within 3.7 cycles of the end of every stretch, so a rule of
+about 53 cycles or less would be tested there whenever that window counts 64. The quiet stretch
+is asymmetric in the model (late rises 0.41 ns before the reference and 0.91
+ns after it), which is why it is shorter than the 1.75 ns that the lock
+window alone gives.
+
+Released band read at the nominal period
+----------------------------------------
+
+The first run of the search cases on the parked stand-in reported
+``band6_count65`` released on band 7. The bench read the band 1.5 nominal
+reference periods (12 ns) after the release, while that case's reference
+runs at 83.2 MHz, so the read fell just before the make-before-break step
+from 7 to 6. The logic had chosen band 6. The bench now reads the band 1.5 of
+the case's own periods after the release.
+
+Bench held to its budget
+------------------------
+
+The bench cost 507 s of CPU alone (``signoff sim`` on commit 422c924, 30
+cases), against 360 s, and the repairs add four cases. Each case's cost
+follows the ring cycles that it simulates with the fitted ring model, about
+2 to 3 ms a ring cycle, while an open-loop sine costs about a tenth of that.
+The sixteen count cases, the two end-band cases and the out-of-range case
+took 318 s, and all of that time is a parked search or a loop that can never
+lock. These cases now run on an open-loop stand-in, a sine whose frequency is
+the fitted table's parked frequency for the band that the logic drives. A
+search keeps the pump parked, so it reads nothing of the loop but those
+frequencies, and the stand-in gives them exactly. The count cases now stop
+just after the release and check the released band, the search length and
+the band's count. ``band2_count65`` keeps the closed loop and its lock
+check, because the logic_far_band fault runs it alone. The cases that lock
+(cold start, mode changes, reset, reference stops, lasting loss) keep the
+ring model.
