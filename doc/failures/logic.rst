@@ -240,7 +240,10 @@ Ending on band 7               274     212
 A step takes 70 cycles, and 71 when its change clears a bit. The cold lock
 of ``cold_mode1`` moved from 3.885 to 3.941 µs, and the mode changes of
 ``mode_in_lock`` from 2.697 and 2.685 µs to 2.761 and 2.741 µs (loop model at
-tt, logic bench).
+tt, logic bench). The model's own lock_us and relock_us runs
+(``cold_lock_us`` and ``relock_us`` of ``model/pll_model.py`` with
+``model/params_tt.json``, both modes) moved from 3.885 to 3.941 µs and from
+2.701 to 2.765 µs, seven and eight reference cycles more.
 
 Lock rule not shown by the offset case
 --------------------------------------
