@@ -255,8 +255,8 @@ module pirlane_sequencer #(
                             state        <= ACQUIRE;
                         end else if (window_end) begin
                             counts[trial] <= count;
-                            measuring    <= 1'b0;
-                            tick         <= '0;
+                            measuring     <= 1'b0;
+                            tick          <= '0;
                             case (step)
                                 TRIAL2: begin
                                     code  <= kept;
@@ -271,8 +271,9 @@ module pirlane_sequencer #(
                                     step  <= TRIAL0;
                                 end
                                 TRIAL0: begin
-                                    // Count band 0 once more, since no trial counted it. Any
-                                    // other end keeps the last trial's band until the choice.
+                                    // Count band 0 in a fourth step, since no trial counted
+                                    // it. Any other end keeps the last trial's band until the
+                                    // choice.
                                     code <= kept;
                                     if (kept == 3'd0) begin
                                         trial <= 3'd0;
