@@ -309,15 +309,6 @@ def reference_for(params, band, divide, count):
     return model.band_frequency(params, band, params["vpark"]) / divide * WINDOW_CYCLES / count
 
 
-def search_length(events, fast_fall, period):
-    """Reference cycles from the fall of fast to the release of the pump."""
-    releases = changes(events, "park", 0)
-    releases = releases[releases > fast_fall]
-    if len(releases) == 0:
-        return None
-    return (releases[0] - fast_fall) / period
-
-
 # cases
 
 def case_cold(params, folder, mode):
@@ -448,7 +439,7 @@ def case_count(params, folder, band, count):
     return checks, seconds, detail
 
 
-def case_search(params, folder, band, count, read=None):
+def case_search(params, folder, band, count):
     """Reference set so that the band counts count when parked, on the parked stand-in: the
     search must release the pump on that band after its own number of steps.
 
@@ -461,8 +452,8 @@ def case_search(params, folder, band, count, read=None):
               for b in range(8)]
     steps = 4 if search_code(np.floor(counts).astype(int)) == 0 else 3
     stop = RELEASE_S + (BIAS_CYCLES + steps * (STEP_CYCLES + 1) + 8) / f_ref
-    writes = [(5e-9, ADDR_BAND_COUNT + (band if read is None else read), 0)]
-    case = {"stop_s": stop, "reference": [(0.0, f_ref)], "parked_ring": True, "writes": writes}
+    case = {"stop_s": stop, "reference": [(0.0, f_ref)], "parked_ring": True,
+            "writes": [(5e-9, ADDR_BAND_COUNT + band, 0)]}
     events, seconds = run_case(params, case, folder)
     common_checks(checks, events, stop)
     fall, release, chosen = first_release(events, 1 / f_ref)
@@ -485,12 +476,12 @@ def case_end_band(params, folder, band):
     return case_search(params, folder, band, 62 if band == 0 else 66)
 
 
-def case_offset(params, folder, form):
+def case_offset(params, folder):
     """Open loop with the ring 0.4% slow: the count mostly reads 64, lock must never show,
     and late never stays low for as long as the lock rule asks."""
     checks = Checks()
     stop = 16e-6
-    case = {"stop_s": stop, "reference": [(0.0, F_REF)], form: 10 * F_REF * 0.996,
+    case = {"stop_s": stop, "reference": [(0.0, F_REF)], "ring_hz": 10 * F_REF * 0.996,
             "writes": [(5e-9, ADDR_STATUS, 0)]}
     events, seconds = run_case(params, case, folder)
     common_checks(checks, events, stop)
@@ -640,17 +631,13 @@ def case_below_band7(params, folder):
     events, seconds = run_case(params, case, folder)
     common_checks(checks, events, stop)
     checks.expect(len(changes(events, "lock", 1)) == 0, "lock shown")
-    falls = changes(events, "fast", 0)
+    fall, release, chosen = first_release(events, 1 / f_ref)
     detail = f"reference {f_ref / 1e6:.1f} MHz"
-    if checks.expect(len(falls) > 0, "fast never fell"):
-        length = search_length(events, falls[0], 1 / f_ref)
-        checks.expect(search_steps_fit(length, 3), f"search took {length} cycles, 3 expected")
-        releases = changes(events, "park", 0)
-        releases = releases[releases > falls[0]]
-        if checks.expect(len(releases) > 0, "pump never released"):
-            checks.expect(band_at(events, releases[0] + 1e-9) == 7,
-                          f"released on band {band_at(events, releases[0] + 1e-9)}")
-        kept = rdata_at(events, stop - T_REF)
+    if checks.expect(fall is not None and release is not None, "no release"):
+        length = (release - fall) * f_ref
+        checks.expect(search_steps_fit(length, 3), f"search took {length:.1f} cycles, 3 expected")
+        checks.expect(chosen == 7, f"released on band {chosen}")
+        kept = rdata_at(events, stop - 0.5 / f_ref)
         checks.expect(kept > WINDOW_CYCLES, f"band 7 count {kept}")
         detail += f", search {length:.0f} cycles, band 7 count {kept}"
     return checks, seconds, detail
@@ -745,7 +732,7 @@ def main():
     model_cases += [
         ("end_band0", lambda p, f: case_end_band(p, f, 0)),
         ("end_band7", lambda p, f: case_end_band(p, f, 7)),
-        ("offset_0p4pct", lambda p, f: case_offset(p, f, "ring_hz")),
+        ("offset_0p4pct", case_offset),
         ("offset_0p3pct_sweep", case_offset_sweep),
         ("reference_stop", case_reference_stop),
         ("reference_stop_in_search", case_reference_stop_in_search),
