@@ -178,20 +178,21 @@ its open-loop ring as a square wave, whose edges fall on breakpoints.
 
 The table gives CPU seconds alone by group of cases. "Before" is ``signoff
 sim signoff/pirlane.toml logic`` on commit 422c924 (30 cases), "after" the
-same command on commit 49a11b0 (34 cases). The bench has no corner and runs
+same command on commit 81c0196 (34 cases). The bench has no corner and runs
 on the model's typical parameters.
 
 =================================================  ========  ========
 Cases                                              Before    After
 =================================================  ========  ========
 Lint, reset and watchdog tests                     1         0
-Cold starts, mode changes, reset, band2_count65    115       115
-Searches and unreachable references (19 after)     303       38
-Offset cases                                       5         23
-Reference stops and lasting loss                   75        85
-Whole bench, User plus System time                 507       264
-Wall time                                          8:28      4:28
+Cold starts, mode changes, reset, band2_count65    115       119
+Searches and unreachable references (19 after)     303       42
+Offset cases                                       5         24
+Reference stops and lasting loss                   75        83
+Whole bench, User plus System time                 507       269
+Wall time                                          8:28      4:30
 =================================================  ========  ========
 
 The printed figure is ``failures = 0`` in both runs. The minutes key is 16,
-about 3.5 times the run alone.
+about 3.5 times the run alone. An earlier run of the same cases on commit
+49a11b0 took 264 s.

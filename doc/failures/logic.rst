@@ -227,7 +227,7 @@ step, since no trial counts it.
 
 The search takes these numbers of reference cycles from the fall of fast to
 the release. They come from the logic bench at tt on the model's parameters,
-before on commit 422c924 and after on commit 49a11b0.
+before on commit 422c924 and after on commit 81c0196.
 
 =============================  ======  ==========
 Search                         Before  After
@@ -242,8 +242,9 @@ of ``cold_mode1`` moved from 3.885 to 3.941 µs, and the mode changes of
 ``mode_in_lock`` from 2.697 and 2.685 µs to 2.761 and 2.741 µs (loop model at
 tt, logic bench). The model's own lock_us and relock_us runs
 (``cold_lock_us`` and ``relock_us`` of ``model/pll_model.py`` with
-``model/params_tt.json``, both modes) moved from 3.885 to 3.941 µs and from
-2.701 to 2.765 µs, seven and eight reference cycles more.
+``model/params_tt.json``, both modes, before on commit 422c924 and after on
+commit 49a11b0) moved from 3.885 to 3.941 µs and from 2.701 to 2.765 µs,
+seven and eight reference cycles more.
 
 Lock rule not shown by the offset case
 --------------------------------------
@@ -277,7 +278,8 @@ Bench held to its budget
 ------------------------
 
 The bench cost 507 s of CPU alone (``signoff sim`` on commit 422c924, 30
-cases), against 360 s, and the repairs add four cases. Each case's cost
+cases), against 360 s, and the repairs add four cases. It now takes 269 s
+(commit 81c0196, 34 cases, ``doc/signoff_time.rst``). Each case's cost
 follows the ring cycles that it simulates with the fitted ring model, about
 2 to 3 ms a ring cycle, while an open-loop sine costs about a tenth of that.
 The sixteen count cases, the two end-band cases and the out-of-range case
