@@ -30,6 +30,8 @@ LATE_QUIET = 64
 # is read, and a step whose band change clears a bit takes one make-before-break cycle more.
 STEP_CYCLES = SETTLE_CYCLES + 2 + WINDOW_CYCLES
 BAND_RESET = 4
+# band held in reset, every bit set
+BAND_HELD = 7
 WATCHDOG_CYCLES = 16
 COLD_LOCK_S = 6e-6
 RELOCK_S = 4e-6
@@ -208,15 +210,20 @@ def common_checks(checks, events, stop):
         checks.expect(level(events, "park", when + 1e-12) == 0,
                       f"lock rose at {when * 1e6:.3f} us with the pump parked")
 
-    # Every band change is make-before-break: no step both sets and clears a bit. A reset
-    # moves the band to 4 at once, so its own step is left out.
+    # Every band change is make-before-break, a reset's included: no step both sets and clears
+    # a bit. In the bias wait the band moves only to 7 in reset and then to 4 on the third
+    # reference edge after the release.
     for when, before, after in band_moves(events):
-        if when <= RELEASE_S or min(before, after) < 0 or level(events, "rst_n", when + 1e-13) == 0:
+        if min(before, after) < 0:
             continue
         checks.expect(not sets_and_clears(before, after),
                       f"band {before} to {after} in one step at {when * 1e6:.4f} us")
-        checks.expect(level(events, "fast", when) == 0,
-                      f"band moved to {after} at {when * 1e6:.4f} us in the bias wait")
+        if level(events, "fast", when) == 1:
+            in_reset = level(events, "rst_n", when + 1e-13) == 0
+            checks.expect(after == BAND_HELD if in_reset else
+                          (before, after) == (BAND_HELD, BAND_RESET)
+                          and edges_since_release(events, when) <= 3,
+                          f"band moved to {after} at {when * 1e6:.4f} us in the bias wait")
 
     # the bias wait holds band 4, the search's first trial
     for when in changes(events, "fast", 0):
@@ -228,6 +235,16 @@ def common_checks(checks, events, stop):
 def sets_and_clears(before, after):
     """Whether a band step sets one bit and clears another."""
     return bool(after & ~before) and bool(before & ~after)
+
+
+def edges_since_release(events, when):
+    """Rising reference edges from the last release of rst_n up to a time."""
+    releases = changes(events, "rst_n", 1)
+    releases = releases[releases <= when]
+    if len(releases) == 0:
+        return 0
+    rises = changes(events, "ref", 1)
+    return int(np.count_nonzero((rises > releases[-1]) & (rises <= when)))
 
 
 def band_moves(events):
@@ -403,6 +420,37 @@ def case_reset_in_search(params, folder):
     if checks.expect(rise is not None and held, "no lasting lock after the reset"):
         checks.expect(rise - reset_at <= COLD_LOCK_S, "lock too late after the reset")
         detail = f"lock {(rise - reset_at) * 1e6:.3f} us after the reset"
+    return checks, seconds, detail
+
+
+def case_reset_in_lock(params, folder, band):
+    """Reset in lock on a band whose code has bit 2 clear and another bit set: the band must
+    go to 7 and then 4, never through a faster band, and the loop must lock again on it."""
+    checks = Checks()
+    f_ref = reference_for(params, band, 10, 65)
+    lock_s = (LOCK_CYCLES - STEP_CYCLES) / f_ref
+    reset_at, length = RELEASE_S + lock_s, 40e-9
+    stop = reset_at + length + lock_s
+    case = {"stop_s": stop, "reference": [(0.0, f_ref)], "resets": [(reset_at, length)]}
+    events, seconds = run_case(params, case, folder)
+    common_checks(checks, events, stop)
+    checks.expect(level(events, "lock", reset_at) == 1 and band_at(events, reset_at) == band,
+                  f"not locked on band {band} at the reset")
+
+    # codes from the reset to the end of the new bias wait
+    falls = changes(events, "fast", 0)
+    falls = falls[falls > reset_at]
+    end = falls[0] if len(falls) else stop
+    path = [band_at(events, reset_at)] + [after for when, _, after in band_moves(events)
+                                          if reset_at <= when < end]
+    checks.expect(path == [band, BAND_HELD, BAND_RESET],
+                  f"band went {' to '.join(map(str, path))} at the reset")
+    detail = f"reference {f_ref / 1e6:.3f} MHz, band {' to '.join(map(str, path))}"
+    rise, held = last_lock(events, reset_at + length)
+    if checks.expect(rise is not None and held, "no lasting lock after the reset"):
+        checks.expect(band_at(events, rise) == band,
+                      f"lock on band {band_at(events, rise)} after the reset, band {band} expected")
+        detail += f", lock {(rise - reset_at) * 1e6:.3f} us after the reset"
     return checks, seconds, detail
 
 
@@ -722,6 +770,7 @@ def main():
         ("mode_in_search", lambda p, f: case_mode_in_search(p, f, 0)),
         ("mode_0to1_in_search", lambda p, f: case_mode_in_search(p, f, 1)),
         ("reset_in_search", case_reset_in_search),
+        ("reset_in_lock_band3", lambda p, f: case_reset_in_lock(p, f, 3)),
     ]
     # The fault's case locks in the closed loop, the others search on the parked stand-in.
     for band in range(8):

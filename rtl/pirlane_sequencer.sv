@@ -165,7 +165,10 @@ module pirlane_sequencer #(
             park          <= 1'b1;
             fast          <= 1'b1;
             div5          <= 1'b1;
-            band          <= 3'd4;
+            // Reset to band 7, which from any band only sets bits, because an asynchronous
+            // reset cannot sequence the bits. The first edge after the release then clears
+            // bits 1:0 to reach the first trial, band 4.
+            band          <= 3'd7;
             lock          <= 1'b0;
             lost_lock     <= 1'b0;
             cal_fail      <= 1'b0;
@@ -189,7 +192,7 @@ module pirlane_sequencer #(
                 tick         <= '0;
                 measuring    <= 1'b1;
                 window_start <= fb_count;
-            end else if (!measuring && band != trial) begin
+            end else if (state == SEARCH && !measuring && band != trial) begin
                 tick <= '0;
             end else begin
                 tick <= tick + 1'b1;

@@ -9,6 +9,7 @@ module reset_tb;
     parameter int CYCLES     = 600;
 
     logic       clk_ref = 1'b0;
+    logic       ref_running = 1'b1;
     logic       clk_fb  = 1'b0;
     logic       late    = 1'b0;
     logic       rst_n;
@@ -30,7 +31,7 @@ module reset_tb;
     pirlane_logic #(.BIAS_CYCLES(150)) dut (.*);
 
     // 125 MHz reference, feedback 0.7% slow so its edges walk through the reference cycle
-    always #4.0 clk_ref = !clk_ref;
+    always #4.0 if (ref_running || clk_ref) clk_ref = !clk_ref;
     always #4.028 if (FB_RUNNING) clk_fb = !clk_fb;
 
     task automatic check(input string where);
@@ -69,6 +70,20 @@ module reset_tb;
             errors++;
             $display("FAIL div5=%b eight cycles after the release, pin %b", div5, MODE_PIN);
         end
+        checks++;
+        if (band !== 3'd4) begin
+            errors++;
+            $display("FAIL band=%b eight cycles after the release, 100 expected", band);
+        end
+    endtask
+
+    // The reset only sets band bits, so the band reads 111 while it is held
+    task automatic check_reset_band(input string where);
+        checks++;
+        if (band !== 3'd7) begin
+            errors++;
+            $display("FAIL band=%b %s, 111 expected", band, where);
+        end
     endtask
 
     // check both clock edges and the middle of each reference cycle
@@ -84,6 +99,7 @@ module reset_tb;
         $display("reset test: clk_fb %s, mode pin %b, %0d cycles",
                  FB_RUNNING ? "running" : "stopped", MODE_PIN, CYCLES);
         #1 check("in reset");
+        check_reset_band("in reset");
         #40 release_reset();
         repeat (CYCLES / 2) @(posedge clk_ref);
         late = 1'b1;
@@ -92,6 +108,19 @@ module reset_tb;
         // reset again mid-run
         rst_n = 1'b0;
         #1 check("in second reset");
+        check_reset_band("in second reset");
+        #20 release_reset();
+        repeat (100) @(posedge clk_ref);
+
+        // reset with the reference stopped, released after it runs again
+        ref_running = 1'b0;
+        @(negedge clk_ref);
+        rst_n = 1'b0;
+        #1 check("in reset, reference stopped");
+        check_reset_band("in reset, reference stopped");
+        #200 check("after 200 ns in reset, reference stopped");
+        check_reset_band("after 200 ns in reset, reference stopped");
+        ref_running = 1'b1;
         #20 release_reset();
         repeat (100) @(posedge clk_ref);
 
