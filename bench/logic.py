@@ -218,12 +218,13 @@ def common_checks(checks, events, stop):
             continue
         checks.expect(not sets_and_clears(before, after),
                       f"band {before} to {after} in one step at {when * 1e6:.4f} us")
-        if level(events, "fast", when) == 1:
-            in_reset = level(events, "rst_n", when + 1e-13) == 0
-            checks.expect(after == BAND_HELD if in_reset else
-                          (before, after) == (BAND_HELD, BAND_RESET)
-                          and edges_since_release(events, when) <= 3,
-                          f"band moved to {after} at {when * 1e6:.4f} us in the bias wait")
+        if level(events, "rst_n", when + 1e-13) == 0:
+            allowed = after == BAND_HELD
+        else:
+            allowed = (before, after) == (BAND_HELD, BAND_RESET) and \
+                edges_since_release(events, when) <= 3
+        checks.expect(level(events, "fast", when) == 0 or allowed,
+                      f"band moved to {after} at {when * 1e6:.4f} us in the bias wait")
 
     # the bias wait holds band 4, the search's first trial
     for when in changes(events, "fast", 0):

@@ -48,6 +48,19 @@ def test_band_steps():
     assert bench.sets_and_clears(3, 4) and not bench.sets_and_clears(4, 6)
 
 
+def test_edges_since_release():
+    print("reference edges since the reset release", flush=True)
+    ref_times, ref_values = clock(40)
+    # rst_n rises at 2.5 and 20.5 cycles
+    events = {"ref": (ref_times, ref_values.astype(int)),
+              "rst_n": (np.array([0.0, 2.5 * T, 18.5 * T, 20.5 * T]), np.array([0, 1, 0, 1]))}
+    assert bench.edges_since_release(events, 1.0 * T) == 0
+    assert bench.edges_since_release(events, 5.2 * T) == 3
+    assert bench.edges_since_release(events, 6.0 * T) == 4
+    assert bench.edges_since_release(events, 19.0 * T) == 17
+    assert bench.edges_since_release(events, 23.1 * T) == 3
+
+
 def test_search_lengths():
     print("search lengths by steps", flush=True)
     assert bench.search_steps_fit(212, 3) and bench.search_steps_fit(215, 3)
