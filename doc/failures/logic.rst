@@ -198,6 +198,50 @@ The asynchronous reset still moves the band to 4 at once, and from bands 1 to
 that step out of the check, and ``reset_in_search`` meets it. A reset is
 asserted without a clock, so no sequence of codes can be driven through it.
 
+Reset through a faster band
+---------------------------
+
+The reset was left as the one band step that could set a bit and clear
+another. It moved the band to 4 at once, so a reset in lock on band 3 (011)
+could pass through band 0 (000) for about a nanosecond while the level
+shifters switched. The reset now sets all three bits, band 7, which from any
+band only adds capacitance, and the first reference edge after the reset
+release clears bits 1:0. A reset in lock on band 3 goes 3, 7, 4. With the
+reference stopped the band stays at 7 until the reference runs again, which
+is slower than any band it came from. The bias-wait timer no longer restarts
+on that clear, so the wait stays 150 cycles and the lock times of the other
+cases are unchanged (``cold_mode1`` 3.941 µs, ``mode_in_lock`` 2.761 and
+2.741 µs, ``reset_in_search`` 3.977 µs, loop model at tt, ``signoff sim``
+of the logic bench on commits 83bcfa7 and d6e6f29).
+
+Setting bit 2 at once and clearing bits 1:0 on the first reference edge in
+reset was rejected in the design, before any run, for two reasons. Bits 1:0
+would have no reset of their own, so they would be unknown from power-up
+until the reference's first edge, and the Icarus reset test fails on any
+unknown output. That first edge can also follow the fall of rst_n by any
+time, less than the 1.25 ns between the shifters. Band 7 is the one reset
+value that only sets bits from every band. The clear after the release comes more
+than two reference periods after the fall, because the reset synchronizer
+holds the sequencer for two edges after rst_n rises.
+
+The logic bench now checks reset steps like any other band step, in every
+case, and allows a band move during the bias wait only to 7 in reset or from
+7 to 4 within three reference edges of the release. A new case,
+``reset_in_lock_band3``, locks on band 3 at 115.534 MHz (band 3 counts 65
+parked), resets the logic for 40 ns and locks again on band 3 4.300 µs after
+the reset, in 27 s of CPU. With the sequencer of commit 83bcfa7 the same
+case fails (loop model at tt) with ``band 3 to 4 in one step at 5.1450 us`` and ``band went 3
+to 4 at the reset``. The Icarus reset test requires band 7 in reset, also in
+a third reset held 200 ns with the reference stopped, and band 4 eight
+cycles after each release. The previous logic fails four of those checks
+(``band=100 in reset, 111 expected``). A yosys synthesis (read_slang, synth)
+of the new logic infers no latch, and 12 of its 204 flops have an
+asynchronous set.
+
+The whole bench takes 273 s of CPU alone before (``signoff sim`` on commit
+83bcfa7, 34 cases) and 298 s after (commit d6e6f29, 35 cases), with
+``failures = 0`` in both. The new case accounts for the difference.
+
 Mode read 1, 0, 1 after reset
 -----------------------------
 

@@ -34,10 +34,10 @@ the reference. The top is `pirlane_logic` in `pirlane_logic.sv`.
 
 ## Start-up
 
-After reset the pump is parked, fast is raised, the band is 4 and div5 follows the mode. The
-sequencer waits 150 reference cycles (1.2 µs) for the bias, drops fast and starts the band
-search with the pump still parked. When the search has chosen a band, park is released and the
-lock detector runs.
+After reset the pump is parked, fast is raised, the band goes to 4 by way of 7 (see Band
+changes) and div5 follows the mode. The sequencer waits 150 reference cycles (1.2 µs) for the
+bias, drops fast and starts the band search with the pump still parked. When the search has
+chosen a band, park is released and the lock detector runs.
 
 | Step | Reference cycles | Time |
 |---|---|---|
@@ -75,9 +75,14 @@ old and new codes for one reference cycle, which only adds capacitance, and then
 which only removes it. A change that only sets bits or only clears them takes one step, since
 the OR is then one of the two codes.
 
-The band resets to 4, the search's first trial, so the ring never runs in its fastest band
-during the bias wait. Note that the asynchronous reset moves the band to 4 at once, so a reset
-from bands 1 to 3 sets bit 2 and clears bits 1:0 in the same instant.
+A reset follows the same rule. The asynchronous reset sets all three bits (band 7), which from
+any band only adds capacitance, and the first reference edge after the reset release clears bits
+1:0, so the bias wait runs on band 4, the search's first trial, and never in the fastest band.
+The band reads 7 for as long as the reset is held and until the reference runs, since the clear
+waits for a reference edge. A reset from band 3 in lock therefore gives 3, 7, 4. Band 4 cannot be
+the reset value, because from bands 1 to 3 it sets bit 2 and clears bits 1:0 in the same
+instant. Leaving bits 1:0 without a reset, to be cleared on a reference edge, would not work
+either, because they would be unknown after power-up until the reference runs.
 
 The feedback count is taken in the clk_fb domain by a free-running Gray counter. Two flops on the
 falling edge of clk_ref sample it, so each window opens and closes on a falling edge, half a
@@ -164,7 +169,7 @@ You run the checks from the repository root.
 | Command | Check |
 |---|---|
 | `sh tests/logic/lint.sh` | Verilator `-Wall` lint of rtl/ and an Icarus compile with the co-simulation wrapper, failing on any warning |
-| `sh tests/logic/reset.sh` | Icarus reset test, every output checked for unknown or floating values on every clock edge, with clk_fb running and stopped and the mode pin held high and low; div5 must take the pin's value in one move at most after each reset |
+| `sh tests/logic/reset.sh` | Icarus reset test, every output checked for unknown or floating values on every clock edge, with clk_fb running and stopped and the mode pin held high and low; div5 must take the pin's value in one move at most after each reset, the band must read 7 in reset (also with the reference stopped) and 4 eight cycles after the release |
 | `sh tests/logic/watchdog.sh` | Icarus watchdog test at six ratios of reference to feedback clock, no false loss and park within 15 to 18 feedback cycles of a stop |
 | `build/venv/bin/python bench/logic.py --params FILE` | Logic bench around the fitted loop model, which prints one line per case and `failures = N`. Cases that end at the release of the pump, or never lock, run on an open-loop stand-in that holds each band at its parked frequency from the fitted table. Without `--params` it takes the single `model/*tt*.json`. `tests/logic/dev_params.json` holds hand-made parameters from the band plan, not a fit |
 
