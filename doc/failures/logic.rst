@@ -193,10 +193,10 @@ that no band step sets one bit and clears another and that the band reads 4
 at the end of the bias wait. The same bench on the previous logic fails both
 checks (``band 4 to 2 in one step``, ``band 0 in the bias wait``).
 
-The asynchronous reset still moves the band to 4 at once, and from bands 1 to
-3 it sets bit 2 and clears bits 1:0 in the same instant. The bench leaves
-that step out of the check, and ``reset_in_search`` meets it. A reset is
-asserted without a clock, so no sequence of codes can be driven through it.
+This first repair still moved the band to 4 at once on the asynchronous
+reset, so from bands 1 to 3 it set bit 2 and cleared bits 1:0 in the same
+instant, and the bench left that step out of its check. The next section
+closes that exception.
 
 Reset through a faster band
 ---------------------------
