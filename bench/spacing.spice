@@ -1,7 +1,6 @@
 * phase spacing bench
 .include ../ip/clock.spice
 
-.param vc=1.2 code=4
 .param pi=3.14159265 kick=0.4m
 
 * bias supply
@@ -19,15 +18,26 @@ Bddl vddl 0 v = temper < 0 ? vddl*min(time/2n, 1) : vddl
 Vfast fastl 0 dc 0 pwl(0 {vddl} 2n {vddl} 2.06n 0)
 XLF fastl fast fastb vdda vddl 0 lvlshift
 
-* control voltage, trimmed inside the run
-* Every run starts from the operating point at 1.2 V and ramps to vc in 1 ns, because the
-* operating point fails at some control voltages.
-Vc vctrl 0 dc 1.2 pwl(0 1.2 0.5n 1.2 1.5n {vc})
+* control voltage, set by the control block between reads
+* The run starts from the operating point at 1.2 V, because the operating point fails at some
+* control voltages, and each new value arrives through 0.5 ns.
+Vc vset 0 dc 1.2
+Rc vset vctrl 1k
+Cc vctrl 0 0.5p
 
-* band code
-Vb0 band0 0 {vddl*(code - 2*floor(code/2))}
-Vb1 band1 0 {vddl*(floor(code/2) - 2*floor(code/4))}
-Vb2 band2 0 {vddl*floor(code/4)}
+* band code, set by the control block between reads, starting at code 4
+Vc0 bit0s 0 dc 0
+Vc1 bit1s 0 dc 0
+Vc2 bit2s 0 dc 1
+Rc0 bit0s bit0 1k
+Rc1 bit1s bit1 1k
+Rc2 bit2s bit2 1k
+Cc0 bit0 0 0.1p
+Cc1 bit1 0 0.1p
+Cc2 bit2 0 0.1p
+Bb0 band0 0 v = vddl*v(bit0)
+Bb1 band1 0 v = vddl*v(bit1)
+Bb2 band2 0 v = vddl*v(bit2)
 XLB0 band0 b0 b0b vdda vddl 0 lvlshift
 XLB1 band1 b1 b1b vdda vddl 0 lvlshift
 XLB2 band2 b2 b2b vdda vddl 0 lvlshift
@@ -355,31 +365,32 @@ set strict_errorhandling
 set wr_singlescale
 set wr_vecnames
 
-* Numbers cross from one run to the next in set variables, because a reset drops the vectors.
-* A failed run or a missed crossing ends the deck at once, because a failed meas keeps its old
-* value and a later read would pass it on.
+* One run from one operating point: the run pauses at the end of each read, the control block
+* sets the next band or control voltage, and the run resumes. A missed crossing ends the deck at
+* once, because a failed meas keeps its old value and a later read would pass it on.
 
 * search the band at vctrl 1.2 V as the logic does, keeping the code nearest 1.25 GHz
-* Each read lasts 6 ns plus four periods of the slowest band it can visit (band 4 near
-* 0.77 GHz at ss).
+* Each read starts 6 ns after its band is set and lasts four periods of the slowest band it can
+* visit (band 4 near 0.77 GHz at ss), 12 ns in all.
 set code = 4
 set step = 2
 set best = 4
 set fbest = 0
 set besterr = 1e12
 set pass = 0
+set tread = 6e-9
+set tend = 12e-9
+stop when time > $tend
+tran 10p 120n
+if $sim_status gt 0
+  echo "band search: code $code failed"
+  quit 1
+end
 while $pass lt 3
-  alterparam code = $code
-  reset
-  tran 10p 12n
-  if $sim_status gt 0
-    echo "band search: code $code failed"
-    quit 1
-  end
   let tstart = 0
   let tstop = 0
-  meas tran tstart when v(xck.r0p)=v(xck.r0n) rise=1 td=6n
-  meas tran tstop when v(xck.r0p)=v(xck.r0n) rise=4 td=6n
+  meas tran tstart when v(xck.r0p)=v(xck.r0n) rise=1 td=$tread
+  meas tran tstop when v(xck.r0p)=v(xck.r0n) rise=4 td=$tread
   if tstop le tstart
     echo "band search: code $code read no three periods"
     quit 1
@@ -398,12 +409,35 @@ while $pass lt 3
   set step = $&half
   let more = $pass + 1
   set pass = $&more
+
+  * set the next code and run on to the end of its read
+  if $pass lt 3
+    let bit0 = $code - 2*floor($code/2)
+    let bit1 = floor($code/2) - 2*floor($code/4)
+    let bit2 = floor($code/4)
+    alter vc0 dc = $&bit0
+    alter vc1 dc = $&bit1
+    alter vc2 dc = $&bit2
+    let t = $tend + 6e-9
+    set tread = $&t
+    let t = $tend + 12e-9
+    set tend = $&t
+    delete all
+    stop when time > $tend
+    resume
+  end
 end
-alterparam code = $best
 echo "band = $best"
 
 * trim vctrl by secant steps, the first point being the search's own read at 1.2 V
-* Within 0.5 % is enough, because the spacing is taken from the measured period.
+* Within 0.5 % is enough, because the spacing is taken from the measured period. Each read
+* starts 6 ns after its step and ends by 10 ns, three periods near 1.25 GHz.
+let bit0 = $best - 2*floor($best/2)
+let bit1 = floor($best/2) - 2*floor($best/4)
+let bit2 = floor($best/4)
+alter vc0 dc = $&bit0
+alter vc1 dc = $&bit1
+alter vc2 dc = $&bit2
 set vlast = 1.2
 set flast = $fbest
 set vnow = 1.2
@@ -420,17 +454,18 @@ while $pass lt 4
   end
   let vnext = vnext + (0.6 - vnext)*(vnext lt 0.6) + (1.8 - vnext)*(vnext gt 1.8)
   set vnow = $&vnext
-  alterparam vc = $vnow
-  reset
-  tran 10p 10n
-  if $sim_status gt 0
-    echo "trim: vctrl $vnow V failed"
-    quit 1
-  end
+  alter vc dc = $vnow
+  let t = $tend + 6e-9
+  set tread = $&t
+  let t = $tend + 10e-9
+  set tend = $&t
+  delete all
+  stop when time > $tend
+  resume
   let tstart = 0
   let tstop = 0
-  meas tran tstart when v(xck.r0p)=v(xck.r0n) rise=1 td=6n
-  meas tran tstop when v(xck.r0p)=v(xck.r0n) rise=4 td=6n
+  meas tran tstart when v(xck.r0p)=v(xck.r0n) rise=1 td=$tread
+  meas tran tstop when v(xck.r0p)=v(xck.r0n) rise=4 td=$tread
   if tstop le tstart
     echo "trim: vctrl $vnow V read no three periods"
     quit 1
@@ -449,14 +484,15 @@ end
 echo "vctrl_trim = $vnow"
 
 * run on until every self-bias has settled, then keep the phases for the post script
-* phbuf's self-bias needs 20 ns; the post script reads from there, two halves of 10 cycles.
-alterparam vc = $vnow
-reset
-tran 10p 36n
-if $sim_status gt 0
-  echo "record: vctrl $vnow V failed"
-  quit 1
-end
+* phbuf's self-bias needs 20 ns after the last step; the post script reads the 16 ns after that,
+* from the time in record.txt.
+set trecord = $tend
+let t = $tend + 36e-9
+set tend = $&t
+delete all
+stop when time > $tend
+resume
+echo $trecord > record.txt
 wrdata phases.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)
 .endc
 .end

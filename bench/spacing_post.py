@@ -15,14 +15,21 @@ TARGET_HZ = 1.25e9
 # 0.8 % (ff, -40 C) faster by the record. The guard allows 1 %; T/16 comes from the measured period.
 LEVEL = 0.6
 # phbuf's self-bias (50 kohm, about 110 fF) moves the spacing by 1.0 ps over 10 to 20 ns and by
-# 0.05 ps over 20 to 30 ns.
+# 0.05 ps over 20 to 30 ns after a start, so the record is read from 20 ns after the last step.
 SETTLE_S = 20e-9
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    # read from the settle time after the deck's last step
+    text = (folder / "record.txt").read_text().split()
+    if len(text) != 1:
+        raise SystemExit(f"record.txt holds {text!r}, not the time of the last step")
+    start = float(text[0]) + SETTLE_S
     data = measure.read_wrdata(folder / "phases.txt")
-    keep = data["time"] > SETTLE_S
+    if data["time"][-1] < start + 10e-9:
+        raise SystemExit(f"the record ends at {data['time'][-1] * 1e9:.1f} ns, before 10 ns of reading")
+    keep = data["time"] > start
     time = data["time"][keep]
     print(f"reading {time[0] * 1e9:.1f} to {time[-1] * 1e9:.1f} ns of {folder / 'phases.txt'}")
 
