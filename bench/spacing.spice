@@ -85,9 +85,10 @@ Ik7 xck.r7n xck.r7p pwl(0 0 2.55n {kick*sin(pi*7.5/8)} 2.75n {kick*sin(pi*7.5/8)
 * start the clock from the typical solution
 * Newton from the default start, or with nodesets on the bias and thermal nodes alone, loses the
 * operating point at some mismatch samples (NaN at a thermal node, then xbi.xqa1). At the typical
-* corner, where the samples run, every node of the clock starts from the nominal operating point
-* at band 4 and 1.2 V (signoff sim at tt), and the bias block, the band capacitor nodes and
-* ring_bias's filter nodes find their own. Regenerate the list when a clock cell changes.
+* corner, where the samples run, every node of the clock starts from this deck's nominal operating
+* point at band 4 and 1.2 V (commit 422c924), and the bias block, the band capacitor nodes and
+* ring_bias's filter nodes find their own. When a clock cell changes, regenerate the list from
+* "print all" after an op of the nominal deck.
 .if (vdd == 2.5)
 .nodeset v(xck.ck)=0.0502 v(xck.q2n)=2.3307 v(xck.q2p)=2.3309 v(xck.r0n)=2.3638 v(xck.r0p)=2.3638
 + v(xck.r1n)=2.3638 v(xck.r1p)=2.3638 v(xck.r2n)=2.3638 v(xck.r2p)=2.3638 v(xck.r3n)=2.3638

@@ -11,8 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pirlane import measure  # noqa: E402
 
 TARGET_HZ = 1.25e9
-# The trim stops within 0.5 % of 1.25 GHz, read over 6 to 10 ns, and the ring runs 0.2 % (tt) to
-# 0.8 % (ff, -40 C) faster by the record. The guard allows 1 %; T/16 comes from the measured period.
+# The trim stops within 0.5 % of 1.25 GHz, read 6 to 10 ns after its step, and the record reads
+# 0.25 % slower (ff, -40 C) to 0.05 % faster (ss) than the trim's last read. The guard allows 1 %;
+# T/16 comes from the measured period.
 LEVEL = 0.6
 # phbuf's self-bias (50 kohm, about 110 fF) moves the spacing by 1.0 ps over 10 to 20 ns and by
 # 0.05 ps over 20 to 30 ns after a start, so the record is read from 20 ns after the last step.

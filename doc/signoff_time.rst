@@ -158,3 +158,31 @@ pending list) in 59 minutes: 35 minutes for the 55 row runs (267 core-minutes)
 and 23 for the three faults, of which the filter fault's model bench at tt
 took the most. No run was stopped by its minutes key. The README lists each
 bench's longest run in it.
+
+Spacing with one operating point a run
+--------------------------------------
+
+Every mismatch sample now starts from nodesets on every node of the clock
+(``doc/failures/spacing.rst``, "Starts tried for the mismatch samples"), and
+such an operating point costs 15 to 20 s at tt. The deck therefore runs its
+band search, trim and record as one transient that pauses after each read, in
+place of one transient and one operating point a read. No window changed: each
+read still starts 6 ns after its step and lasts as long as before, and the
+record is read from 20 to 36 ns after the last step. These are schematic runs
+of ``signoff sim`` alone, one ngspice thread.
+
+======  =========================  ==============  =======================  ==============
+Corner  Before, s                  Before, err_ps  After, s (commit         After, err_ps
+                                                   9cc6b38)
+======  =========================  ==============  =======================  ==============
+tt      174 (ff58b95)              0.039           178                      0.039
+ss      213 (ff58b95)              0.078           183                      0.078
+ff      232 (ff58b95)              0.018           188                      0.020
+======  =========================  ==============  =======================  ==============
+
+With the new start and a run for each read (commit 1777301), the nominal run at
+tt took 223 s and sample 1 took 200 s. The longest nominal run alone is now ff
+at 188 s, against the 210 s aimed at and the 5-minute budget. The ten mismatch
+samples at tt take 152 to 204 s, except sample 8 at 270 s, whose operating
+point needs true gmin stepping. The bench's ``minutes`` key is 15, about three
+times that run.

@@ -185,3 +185,141 @@ samples side by side, 2118 s of CPU in all) read these:
 The eight samples that ran give a mean of 5.63 ps and a sample sigma of 1.21 ps,
 about 9.3 ps at mean + 3 sigma, so the row spacing_mismatch is unread and would
 miss 7 ps. The start of the mismatch samples is still open.
+
+Starts tried for the mismatch samples
+-------------------------------------
+
+The bias block alone converges at every seed in 0.3 s, but inside the whole deck
+its operating point depends on how the clock starts. These starts were run by
+hand with ngspice on the deck that ``signoff sim`` wrote for commit 422c924 at
+tt, with the sample's seed set in its header (schematic, one short transient or
+operating point each):
+
+* Every supply, band bit and input ramped from zero in 2 ns with ``uic``: the
+  first time point fails in xbi.xqa1 at the nominal corner. Without ``uic`` the
+  operating point at zero converges, but the bandgap does not start: vbg peaks
+  at 0.46 V at 2 ns and falls back to 0 by 10 ns. The start-up bench ramps
+  over 100 ns and waits microseconds, which no spacing run can afford.
+* The clock's rails and inputs at zero behind the powered bias, at 27 C as
+  below 0 C: the operating point fails at the nominal corner. With nodesets of
+  0 on the clock's 144 thermal nodes it converges, but the clock then starts
+  cold. Its thermal nodes take about 5 ns, and ib_ring is still 5.6 mV high
+  when the bypass is released at 4 ns, so ring_bias's filter keeps 7 mV for
+  microseconds. Band 4 at 1.2 V then reads 1.0820 GHz against 1.0406 GHz from
+  the powered start.
+* The same with the bias lines opened during the operating point: the filter
+  nodes start at zero and the ring does not oscillate.
+* The bias block's own solution as a nodeset, taken from an operating point
+  with the clock unpowered: that operating point itself fails at the nominal
+  corner (166 s of gmin and source stepping).
+* ``.ic`` on every node of the clock from the nominal solution, with the bias
+  free: it converges at the nominal corner and at sample 4, but the operating
+  point costs 65 to 83 s, because ngspice's work for each held node grows with
+  the number of nodes in every iteration.
+* ``.nodeset`` on every node of the clock from the nominal solution at band 4
+  and 1.2 V, leaving the bias block, the band capacitor nodes and ring_bias's
+  filter nodes to find their own values: the operating point converges at the
+  nominal corner and at samples 1, 3, 4, 5 and 8, in 17 to 21 s with dynamic
+  gmin stepping, and in 130 s at sample 8, where true gmin stepping follows.
+  The start on the bias and thermal nodes alone took 8.5 s at the nominal
+  corner.
+
+The deck uses the last start at tt, where the samples run. ss and ff start as
+before. Because an operating point now costs 15 to 20 s, the band search, the
+trim and the record run as one transient from one operating point. The run
+pauses at the end of each read, the control block sets the next band code or
+control voltage, and the run resumes. The band bits reach the shifters through
+0.1 ns and the control voltage through 0.5 ns, each read starts 6 ns after its
+step as before, and the record is read from 20 to 36 ns after the last step,
+from the time that the deck writes to ``record.txt``.
+
+``signoff sim`` at tt with ten samples on commit 9cc6b38 (schematic, the runs
+one after another, 2063 s of CPU for the nominal run and the ten samples) read
+every sample:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - CPU
+     - Operating point
+     - Band
+     - vctrl_trim
+     - freq_ghz
+     - err_ps
+   * - 1
+     - 204 s
+     - dynamic gmin stepping
+     - 3
+     - 1.3240
+     - 1.2500
+     - 6.580
+   * - 2
+     - 163 s
+     - dynamic gmin stepping
+     - 3
+     - 1.3356
+     - 1.2484
+     - 3.791
+   * - 3
+     - 176 s
+     - dynamic gmin stepping
+     - 3
+     - 1.3333
+     - 1.2458
+     - 3.823
+   * - 4
+     - 183 s
+     - dynamic gmin stepping
+     - 3
+     - 1.2586
+     - 1.2491
+     - 4.429
+   * - 5
+     - 152 s
+     - direct
+     - 3
+     - 1.3527
+     - 1.2467
+     - 6.612
+   * - 6
+     - 186 s
+     - dynamic gmin stepping
+     - 2
+     - 1.0893
+     - 1.2471
+     - 4.260
+   * - 7
+     - 184 s
+     - dynamic gmin stepping
+     - 2
+     - 1.1078
+     - 1.2468
+     - 6.052
+   * - 8
+     - 270 s
+     - true gmin stepping
+     - 3
+     - 1.2863
+     - 1.2483
+     - 5.870
+   * - 9
+     - 175 s
+     - dynamic gmin stepping
+     - 3
+     - 1.3201
+     - 1.2496
+     - 4.760
+   * - 10
+     - 173 s
+     - dynamic gmin stepping
+     - 2
+     - 1.0971
+     - 1.2471
+     - 7.122
+
+The ten samples give a mean of 5.330 ps and a sample sigma of 1.254 ps, so
+9.092 ps at mean + 3 sigma against 7 ps. The row spacing_mismatch is now read
+and missed. The eight samples that ran before moved by 0.022 ps at most. The
+spread is the buffer's delay mismatch, which the buffer's own repair
+addresses. The nominal run in the same batch took 183 s and gave 0.039 ps.
