@@ -7,18 +7,18 @@
 * rails
 * As in the ring bench, the rails ramp from zero behind a settled bias below 0 C and start at
 * the full supply above it, because the operating point fails the other way round at either end.
-.param ramp=20n
+.param ramp=20n start=20n
 Vddb vddb 0 {vdd}
 Bdd vdda 0 v = temper < 0 ? vdd*min(time/ramp, 1) : vdd
 Bddl vddl 0 v = temper < 0 ? vddl*min(time/ramp, 1) : vddl
 
-* band 0 at the top of the window, filter bypass until 8 ns after the ramp
+* band 0 at the top of the window, filter bypass until 8 ns after the start
 Vctrl vctrl 0 1.7
 Vb0 band0 0 0
 Vb1 band1 0 0
 Vb2 band2 0 0
-Vfast fastl 0 dc 0 pwl(0 {vddl} {ramp+8n} {vddl} {ramp+8.06n} 0)
-Vdiv5 div5 0 dc 0 pwl(0 0 {ramp} {vddl})
+Vfast fastl 0 dc 0 pwl(0 {vddl} {start+8n} {vddl} {start+8.06n} 0)
+Vdiv5 div5 0 dc 0 pwl(0 0 {max(start, 10p)} {vddl})
 XLB0 band0 b0 b0b vdda vddl 0 lvlshift
 XLB1 band1 b1 b1b vdda vddl 0 lvlshift
 XLB2 band2 b2 b2b vdda vddl 0 lvlshift
@@ -34,7 +34,7 @@ XH vctrl b0 b0b b1 b1b b2 b2b ib_ringh vswh fast ib_divh ib_bufh div5 fbh vdda v
 * ring clamps
 * Below 0 C the rail ramp alone starts a free ring in its fundamental before any kick, so a
 * 100 ohm differential shunt on every stage of both rings holds them at rest until the kick.
-Vclamp clamp 0 pwl(0 1 {ramp+8.95n} 1 {ramp+9n} 0)
+Vclamp clamp 0 pwl(0 1 {start+8.95n} 1 {start+9n} 0)
 Bcf0 xf.r0p xf.r0n i = 10m*v(clamp)*(v(xf.r0p)-v(xf.r0n))
 Bcf1 xf.r1p xf.r1n i = 10m*v(clamp)*(v(xf.r1p)-v(xf.r1n))
 Bcf2 xf.r2p xf.r2n i = 10m*v(clamp)*(v(xf.r2p)-v(xf.r2n))
@@ -52,8 +52,8 @@ Bch5 xh.r5p xh.r5n i = 10m*v(clamp)*(v(xh.r5p)-v(xh.r5n))
 Bch6 xh.r6p xh.r6n i = 10m*v(clamp)*(v(xh.r6p)-v(xh.r6n))
 Bch7 xh.r7p xh.r7n i = 10m*v(clamp)*(v(xh.r7p)-v(xh.r7n))
 
-* start kicks 9 ns after the ramp along each ring, mode 1 on xf and mode 3 on xh
-.param kon={ramp+9.05n} khold={ramp+9.25n} koff={ramp+9.3n}
+* start kicks 9 ns after the start along each ring, mode 1 on xf and mode 3 on xh
+.param kon={start+9.05n} khold={start+9.25n} koff={start+9.3n}
 Ikf0 xf.r0n xf.r0p pwl(0 0 {kon} {kick*sin(pi*0.5/8)} {khold} {kick*sin(pi*0.5/8)} {koff} 0)
 Ikf1 xf.r1n xf.r1p pwl(0 0 {kon} {kick*sin(pi*1.5/8)} {khold} {kick*sin(pi*1.5/8)} {koff} 0)
 Ikf2 xf.r2n xf.r2p pwl(0 0 {kon} {kick*sin(pi*2.5/8)} {khold} {kick*sin(pi*2.5/8)} {koff} 0)
@@ -77,7 +77,6 @@ Ioffsf 0 xf.q2p 2u
 Ioffmh 0 xh.xd2.mp 2u
 Ioffsh 0 xh.q2p 2u
 
-* no KLU, because the operating point at 125 C fails with it, as in the ring bench
 .option rshunt=1e9
 .save v(xf.r0p) v(xf.r0n) v(xf.r4p) v(xf.r4n) v(xh.r0p) v(xh.r0n) v(xh.r4p) v(xh.r4n)
 
@@ -86,8 +85,20 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* stop time from the kick on
-tran 10p 60n
+* start the clamps and kicks at the end of the ramp below 0 C and at once above it
+* Above 0 C the operating point already holds the full supply and settled filters, so the
+* run need not wait. Below 0 C the run uses KLU, as in the ring bench. With KLU a 10 ns ramp
+* stops at 9 ns on a time step of 1e-23 s in cml2cmos at ff and -40 C, so the ramp stays 20 ns.
+* Either run stops 11 ns after the kick. Both rings run within 0.1 % of their final frequency
+* from 4 ns after it at ss and ff.
+if $temp lt 0
+  option klu
+  tran 10p 40n
+else
+  alterparam start=0
+  reset
+  tran 10p 20n
+end
 wrdata start.txt v(xf.r0p) v(xf.r0n) v(xf.r4p) v(xf.r4n) v(xh.r0p) v(xh.r0n) v(xh.r4p) v(xh.r4n)
 rusage
 .endc

@@ -11,12 +11,22 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pirlane import measure  # noqa: E402
 
 CYCLES = 4
-KICK = 29.05e-9
+
+# The kicks come 9.05 ns after the 20 ns rail ramp below 0 C, and 9.05 ns after time zero above
+# it, where the rails start at the full supply.
+RAMP = 20e-9
+KICK_DELAY = 9.05e-9
 
 # The clamped rings keep static offsets of up to about 60 mV that drift with the bias, so rest is
 # judged by the swing over the 2 ns before the clamp lets go.
-REST = (KICK - 2.1e-9, KICK - 0.1e-9)
+REST_BEFORE = (2.1e-9, 0.1e-9)
 REST_V = 0.05
+
+
+def kick_time(temp):
+    """Time of the start kicks at a temperature in C."""
+    return (RAMP if temp < 0 else 0.0) + KICK_DELAY
+
 
 # stage 4 lags stage 0 by a quarter period in the fundamental and three quarters in the third
 # harmonic
@@ -46,6 +56,10 @@ def lag(first, later):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise SystemExit("SIGNOFF_TEMP is not set, so the kick time is unknown")
+    kick = kick_time(float(os.environ["SIGNOFF_TEMP"]))
+    rest = (kick - REST_BEFORE[0], kick - REST_BEFORE[1])
 
     # read the last cycles of both rings
     print("reading start.txt", file=sys.stderr)
@@ -58,19 +72,19 @@ def main():
             edges[(ring, stage)] = last_edges(time, diff)
 
             # check that the ring was at rest until its kick
-            before = diff[(time > REST[0]) & (time < REST[1])]
+            before = diff[(time > rest[0]) & (time < rest[1])]
             if not before.size or np.ptp(before) > REST_V:
                 raise SystemExit(f"{ring} stage {stage} was not at rest before the kick")
 
     # log both rings' frequency after the kick, 2 ns a point
     for ring in ("xf", "xh"):
         edges_all = measure.crossings(time, data[f"v({ring}.r0p)"] - data[f"v({ring}.r0n)"], 0.0)
-        edges_all = edges_all[edges_all > KICK]
+        edges_all = edges_all[edges_all > kick]
         points = []
-        for stop in np.arange(KICK + 2e-9, time[-1] + 1e-12, 2e-9):
+        for stop in np.arange(kick + 2e-9, time[-1] + 1e-12, 2e-9):
             inside = edges_all[(edges_all > stop - 2e-9) & (edges_all <= stop)]
             if len(inside) > 1:
-                points.append(f"{(stop - KICK) * 1e9:.0f}:{frequency(inside):.3f}")
+                points.append(f"{(stop - kick) * 1e9:.0f}:{frequency(inside):.3f}")
         print(f"{ring} GHz by ns after the kick: {' '.join(points)}", file=sys.stderr)
 
     # check that the reference runs in its fundamental

@@ -23,28 +23,26 @@ Bddl vddl 0 v = temper < 0 ? vddl*min(time/ramp, 1) : vddl
 Vfast fastl 0 dc 0 pwl(0 {vddl} {settle+8n} {vddl} {settle+8.06n} 0)
 XLF fastl fast fastb vdda vddl 0 lvlshift
 
-* control voltage: band ends for the table, then the walk as in a mode change
-* Every table, walk and kick time below is counted from the end of the wait.
-Vtable vctrl 0 pwl(0n 0.7 20n 0.7 20.5n 1.7 36n 1.7
-+ 36.5n 0.7 52n 0.7 52.5n 1.7 68n 1.7 68.5n 0.7
-+ 84n 0.7 84.5n 1.7 100n 1.7 100.5n 0.7 116n 0.7
-+ 116.5n 1.7 132n 1.7 132.5n 0.7 140n 0.7 141n 1.55
-+ 149.5n 1.55 160n 1.2 184n 1.2 200n 0.85) td={settle}
-
-* band code: 0 to 7 every 16 ns from 12 ns, then 2 4 2 3 4 6 7 3 0 1 0 4 5 4 5 4 every 4 ns
-Vb0 band0 0 pwl(0n 0 28n 0 28.06n {vddl} 44n {vddl} 44.06n 0 60n 0
-+ 60.06n {vddl} 76n {vddl} 76.06n 0 92n 0 92.06n {vddl}
-+ 108n {vddl} 108.06n 0 124n 0 124.06n {vddl} 140n {vddl} 140.06n 0
-+ 152n 0 152.06n {vddl} 156n {vddl} 156.06n 0 164n 0 164.06n {vddl}
-+ 172n {vddl} 172.06n 0 176n 0 176.06n {vddl} 180n {vddl} 180.06n 0
-+ 188n 0 188.06n {vddl} 192n {vddl} 192.06n 0 196n 0 196.06n {vddl}
-+ 200n {vddl} 200.06n 0) td={settle}
-Vb1 band1 0 pwl(0n 0 44n 0 44.06n {vddl} 76n {vddl} 76.06n 0 108n 0
-+ 108.06n {vddl} 144n {vddl} 144.06n 0 148n 0 148.06n {vddl}
-+ 156n {vddl} 156.06n 0 160n 0 160.06n {vddl} 172n {vddl} 172.06n 0) td={settle}
-Vb2 band2 0 pwl(0n 0 76n 0 76.06n {vddl} 140n {vddl} 140.06n 0 144n 0
-+ 144.06n {vddl} 148n {vddl} 148.06n 0 156n 0 156.06n {vddl}
-+ 168n {vddl} 168.06n 0 184n 0 184.06n {vddl}) td={settle}
+* control voltage and band code: the table, then the walk as in a mode change
+* The table steps the band from 0 to 7 at the bottom of the control window (6.5 ns a band),
+* moves vctrl to the top once, holds band 7 for 8 ns and steps back from 6 to 0 (6 ns a band).
+* A band step settles within 3 ns, while a step of vctrl rings for 6 to 8 ns, so the table has
+* only one. The walk then visits 2 4 2 3 4 6 7 3 0 1 0 4 5 4 5 4, 4 ns a code. Every time below
+* is counted from the end of the wait.
+Vtable vctrl 0 pwl(0n 0.7 64n 0.7 64.5n 1.7 114n 1.7 115n 1.55 123.5n 1.55 134n 1.2 158n 1.2
++ 174n 0.85) td={settle}
+Vb0 band0 0 pwl(0n 0 18.5n 0 18.56n {vddl} 25n {vddl} 25.06n 0 31.5n 0 31.56n {vddl} 38n {vddl}
++ 38.06n 0 44.5n 0 44.56n {vddl} 51n {vddl} 51.06n 0 57.5n 0 57.56n {vddl} 72n {vddl} 72.06n 0
++ 78n 0 78.06n {vddl} 84n {vddl} 84.06n 0 90n 0 90.06n {vddl} 96n {vddl} 96.06n 0 102n 0
++ 102.06n {vddl} 108n {vddl} 108.06n 0 126n 0 126.06n {vddl} 130n {vddl} 130.06n 0 138n 0
++ 138.06n {vddl} 146n {vddl} 146.06n 0 150n 0 150.06n {vddl} 154n {vddl} 154.06n 0 162n 0
++ 162.06n {vddl} 166n {vddl} 166.06n 0 170n 0 170.06n {vddl} 174n {vddl} 174.06n 0) td={settle}
+Vb1 band1 0 pwl(0n 0 25n 0 25.06n {vddl} 38n {vddl} 38.06n 0 51n 0 51.06n {vddl} 78n {vddl}
++ 78.06n 0 90n 0 90.06n {vddl} 102n {vddl} 102.06n 0 114n 0 114.06n {vddl} 118n {vddl} 118.06n 0
++ 122n 0 122.06n {vddl} 130n {vddl} 130.06n 0 134n 0 134.06n {vddl} 146n {vddl} 146.06n 0)
++ td={settle}
+Vb2 band2 0 pwl(0n 0 38n 0 38.06n {vddl} 90n {vddl} 90.06n 0 118n 0 118.06n {vddl} 122n {vddl}
++ 122.06n 0 130n 0 130.06n {vddl} 142n {vddl} 142.06n 0 158n 0 158.06n {vddl}) td={settle}
 XLB0 band0 b0 b0b vdda vddl 0 lvlshift
 XLB1 band1 b1 b1b vdda vddl 0 lvlshift
 XLB2 band2 b2 b2b vdda vddl 0 lvlshift
@@ -86,9 +84,7 @@ Ik5 xck.r5n xck.r5p pwl(0 0 {settle+9.05n} {kick*sin(pi*5.5/8)} {settle+9.25n} {
 Ik6 xck.r6n xck.r6p pwl(0 0 {settle+9.05n} {kick*sin(pi*6.5/8)} {settle+9.25n} {kick*sin(pi*6.5/8)} {settle+9.3n} 0)
 Ik7 xck.r7n xck.r7p pwl(0 0 {settle+9.05n} {kick*sin(pi*7.5/8)} {settle+9.25n} {kick*sin(pi*7.5/8)} {settle+9.3n} 0)
 
-* A 1 Gohm shunt on every node ties the kit's thermal nodes, which otherwise see 1 Tohm. KLU
-* is left out because the operating point at ff and 125 C fails with it (dynamic and true gmin
-* stepping, source stepping and the transient op all fail).
+* A 1 Gohm shunt on every node ties the kit's thermal nodes, which otherwise see 1 Tohm.
 .option rshunt=1e9
 
 * ring pair, phase outputs, npn collectors and emitters and lv terminals
@@ -168,8 +164,15 @@ set wr_singlescale
 set wr_vecnames
 set filetype=binary
 
+* use KLU below 0 C only
+* The operating point at ff and 125 C, with the rails at the full supply, fails with KLU after
+* every gmin and source stepping. Below 0 C the ramped rails converge with it.
+if $temp lt 0
+  option klu
+end
+
 * band table and walk from a fundamental start
-tran 10p 244n
+tran 10p 218n
 write table.raw
 rusage
 .endc

@@ -13,16 +13,22 @@ from pirlane import measure  # noqa: E402
 BANDS = 8
 SETTLE = 40e-9
 TABLE_START = SETTLE + 12e-9
-SEGMENT = 8e-9
-WINDOW = 3.5e-9
-WALK = (SETTLE + 140e-9, SETTLE + 204e-9)
 KVCO_AT_GHZ = 1.25
 WINDOW_V = 1.0
-KIT_OTHERS = {"rhigh", "rsil", "cap_rfcmim", "npn13g2l", "npn13g2v", "pnpmpa"}
+KIT_OTHERS = {"rhigh", "rsil", "cap_cmim", "npn13g2l", "npn13g2v", "pnpmpa"}
 
-# band and end of the control window in each 8 ns segment of the table
-ORDER = [(band, end) for band in range(BANDS)
-         for end in (("lo", "hi") if band % 2 == 0 else ("hi", "lo"))]
+# table segments as in the deck: band, end of the control window and length
+# Bands 0 to 7 at the bottom of the window, then band 7 at the top, held longer because vctrl
+# has just stepped, and bands 6 to 0 there.
+SEGMENTS = ([(band, "lo", 6.5e-9) for band in range(BANDS)] + [(BANDS - 1, "hi", 8e-9)]
+            + [(band, "hi", 6e-9) for band in range(BANDS - 2, -1, -1)])
+
+# A segment is read from 3 ns after its step, over at most its last four periods.
+STEP_SETTLE = 3e-9
+PERIODS = 4
+
+TABLE_END = TABLE_START + sum(length for _, _, length in SEGMENTS)
+WALK = (TABLE_END, TABLE_END + 64e-9)
 
 
 def read_raw(path):
@@ -112,13 +118,18 @@ def node(data, name):
     return data[name]
 
 
-def frequency(time, diff, start, stop):
-    """Mean frequency in GHz from the zero crossings of both signs inside start to stop."""
+def frequency(time, diff, start, stop, periods=None):
+    """Mean frequency in GHz from the zero crossings of both signs inside start to stop.
+
+    With periods given, only the last that many periods inside the window are read.
+    """
     keep = (time >= start) & (time <= stop)
     edges = np.sort(np.concatenate([measure.crossings(time[keep], diff[keep], 0.0, rising)
                                     for rising in (True, False)]))
     if len(edges) < 3:
         raise ValueError(f"{len(edges)} crossings from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    if periods is not None:
+        edges = edges[-2 * periods - 1:]
     return (len(edges) - 1) / (edges[-1] - edges[0]) / 2e9
 
 
@@ -175,9 +186,10 @@ def main():
 
     # measure each band at both ends of the control window
     table = {}
-    for segment, key in enumerate(ORDER):
-        stop = TABLE_START + (segment + 1) * SEGMENT
-        table[key] = frequency(time, diff, stop - WINDOW, stop)
+    stop = TABLE_START
+    for band, end, length in SEGMENTS:
+        start, stop = stop, stop + length
+        table[(band, end)] = frequency(time, diff, start + STEP_SETTLE, stop, PERIODS)
     for band in range(BANDS):
         low, high = table[(band, "lo")], table[(band, "hi")]
         print(f"freq_b{band}_lo = {low:.4f}")

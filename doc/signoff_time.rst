@@ -158,3 +158,39 @@ pending list) in 59 minutes: 35 minutes for the 55 row runs (267 core-minutes)
 and 23 for the three faults, of which the filter fault's model bench at tt
 took the most. No run was stopped by its minutes key. The README lists each
 bench's longest run in it.
+
+Ring and harmonic benches within budget
+---------------------------------------
+
+The ring bench's table now holds one vctrl step instead of eight, reads each
+segment from 3 ns after its step over at most four periods, and runs on KLU
+below 0 C, where the rails ramp (doc/failures/ring.rst, "Table within the
+budget"). The harmonic bench stops 11 ns after its kick instead of 31 ns, runs
+on KLU below 0 C, and above 0 C, where the rails start at the full supply,
+kicks 9 ns after time zero instead of waiting 20 ns for a ramp it does not
+have.
+
+Runs alone, one thread, on the schematic with estimated wire loads. Before is
+commit 422c924 and after is the ring branch's commit that made the change.
+The harmonic runs after the change shared the machine with eight other
+ngspice runs, so their CPU can read up to about 20 % high:
+
+======================  ==========  =========  =========================================
+Bench and corner        Before, s   After, s   Figures after (before)
+======================  ==========  =========  =========================================
+ring, ff, -40 C         557         394        see doc/failures/ring.rst
+ring, ss, -40 C         494         382        see doc/failures/ring.rst
+harmonic, ff, -40 C     204         139        start_ratio 1.0002 (0.9997),
+                                               reference_ghz 2.6419 (2.6416)
+harmonic, ss, -40 C     193         121        start_ratio 1.0000 (0.9999),
+                                               reference_ghz 1.7729 (1.7731)
+harmonic, ss, 125 C     221         66         start_ratio 1.0000 (1.0000),
+                                               reference_ghz 1.4506 (1.4503)
+======================  ==========  =========  =========================================
+
+The ss and 125 C harmonic figure before is the run of commit e55f522 in
+doc/failures/ring.rst. In every harmonic run both rings were within 0.1 % of
+their final frequency 4 ns after the kick, and the ring started in the third
+harmonic was back in the fundamental within 4 ns. A 10 ns rail ramp on KLU
+stopped at 9 ns at ff and -40 C on a time step of 1e-23 s in cml2cmos, so the
+harmonic bench keeps the 20 ns ramp.

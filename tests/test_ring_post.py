@@ -42,6 +42,21 @@ def test_frequency_reads_only_its_window():
     assert ring.frequency(time, diff, 4e-9, 7.5e-9) == pytest.approx(1.0, rel=2e-3)
 
 
+def test_frequency_reads_only_the_last_periods():
+    # a window that starts at 1 GHz and ends with more than four periods at 2 GHz
+    time, slow = sine(1.0e9, 20e-9)
+    fast = np.sin(2 * np.pi * 2.0e9 * time)
+    diff = np.where(time < 15e-9, slow, fast)
+    assert ring.frequency(time, diff, 10e-9, 20e-9, periods=4) == pytest.approx(2.0, rel=2e-3)
+    assert ring.frequency(time, diff, 10e-9, 20e-9) < 1.9
+
+
+def test_table_segments_cover_every_band_end_once():
+    keys = [(band, end) for band, end, _ in ring.SEGMENTS]
+    assert sorted(keys) == sorted((band, end) for band in range(8) for end in ("lo", "hi"))
+    assert ring.WALK[0] == pytest.approx(ring.TABLE_START + 102e-9)
+
+
 def test_frequency_refuses_a_stopped_ring():
     time = np.arange(0, 20e-9, STEP)
     with pytest.raises(ValueError):
@@ -110,3 +125,8 @@ def test_last_edges_refuses_too_few_cycles():
     time, diff = sine(2.0e9, 1.8e-9)
     with pytest.raises(ValueError):
         harmonic.last_edges(time, diff)
+
+
+def test_kick_time_follows_the_rail_ramp():
+    assert harmonic.kick_time(-40) == pytest.approx(29.05e-9)
+    assert harmonic.kick_time(125) == pytest.approx(9.05e-9)

@@ -291,3 +291,49 @@ ss, 125 C           1.4503 GHz   1.4504 GHz   1.0000   221        default solver
 Both are signoff sim runs of the harmonic bench of commit e55f522 on the schematic. With KLU the
 ff run took 166 s for the same figures. The old deck read 0.9976 at ff and -40 C on the split
 buffer (signoff sim of commit 9b13321).
+
+Table within the budget
+-----------------------
+
+The table stepped vctrl by 1 V at every other segment, and that step, not the band step, set
+how long a segment had to be. Read one period at a time, a band step settles within about
+1.5 ns at ss and ff, while a step of vctrl rings for more than 8 ns: down steps by 2 to 4 % at
+4 to 6 ns, up steps by about 0.5 %. The old table read every bottom end 4.5 to 8 ns after such a
+down step. The table now steps the band from 0 to 7 at 0.7 V (6.5 ns a band), moves vctrl to
+1.7 V once, holds band 7 there for 8 ns and steps back from 6 to 0 (6 ns a band). Each segment
+is read from 3 ns after its step, over at most its last four periods. The table is 102 ns long
+against 128 ns, and KLU runs below 0 C, where the rails ramp. At 125 C the rails start at the
+full supply and the operating point fails with KLU, so that case keeps the default solver.
+
+Runs alone, one thread, ``signoff sim`` of the ring bench at -40 C on the schematic. The
+before runs are of commit 422c924 (at ss, its figures were read again from the run's
+``table.raw`` with that commit's post script), and the after runs are of the commit that made
+this change:
+
+=========================  ===========  ===========  ===========  ===========
+Figure                     ff, before   ff, after    ss, before   ss, after
+=========================  ===========  ===========  ===========  ===========
+CPU (s)                    557          394          494          382
+fmin_ghz                   0.8171       0.8197       0.5201       0.5258
+fmax_ghz                   2.6222       2.6071       1.7738       1.7645
+overlap_pct                27.33        27.35        21.98        22.80
+min_pulse_ps               191.5        179.1        260.8        260.7
+vce_max_v                  1.5734       1.5872       1.6056       1.6185
+lv_max_v                   1.5348       1.5346       1.4349       1.4350
+=========================  ===========  ===========  ===========  ===========
+
+The band ends moved by up to 1.1 %, less than a tenth of each row's margin. The bottom ends
+now read higher because the old reads still held the ringing of the vctrl step (at ss and
+-40 C band 7 at 0.7 V read its periods at -2.7, -0.9 and +1.4 % of the old figure). Inside the
+new read windows no single period lies more than 1.2 % from the figure read (1.0 % at ff).
+
+Two figures moved by more than a tenth of their margin, and neither is a change of the
+circuit. The highest Vce comes from the same event in both decks, a phbuf front end 0.7 ns
+after the step from band 1 into band 2 at ff and 1.55 ns after the step from band 3 into band 4
+at ss, both at 0.7 V. Those steps switch b0 and b1 (and b2) apart, so the ring passes through a
+faster code for about a nanosecond, and the peak depends on where in its cycle the ring is at
+the step, which the shorter segments moved. The logic never makes such a step once a band
+change is make-before-break. The shortest pulse at ff (179.1 ps) lies at the first step of the
+walk, which now starts from band 0 at 1.7 V, where the table ends, and no longer from band 7 at
+0.7 V. Band 0 runs at 2.61 GHz there (192 ps half period). The walk's own shortest pulse, in
+the step from band 3 into band 0 at 1.2 V, reads 191.4 ps against 191.5 ps before.
