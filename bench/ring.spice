@@ -23,26 +23,21 @@ Bddl vddl 0 v = temper < 0 ? vddl*min(time/ramp, 1) : vddl
 Vfast fastl 0 dc 0 pwl(0 {vddl} {settle+8n} {vddl} {settle+8.06n} 0)
 XLF fastl fast fastb vdda vddl 0 lvlshift
 
-* control voltage and band code: the table, then the walk as in a mode change
+* control voltage and band code of the table
 * The table steps the band from 0 to 7 at the bottom of the control window (6.5 ns a band),
 * moves vctrl to the top once, holds band 7 for 8 ns and steps back from 6 to 0 (6 ns a band).
 * A band step settles within 3 ns, while a step of vctrl rings for 6 to 8 ns, so the table has
-* only one. The walk then visits 2 4 2 3 4 6 7 3 0 1 0 4 5 4 5 4, 4 ns a code. Every time below
-* is counted from the end of the wait.
-Vtable vctrl 0 pwl(0n 0.7 64n 0.7 64.5n 1.7 114n 1.7 115n 1.55 123.5n 1.55 134n 1.2 158n 1.2
-+ 174n 0.85) td={settle}
+* only one. The control block adds the walk to these sources once the table has run. Every time
+* below is counted from the end of the wait.
+Vtable vctrl 0 pwl(0n 0.7 64n 0.7 64.5n 1.7) td={settle}
 Vb0 band0 0 pwl(0n 0 18.5n 0 18.56n {vddl} 25n {vddl} 25.06n 0 31.5n 0 31.56n {vddl} 38n {vddl}
 + 38.06n 0 44.5n 0 44.56n {vddl} 51n {vddl} 51.06n 0 57.5n 0 57.56n {vddl} 72n {vddl} 72.06n 0
 + 78n 0 78.06n {vddl} 84n {vddl} 84.06n 0 90n 0 90.06n {vddl} 96n {vddl} 96.06n 0 102n 0
-+ 102.06n {vddl} 108n {vddl} 108.06n 0 126n 0 126.06n {vddl} 130n {vddl} 130.06n 0 138n 0
-+ 138.06n {vddl} 146n {vddl} 146.06n 0 150n 0 150.06n {vddl} 154n {vddl} 154.06n 0 162n 0
-+ 162.06n {vddl} 166n {vddl} 166.06n 0 170n 0 170.06n {vddl} 174n {vddl} 174.06n 0) td={settle}
++ 102.06n {vddl} 108n {vddl} 108.06n 0) td={settle}
 Vb1 band1 0 pwl(0n 0 25n 0 25.06n {vddl} 38n {vddl} 38.06n 0 51n 0 51.06n {vddl} 78n {vddl}
-+ 78.06n 0 90n 0 90.06n {vddl} 102n {vddl} 102.06n 0 114n 0 114.06n {vddl} 118n {vddl} 118.06n 0
-+ 122n 0 122.06n {vddl} 130n {vddl} 130.06n 0 134n 0 134.06n {vddl} 146n {vddl} 146.06n 0)
-+ td={settle}
-Vb2 band2 0 pwl(0n 0 38n 0 38.06n {vddl} 90n {vddl} 90.06n 0 118n 0 118.06n {vddl} 122n {vddl}
-+ 122.06n 0 130n 0 130.06n {vddl} 142n {vddl} 142.06n 0 158n 0 158.06n {vddl}) td={settle}
++ 78.06n 0 90n 0 90.06n {vddl} 102n {vddl} 102.06n 0) td={settle}
+Vb2 band2 0 pwl(0n 0 38n 0 38.06n {vddl} 90n {vddl} 90.06n 0) td={settle}
+.csparam vddlc={vddl}
 XLB0 band0 b0 b0b vdda vddl 0 lvlshift
 XLB1 band1 b1 b1b vdda vddl 0 lvlshift
 XLB2 band2 b2 b2b vdda vddl 0 lvlshift
@@ -90,7 +85,8 @@ Ik7 xck.r7n xck.r7p pwl(0 0 {settle+9.05n} {kick*sin(pi*7.5/8)} {settle+9.25n} {
 * ring pair, phase outputs, npn collectors and emitters and lv terminals
 * Regenerate this list with ring_post.py --saves FOLDER after a cell changes, because the post
 * script refuses a run in which a device terminal was not saved.
-.save v(band0) v(band1) v(band2) v(div5) v(fastl) v(fb) v(ph0) v(ph1) v(ph10)
+.save v(vpark) v(vctrl)
++ v(band0) v(band1) v(band2) v(div5) v(fastl) v(fb) v(ph0) v(ph1) v(ph10)
 + v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6)
 + v(ph7) v(ph8) v(ph9) v(vdda) v(vddl) v(xbi.qa) v(xbi.qb) v(xck.ck) v(xck.q2n)
 + v(xck.q2p) v(xck.r0n) v(xck.r0p) v(xck.r1n) v(xck.r1p) v(xck.r2n) v(xck.r2p)
@@ -171,8 +167,231 @@ if $temp lt 0
   option klu
 end
 
-* band table and walk from a fundamental start
-tran 10p 218n
+* run the band table and stop at its end
+stop when time = 154n
+tran 10p 300n
+
+* table segments: bands 0 to 7 at 0.7 V, band 7 at 1.7 V, bands 6 to 0 at 1.7 V
+let start = vector(16)
+let span = vector(16)
+let k = 0
+while k lt 16
+  if k lt 8
+    let start[$&k] = 52n + 6.5n*k
+    let span[$&k] = 6.5n
+  else
+    let start[$&k] = 112n + 6n*(k - 9)
+    let span[$&k] = 6n
+  end
+  let k = k + 1
+end
+let start[8] = 104n
+let span[8] = 8n
+
+* read each segment from 3 ns after its step over at most its last four periods
+* The first period gives the number of half periods between the first and last crossings read.
+let freq = vector(16)
+let k = 0
+while k lt 16
+  let from = start[k] + 3n
+  let to = start[k] + span[k]
+  let ta = -1
+  let tb = -1
+  let tl = -1
+  meas tran ta when v(xck.r0p)=v(xck.r0n) cross=1 td=$&from
+  meas tran tb when v(xck.r0p)=v(xck.r0n) cross=3 td=$&from
+  meas tran tl when v(xck.r0p)=v(xck.r0n) cross=last from=$&from to=$&to
+  if ta lt 0 or tb lt ta or tl lt ta
+    echo "error: no period read in table segment $&k"
+    quit 1
+  end
+  let half = (tb - ta)/2
+  let first = ta
+  if tl - 8*half gt ta
+    let before = tl - 8.5*half
+    let first = -1
+    meas tran first when v(xck.r0p)=v(xck.r0n) cross=1 td=$&before
+    if first lt ta
+      echo "error: no fourth period back in table segment $&k"
+      quit 1
+    end
+  end
+  let halves = floor((tl - first)/half + 0.5)
+  let freq[$&k] = halves/(tl - first)/2
+  let k = k + 1
+end
+
+* count each band at vpark as the search would, for 1.25 GHz (mode 1) and 1.0 GHz (mode 0)
+let vp = -1
+meas tran vp find v(vpark) at=153.9n
+if vp lt 0.7 or vp gt 1.7
+  echo "error: vpark outside the control window"
+  quit 1
+end
+let low = vector(8)
+let high = vector(8)
+let b = 0
+while b lt 8
+  let low[$&b] = freq[b]
+  let high[$&b] = freq[15 - b]
+  let b = b + 1
+end
+let high[7] = freq[8]
+let fpark = low + (high - low)*(vp - 0.7)
+let target = vector(2)
+let target[0] = 1.25e9
+let target[1] = 1.0e9
+
+* replay the binary search: trials 4, then kept | 2, kept | 1, the kept code and the pick
+let seq = vector(10)
+let vlock = vector(2)
+let m = 0
+while m lt 2
+  let count = floor(64*fpark/target[m])
+  let i = 5*m
+  let code = 0
+  let trial = 4
+  let seq[$&i] = trial
+  if count[trial] ge 64
+    let code = trial
+  end
+  let trial = code + 2
+  let i = i + 1
+  let seq[$&i] = trial
+  if count[trial] ge 64
+    let code = trial
+  end
+  let trial = code + 1
+  let i = i + 1
+  let seq[$&i] = trial
+  if count[trial] ge 64
+    let code = trial
+  end
+  let i = i + 1
+  let seq[$&i] = code
+  let pick = code
+  if code lt 7
+    if count[code] ge 64
+      if 64 - count[code + 1] lt count[code] - 64
+        let pick = code + 1
+      end
+    end
+  end
+  let i = i + 1
+  let seq[$&i] = pick
+  let v = 0.7 + (target[m] - low[pick])/(high[pick] - low[pick])
+  let v = v + (0.7 - v)*(v lt 0.7) + (1.7 - v)*(v gt 1.7)
+  let vlock[$&m] = v
+  let m = m + 1
+end
+echo band ends in Hz $&freq
+echo vpark $&vp V
+echo search codes for mode 1 then mode 0 $&seq
+echo lock voltages for mode 1 then mode 0 $&vlock
+
+* walk events from the end of the table, in the deck's time from the end of the wait
+* The walk locks in mode 0, then changes to mode 1 and back. vctrl moves to vpark in 8 ns and
+* the search starts one reference cycle after it. Each band change drives the OR of the old and
+* new codes for 8 ns and holds the new code for 2 ns. After the search vctrl returns to the new
+* mode's lock voltage in 4 ns.
+let evt = vector(32)
+let evc = vector(32)
+let vt = vector(16)
+let vv = vector(16)
+let t = 114n
+let cur = seq[9]
+let evt[0] = t
+let evc[0] = cur
+let events = 1
+let vt[0] = t
+let vv[0] = 1.7
+let vt[1] = t + 2n
+let vv[1] = vlock[1]
+let t = t + 2n
+let points = 2
+let m = 0
+while m lt 2
+  let vt[$&points] = t + 8n
+  let vv[$&points] = vp
+  let points = points + 1
+  let t = t + 8n
+  let j = 0
+  while j lt 5
+    let i = 5*m + j
+    let next = seq[i]
+    if next ne cur
+      let both = 0
+      let weight = 1
+      while weight lt 8
+        let one = floor(cur/weight) - 2*floor(cur/(2*weight))
+        let two = floor(next/weight) - 2*floor(next/(2*weight))
+        let both = both + weight*(one + (two - one)*(two gt one))
+        let weight = 2*weight
+      end
+      let evt[$&events] = t
+      let evc[$&events] = both
+      let events = events + 1
+      let evt[$&events] = t + 8n
+      let evc[$&events] = next
+      let events = events + 1
+      let t = t + 10n
+      let cur = next
+    end
+    let j = j + 1
+  end
+  let vt[$&points] = t
+  let vv[$&points] = vp
+  let points = points + 1
+  let t = t + 4n
+  let vt[$&points] = t
+  let vv[$&points] = vlock[m]
+  let points = points + 1
+  let m = m + 1
+end
+let walkend = t
+
+* build the walk's sources and run it
+set pw = ( 0 1.7 )
+let n = 0
+while n lt points
+  let x = vt[n]
+  let y = vv[n]
+  set pw = ( $pw $&x $&y )
+  let n = n + 1
+end
+alter @vtable[pwl] = [ $pw ]
+let weight = 1
+let bit = 0
+while bit lt 3
+  set pw = ( 0 0 )
+  let was = 0
+  let n = 0
+  while n lt events
+    let code = evc[n]
+    let level = vddlc*(floor(code/weight) - 2*floor(code/(2*weight)))
+    if level ne was
+      let x = evt[n]
+      let x2 = evt[n] + 60p
+      set pw = ( $pw $&x $&was $&x2 $&level )
+      let was = level
+    end
+    let n = n + 1
+  end
+  if bit eq 0
+    alter @vb0[pwl] = [ $pw ]
+  end
+  if bit eq 1
+    alter @vb1[pwl] = [ $pw ]
+  end
+  if bit eq 2
+    alter @vb2[pwl] = [ $pw ]
+  end
+  let weight = 2*weight
+  let bit = bit + 1
+end
+let stopat = walkend + 40n
+stop when time = $&stopat
+resume
 write table.raw
 rusage
 .endc

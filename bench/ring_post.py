@@ -28,7 +28,14 @@ STEP_SETTLE = 3e-9
 PERIODS = 4
 
 TABLE_END = TABLE_START + sum(length for _, _, length in SEGMENTS)
-WALK = (TABLE_END, TABLE_END + 64e-9)
+
+# The walk locks in mode 0 at the end of the table and is read from its first mode change on.
+WALK_START = TABLE_END + 2e-9
+VCTRL_LOW = 0.7
+
+# band search: targets of mode 1 and mode 0 and the count of a locked window
+TARGETS_GHZ = {1: 1.25, 0: 1.0}
+WINDOW_COUNT = 64
 
 
 def read_raw(path):
@@ -133,6 +140,45 @@ def frequency(time, diff, start, stop, periods=None):
     return (len(edges) - 1) / (edges[-1] - edges[0]) / 2e9
 
 
+def band_counts(park_ghz, target_ghz):
+    """Feedback count of each band over one search window, as the logic counts it."""
+    return [int(np.floor(WINDOW_COUNT * f / target_ghz)) for f in park_ghz]
+
+
+def search_codes(counts):
+    """Band codes that the logic's binary search drives, in order: trials 4, kept | 2 and
+    kept | 1, the kept code and the band that it releases."""
+    codes = [4]
+    kept = 0
+    for low_bits in (2, 1, 0):
+        if counts[codes[-1]] >= WINDOW_COUNT:
+            kept = codes[-1]
+        codes.append(kept | low_bits)
+    pick = kept
+    if kept < 7 and counts[kept] >= WINDOW_COUNT:
+        above = counts[kept] - WINDOW_COUNT
+        below = WINDOW_COUNT - counts[kept + 1]
+        if below < above:
+            pick = kept + 1
+    return codes + [pick]
+
+
+def band_steps(start, codes):
+    """Codes driven from start through codes, each change first as the OR of old and new."""
+    driven = [start]
+    for code in codes:
+        if code != driven[-1]:
+            driven += [driven[-1] | code, code]
+    return [code for number, code in enumerate(driven) if number == 0 or code != driven[number - 1]]
+
+
+def driven_codes(bits, vddl):
+    """Band codes in the order that the band lines hold them, repeats removed."""
+    codes = sum((np.asarray(line) > vddl / 2).astype(int) << k for k, line in enumerate(bits))
+    keep = np.concatenate([[True], np.diff(codes) != 0])
+    return [int(code) for code in codes[keep]]
+
+
 def run_netlist(folder):
     """A run's deck with its cells in front, as ngspice reads it."""
     netlist = (folder / "run.sp").read_text()
@@ -209,8 +255,34 @@ def main():
         print(f"kvco_band = {band}")
         print(f"kvco_mhz_per_v = {kvco:.0f}")
 
+    # replay the search at vpark from the table, both ways between the modes
+    last = int(np.searchsorted(time, TABLE_END)) - 1
+    vpark = float(data["vpark"][last])
+    park = [table[(b, "lo")] + (table[(b, "hi")] - table[(b, "lo")]) * (vpark - VCTRL_LOW)
+            / WINDOW_V for b in range(BANDS)]
+    searches = {mode: search_codes(band_counts(park, target))
+                for mode, target in TARGETS_GHZ.items()}
+    locked = {mode: codes[-1] for mode, codes in searches.items()}
+    expected = band_steps(0, [locked[0]])
+    expected += band_steps(expected[-1], searches[1])[1:]
+    expected += band_steps(expected[-1], searches[0])[1:]
+    walk = time > TABLE_END
+    bits = [data[f"band{k}"][walk] for k in range(3)]
+    driven = driven_codes(bits, vddl)
+    print(f"vpark {vpark:.3f} V, search codes mode 1 {searches[1]}, mode 0 {searches[0]}",
+          file=sys.stderr)
+    codes = sum((np.asarray(line) > vddl / 2).astype(int) << k for k, line in enumerate(bits))
+    changes = np.concatenate([[0], np.nonzero(np.diff(codes))[0] + 1])
+    steps = " ".join(f"{(time[walk][i] - TABLE_END) * 1e9:.0f}:{codes[i]}@{data['vctrl'][walk][i]:.3f}"
+                     for i in changes)
+    print(f"walk, ns after the table: code@vctrl {steps}", file=sys.stderr)
+    if driven != expected:
+        raise ValueError(f"the walk drove codes {driven}, the search from the table gives {expected}")
+
     # find the shortest pulse at any phase while band and control voltage move
-    walk = (time > WALK[0]) & (time <= WALK[1])
+    walk = time > WALK_START
+    if time[-1] < WALK_START + 40e-9:
+        raise ValueError(f"the run stops at {time[-1] * 1e9:.1f} ns, before the end of the walk")
     shortest = min(measure.pulse_min(time[walk], data[f"ph{k}"][walk], vddl / 2)
                    for k in range(measure.PHASES))
     print(f"min_pulse_ps = {shortest * 1e12:.1f}")

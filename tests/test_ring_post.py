@@ -54,7 +54,7 @@ def test_frequency_reads_only_the_last_periods():
 def test_table_segments_cover_every_band_end_once():
     keys = [(band, end) for band, end, _ in ring.SEGMENTS]
     assert sorted(keys) == sorted((band, end) for band in range(8) for end in ("lo", "hi"))
-    assert ring.WALK[0] == pytest.approx(ring.TABLE_START + 102e-9)
+    assert ring.WALK_START == pytest.approx(ring.TABLE_START + 104e-9)
 
 
 def test_frequency_refuses_a_stopped_ring():
@@ -130,3 +130,41 @@ def test_last_edges_refuses_too_few_cycles():
 def test_kick_time_follows_the_rail_ramp():
     assert harmonic.kick_time(-40) == pytest.approx(29.05e-9)
     assert harmonic.kick_time(125) == pytest.approx(9.05e-9)
+
+
+# band search replayed on the walk
+PARK_GHZ = [2.0, 1.8, 1.6, 1.4, 1.3, 1.2, 1.1, 1.0]
+
+
+def test_band_counts_known_answer():
+    assert ring.band_counts(PARK_GHZ, 1.25) == [102, 92, 81, 71, 66, 61, 56, 51]
+    assert ring.band_counts([1.25, 1.2499], 1.25) == [64, 63]
+
+
+def test_search_keeps_the_slowest_band_at_or_above_the_target():
+    assert ring.search_codes(ring.band_counts(PARK_GHZ, 1.25)) == [4, 6, 5, 4, 4]
+    assert ring.search_codes(ring.band_counts(PARK_GHZ, 1.0)) == [4, 6, 7, 7, 7]
+    assert ring.search_codes(ring.band_counts(PARK_GHZ, 3.0)) == [4, 2, 1, 0, 0]
+
+
+def test_search_picks_the_bracketing_band_nearer_the_target():
+    # bands 2 and 3 bracket the target: 70 is 6 above, 62 is 2 below, so band 3 is chosen
+    counts = [90, 80, 70, 62, 55, 50, 45, 40]
+    assert ring.search_codes(counts) == [4, 2, 3, 2, 3]
+    # 66 is 2 above and 58 is 6 below, so band 2 stays
+    counts = [90, 80, 66, 58, 55, 50, 45, 40]
+    assert ring.search_codes(counts) == [4, 2, 3, 2, 2]
+
+
+def test_band_steps_add_capacitance_first():
+    assert ring.band_steps(3, [4]) == [3, 7, 4]
+    assert ring.band_steps(7, [4, 6, 5, 4, 4]) == [7, 4, 6, 7, 5, 4]
+    assert ring.band_steps(0, [5]) == [0, 5]
+
+
+def test_driven_codes_read_the_band_lines():
+    vddl = 1.2
+    bit0 = np.array([0, 1.2, 1.2, 0, 0, 1.2])
+    bit1 = np.array([0, 0, 1.2, 1.2, 0, 0])
+    bit2 = np.array([0, 0, 0, 1.2, 1.2, 1.2])
+    assert ring.driven_codes([bit0, bit1, bit2], vddl) == [0, 1, 3, 6, 4, 5]

@@ -337,3 +337,74 @@ change is make-before-break. The shortest pulse at ff (179.1 ps) lies at the fir
 walk, which now starts from band 0 at 1.7 V, where the table ends, and no longer from band 7 at
 0.7 V. Band 0 runs at 2.61 GHz there (192 ps half period). The walk's own shortest pulse, in
 the step from band 3 into band 0 at 1.2 V, reads 191.4 ps against 191.5 ps before.
+
+Walk that replays the band search
+---------------------------------
+
+The fixed walk visited codes that the logic never makes (3 to 0, 7 to 3, 0 to 4), and at ff
+and -40 C band 0 at vpark, whose half period is under 250 ps. The walk now replays the logic's
+own search at the corner of the run, from the lock band of each mode, with make-before-break
+band steps. It stays inside the table's run: the deck stops the transient at the end of the
+table, its control block builds the walk from what the table has just measured, changes the
+band and vctrl sources and resumes, so the run still has one start-up.
+
+The control block reads the sixteen band ends as the post script does (from 3 ns after each
+step, over at most the last four periods of the segment), reads vpark from the bias block, and
+takes each band's frequency at vpark by linear interpolation between its two ends. A band's
+count is 64 times that frequency over the target, rounded down, as a 64-cycle window counts
+clk_fb against the reference (1.25 GHz in mode 1, 1.0 GHz in mode 0). The search is the one in
+``rtl/pirlane_sequencer.sv``: band 4 first, then the kept code with bit 1 and with bit 0 set,
+where a trial is kept if it counts 64 or more, then the kept code, and last the nearer of the two
+bands that bracket the target. The lock voltage of a mode is where its band reaches the target
+between its two ends.
+
+The walk starts in mode 0, in its lock band at its lock voltage, and changes to mode 1 and back.
+At each mode change vctrl moves to vpark in 8 ns, as the pump is parked, and the search starts
+one reference cycle later. Every band change drives the OR of the old and new codes for 8 ns
+and then the new code, which is held for 2 ns before the next change. The logic settles each
+trial for 4 cycles and counts for 64, but a short pulse can only come within about a
+nanosecond of a step, while the band lines switch up to 1.25 ns apart, so the bench holds a
+trial no longer. At the end of a search vctrl moves to the new mode's lock voltage in 4 ns. The
+post script repeats the search from its own table and stops with an error unless the band lines
+drove exactly those codes in that order, and it reads min_pulse_ps from the first mode change
+on.
+
+Each search, with the codes that the band lines held in order (a code in parentheses is the OR
+of a step, where it differs from both codes). Runs with one thread, ``signoff sim`` of the ring
+bench at -40 C on the schematic, of the commit that made this change:
+
+=======  =======  ===================  ===================  ====================================
+Corner   vpark    Mode 0 lock          Mode 1 lock          Codes from mode 0 to 1, then back
+=======  =======  ===================  ===================  ====================================
+ff       1.200 V  band 7 at 1.128 V    band 5 at 1.219 V    4 6 (7) 5 4 5, then 4 6 7
+ss       1.203 V  band 3 at 1.175 V    band 1 at 1.051 V    (7) 4 (6) 2 (3) 1, then (5) 4 (6) 2 3
+tt       1.200 V  band 5 at 1.233 V    band 3 at 1.207 V    4 (6) 2 3 2 3, then (7) 4 6 (7) 5 4 5
+=======  =======  ===================  ===================  ====================================
+
+The fastest band that a walk visits is band 4 at vpark, about 1.38 GHz at ff and -40 C, against
+band 0 at vpark in the fixed walk. The walk's length follows the number of band changes, and
+at ff and -40 C, with eight, the run is 260 ns long against 218 ns. The figures of the same runs
+are given against commit 744990e (the fixed walk, section "Table within the budget"):
+
+=========================  ===========  ===========  ===========  ===========  ===========
+Figure                     ff, before   ff, after    ss, before   ss, after    tt, after
+=========================  ===========  ===========  ===========  ===========  ===========
+CPU (s)                    394          530          382          430          547
+fmin_ghz                   0.8197       0.8197       0.5258       0.5258       0.6523
+fmax_ghz                   2.6071       2.6071       1.7645       1.7645       2.1430
+overlap_pct                27.35        27.35        22.80        22.80        25.35
+min_pulse_ps               179.1        340.1        260.7        336.6        317.4
+vce_max_v                  1.5872       1.5872       1.6185       1.6185       1.5962
+lv_max_v                   1.5346       1.5342       1.4350       1.4350       1.4873
+=========================  ===========  ===========  ===========  ===========  ===========
+
+No tt run was made before this change. The clean-clone CI run of commit 4f7f5ac read 0.650 and
+2.156 GHz, 228.1 ps and 1.5861 V there. The tt run's highest Vce lies 1.2 ns after the table's
+step from band 3 into band 4 at 0.7 V, as at ss. The table is unchanged, so its band figures at
+ss and ff are equal to the last digit, and the highest Vce and lv voltage still come from its
+band steps. The shortest pulse at ff and -40 C is 340.1 ps at ph15, 1.45 ns after the step from band
+7 into band 4 at vpark, the first trial of the search. The after runs shared the machine with
+seven other ngspice runs (load average about 7), while the before runs had fewer beside them. At the before run's rate per simulated ns the run at ff would take about
+470 s alone, just inside the 480 s budget, but that is an estimate and needs a run alone. A
+search whose every trial changes the band (ten changes, as at tt and -40 C) makes the run
+280 ns long, about 506 s at that rate, which is over the budget.
