@@ -197,11 +197,10 @@ harmonic bench keeps the 20 ns ramp.
 
 The ring bench's walk now replays the band search at the run's corner
 (doc/failures/ring.rst, "Walk that replays the band search"), which makes the
-run at ff and -40 C 260 ns long against 218 ns. That run took 530 s, the one
-at ss and -40 C 430 s and the one at tt and -40 C, whose searches change the
-band at every trial, 547 s for 280 ns, all on a machine shared with seven
-other ngspice runs. At the rate of the run before the walk changed (394 s for
-218 ns) the run at ff would take about 470 s alone and a walk of ten band
-changes about 506 s, over the budget. Both are estimates until a run alone
-confirms them. The harmonic bench of commit 744990e at ff and -40 C took 102 s
+run at ff and -40 C 260 ns long against 218 ns. That run took 530 s, the one at
+ss and -40 C 430 s and the one at tt and -40 C, whose searches change the band
+at every trial, 547 s for 280 ns, all on a machine shared with seven other
+ngspice runs. A second run at ff and -40 C with three to four runs beside it
+took 554 s, so the ring bench is over its 480 s budget again, by about 50 to
+75 s at ff. The harmonic bench of commit 744990e at ff and -40 C took 102 s
 with fewer runs beside it, against 139 s for the same circuit above.

@@ -404,7 +404,7 @@ step from band 3 into band 4 at 0.7 V, as at ss. The table is unchanged, so its 
 ss and ff are equal to the last digit, and the highest Vce and lv voltage still come from its
 band steps. The shortest pulse at ff and -40 C is 340.1 ps at ph15, 1.45 ns after the step from band
 7 into band 4 at vpark, the first trial of the search. The after runs shared the machine with
-seven other ngspice runs (load average about 7), while the before runs had fewer beside them. At the before run's rate per simulated ns the run at ff would take about
-470 s alone, just inside the 480 s budget, but that is an estimate and needs a run alone. A
-search whose every trial changes the band (ten changes, as at tt and -40 C) makes the run
-280 ns long, about 506 s at that rate, which is over the budget.
+seven other ngspice runs (load average about 7). A second run of the same commit at ff and
+-40 C, with three to four beside it, took 554 s for the same figures. The bench is therefore
+over its 480 s budget at ff by about 50 to 75 s, and a walk whose every trial changes the band
+(ten changes, as at tt and -40 C) makes the run 280 ns long against 260 ns at ff.
