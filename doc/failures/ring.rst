@@ -291,3 +291,120 @@ ss, 125 C           1.4503 GHz   1.4504 GHz   1.0000   221        default solver
 Both are signoff sim runs of the harmonic bench of commit e55f522 on the schematic. With KLU the
 ff run took 166 s for the same figures. The old deck read 0.9976 at ff and -40 C on the split
 buffer (signoff sim of commit 9b13321).
+
+Table within the budget
+-----------------------
+
+The table stepped vctrl by 1 V at every other segment, and that step, not the band step, set
+how long a segment had to be. Read one period at a time, a band step settles within about
+1.5 ns at ss and ff, while a step of vctrl rings for more than 8 ns: down steps by 2 to 4 % at
+4 to 6 ns, up steps by about 0.5 %. The old table read every bottom end 4.5 to 8 ns after such a
+down step. The table now steps the band from 0 to 7 at 0.7 V (6.5 ns a band), moves vctrl to
+1.7 V once, holds band 7 there for 8 ns and steps back from 6 to 0 (6 ns a band). Each segment
+is read from 3 ns after its step, over at most its last four periods. The table is 102 ns long
+against 128 ns, and KLU runs below 0 C, where the rails ramp. At 125 C the rails start at the
+full supply and the operating point fails with KLU, so that case keeps the default solver.
+
+Runs alone, one thread, ``signoff sim`` of the ring bench at -40 C on the schematic. The
+before runs are of commit 422c924 (at ss, its figures were read again from the run's
+``table.raw`` with that commit's post script), and the after runs are of the commit that made
+this change:
+
+=========================  ===========  ===========  ===========  ===========
+Figure                     ff, before   ff, after    ss, before   ss, after
+=========================  ===========  ===========  ===========  ===========
+CPU (s)                    557          394          494          382
+fmin_ghz                   0.8171       0.8197       0.5201       0.5258
+fmax_ghz                   2.6222       2.6071       1.7738       1.7645
+overlap_pct                27.33        27.35        21.98        22.80
+min_pulse_ps               191.5        179.1        260.8        260.7
+vce_max_v                  1.5734       1.5872       1.6056       1.6185
+lv_max_v                   1.5348       1.5346       1.4349       1.4350
+=========================  ===========  ===========  ===========  ===========
+
+The band ends moved by up to 1.1 %, less than a tenth of each row's margin. The bottom ends
+now read higher because the old reads still held the ringing of the vctrl step (at ss and
+-40 C band 7 at 0.7 V read its periods at -2.7, -0.9 and +1.4 % of the old figure). Inside the
+new read windows no single period lies more than 1.2 % from the figure read (1.0 % at ff).
+
+Two figures moved by more than a tenth of their margin, and neither is a change of the
+circuit. The highest Vce comes from the same event in both decks, a phbuf front end 0.7 ns
+after the step from band 1 into band 2 at ff and 1.55 ns after the step from band 3 into band 4
+at ss, both at 0.7 V. Those steps switch b0 and b1 (and b2) apart, so the ring passes through a
+faster code for about a nanosecond, and the peak depends on where in its cycle the ring is at
+the step, which the shorter segments moved. The logic never makes such a step once a band
+change is make-before-break. The shortest pulse at ff (179.1 ps) lies at the first step of the
+walk, which now starts from band 0 at 1.7 V, where the table ends, and no longer from band 7 at
+0.7 V. Band 0 runs at 2.61 GHz there (192 ps half period). The walk's own shortest pulse, in
+the step from band 3 into band 0 at 1.2 V, reads 191.4 ps against 191.5 ps before.
+
+Walk that replays the band search
+---------------------------------
+
+The fixed walk visited codes that the logic never makes (3 to 0, 7 to 3, 0 to 4), and at ff
+and -40 C band 0 at vpark, whose half period is under 250 ps. The walk now replays the logic's
+own search at the corner of the run, from the lock band of each mode, with make-before-break
+band steps. It stays inside the table's run: the deck stops the transient at the end of the
+table, its control block builds the walk from what the table has just measured, changes the
+band and vctrl sources and resumes, so the run still has one start-up.
+
+The control block reads the sixteen band ends as the post script does (from 3 ns after each
+step, over at most the last four periods of the segment), reads vpark from the bias block, and
+takes each band's frequency at vpark by linear interpolation between its two ends. A band's
+count is 64 times that frequency over the target, rounded down, as a 64-cycle window counts
+clk_fb against the reference (1.25 GHz in mode 1, 1.0 GHz in mode 0). The search is the one in
+``rtl/pirlane_sequencer.sv``: band 4 first, then the kept code with bit 1 and with bit 0 set,
+where a trial is kept if it counts 64 or more, then the kept code, and last the nearer of the two
+bands that bracket the target. The lock voltage of a mode is where its band reaches the target
+between its two ends.
+
+The walk starts in mode 0, in its lock band at its lock voltage, and changes to mode 1 and back.
+At each mode change vctrl moves to vpark in 8 ns, as the pump is parked, and the search starts
+one reference cycle later. Every band change drives the OR of the old and new codes for 8 ns
+and then the new code, which is held for 2 ns before the next change. The logic settles each
+trial for 4 cycles and counts for 64, but a short pulse can only come within about a
+nanosecond of a step, while the band lines switch up to 1.25 ns apart, so the bench holds a
+trial no longer. At the end of a search vctrl moves to the new mode's lock voltage in 4 ns. The
+post script repeats the search from its own table and stops with an error unless the band lines
+drove exactly those codes in that order, and it reads min_pulse_ps from the first mode change
+on.
+
+Each search, with the codes that the band lines held in order (a code in parentheses is the OR
+of a step, where it differs from both codes). Runs with one thread, ``signoff sim`` of the ring
+bench at -40 C on the schematic, of the commit that made this change:
+
+=======  =======  ===================  ===================  ====================================
+Corner   vpark    Mode 0 lock          Mode 1 lock          Codes from mode 0 to 1, then back
+=======  =======  ===================  ===================  ====================================
+ff       1.200 V  band 7 at 1.128 V    band 5 at 1.219 V    4 6 (7) 5 4 5, then 4 6 7
+ss       1.203 V  band 3 at 1.175 V    band 1 at 1.051 V    (7) 4 (6) 2 (3) 1, then (5) 4 (6) 2 3
+tt       1.200 V  band 5 at 1.233 V    band 3 at 1.207 V    4 (6) 2 3 2 3, then (7) 4 6 (7) 5 4 5
+=======  =======  ===================  ===================  ====================================
+
+The fastest band that a walk visits is band 4 at vpark, about 1.38 GHz at ff and -40 C, against
+band 0 at vpark in the fixed walk. The walk's length follows the number of band changes, and
+at ff and -40 C, with eight, the run is 260 ns long against 218 ns. The figures of the same runs
+are given against commit 744990e (the fixed walk, section "Table within the budget"):
+
+=========================  ===========  ===========  ===========  ===========  ===========
+Figure                     ff, before   ff, after    ss, before   ss, after    tt, after
+=========================  ===========  ===========  ===========  ===========  ===========
+CPU (s)                    394          530          382          430          547
+fmin_ghz                   0.8197       0.8197       0.5258       0.5258       0.6523
+fmax_ghz                   2.6071       2.6071       1.7645       1.7645       2.1430
+overlap_pct                27.35        27.35        22.80        22.80        25.35
+min_pulse_ps               179.1        340.1        260.7        336.6        317.4
+vce_max_v                  1.5872       1.5872       1.6185       1.6185       1.5962
+lv_max_v                   1.5346       1.5342       1.4350       1.4350       1.4873
+=========================  ===========  ===========  ===========  ===========  ===========
+
+No tt run was made before this change. The clean-clone CI run of commit 4f7f5ac read 0.650 and
+2.156 GHz, 228.1 ps and 1.5861 V there. The tt run's highest Vce lies 1.2 ns after the table's
+step from band 3 into band 4 at 0.7 V, as at ss. The table is unchanged, so its band figures at
+ss and ff are equal to the last digit, and the highest Vce and lv voltage still come from its
+band steps. The shortest pulse at ff and -40 C is 340.1 ps at ph15, 1.45 ns after the step from band
+7 into band 4 at vpark, the first trial of the search. The after runs shared the machine with
+seven other ngspice runs (load average about 7). A second run of the same commit at ff and
+-40 C, with three to four beside it, took 554 s for the same figures. The bench is therefore
+over its 480 s budget at ff by about 50 to 75 s, and a walk whose every trial changes the band
+(ten changes, as at tt and -40 C) makes the run 280 ns long against 260 ns at ff.
