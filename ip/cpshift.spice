@@ -13,8 +13,8 @@ XMP7 ind inb vddl vddl sg13_lv_pmos w=12u l=0.2u as=4.08p ad=4.08p ps=24.68u pd=
 * ratioed level shift
 * No latch: na is pulled down by XMN1 against XMP3 for as long as the input is high, and
 * settles within the shortest detector pulse, so both edges of a pulse leave with delays that
-* do not depend on its width. XMP3 keeps about a third of its current while the input is high.
-XMN1 na ind vss vss sg13_hv_nmos w=32u l=0.45u as=12.8p ad=12.8p ps=64.8u pd=64.8u $ wins against XMP3 by about five
+* do not depend on its width. The two only draw current while the input is high.
+XMN1 na ind vss vss sg13_hv_nmos w=32u l=0.45u as=12.8p ad=12.8p ps=64.8u pd=64.8u $ five times XMP3, whose gate sees only vdda - vddl
 XMP3 na ind vdda vdda sg13_hv_pmos w=6u l=0.45u as=2.4p ad=2.4p ps=12.8u pd=12.8u $ full gate drive while the input is low
 XMN3 nai na vss vss sg13_hv_nmos w=3u l=0.45u as=1.2p ad=1.2p ps=6.8u pd=6.8u $ drives the outb nand only
 XMP5 nai na vdda vdda sg13_hv_pmos w=6u l=0.45u as=2.4p ad=2.4p ps=12.8u pd=12.8u $ twice the nmos

@@ -426,3 +426,223 @@ charge still rising at every step. The scatter fell at the same offsets at all
 three window points, so it came from the step lattice against the edges and
 not from the circuit, and the deck keeps the 10 ps cap. Over 5 ps steps, as
 in the pump bench's ``pump_gain_min_ua``, the same scatter is 5 to 10 %.
+
+Pump switch driver without a latch
+----------------------------------
+
+The gain above Icp (see "Pump gain above Icp near lock" above) came from the
+latch in ``lvlshift``, whose falling delay waited for ``nb`` to finish
+rising. The up and dn paths now use their own cell, ``ip/cpshift.spice``,
+and ``lvlshift`` keeps the band, park and fast controls.
+
+``cpshift`` has no latch. Its hv node ``na`` is pulled down by a 32 um NMOS
+against a 6 um PMOS, both gated by the buffered input, so ``na`` falls in one
+stage at the start of a pulse and rises with the PMOS at full gate drive at its
+end. Both edges start from the same settled state whatever the pulse width,
+as long as the pulse outlasts the chain's own settling. The NAND pair of
+``lvlshift`` follows, so ``out`` and ``outb`` are still never both low, and
+``nai`` is an inverter of 3/6 um in place of 1/2 um. The pull-up and the
+pull-down of ``na`` only fight while the input is high, which adds about
+0.2 mW to the path at the bench's 8 ns reference period (``path_power_mw`` in
+the table below).
+
+The lv input inverters are 0.2 um long, with 3/6 um and 6/12 um widths, about
+twice the gate area of the old 2/4 um and 4/8 um at 0.13 um. The first
+inverter is the only load that the detector flop drives, and
+``bench/detector.spice`` now carries that inverter as its load.
+
+A scratch deck drove two shifters from ``buf_1`` cells into the pump with
+vctrl held by a source, and varied the width of the lv pulse. At tt, with
+``lvlshift``, the delay from the falling input to the falling ``dn`` grew by
+120 ps from 400 to 900 ps of pulse, and to the rising ``gup`` by 121 ps from
+400 to 600 ps. With ``cpshift`` (its first lv inverter then at 4/8 um) the
+same delays grew by 10 ps and 15 ps from 400 to 700 ps.
+
+Up and dn paths
+---------------
+
+The up switches are PMOS and the dn switches NMOS, so at the start of a pulse
+the up gate must fall and the dn gate rise. From one polarity of detector
+output the two paths therefore cannot have the same number of inversions:
+every inverting stage flips the edge, so the counts differ by an odd number.
+Only a detector output of the other polarity could change that, and the
+detector's ports are fixed by ``ip/pll.spice``. Both paths now use the same
+cell with the same sizes, the dn pair is driven by the NAND pair directly,
+and the up pair through one inverter per gate in ``cp``, as before.
+
+That inverter sets the balance between the two paths, mostly through its
+PMOS, which ends the up pulse and turns the dump switch off. The table gives
+``static_pe_lo_ps`` at ss (the worst point) from scratch copies of the
+pump bench's deck, cut to the 0.7 V point, with the filter of commit 422c924
+and ``cpshift`` as committed. Each is one ngspice run on the schematic.
+
+=================  ===============  ================
+Up inverter (um)   static_pe_lo_ps  pump_gain_lo_ua
+=================  ===============  ================
+4/8                -30.8            98.8
+3/12               -29.0            100.2
+6/12               -24.8            102.1
+3/18               -21.3            104.9
+5/20               -12.2            109.3
+6/24               +6.4             119.2
+10/20              +8.2             126.4
+=================  ===============  ================
+
+A larger inverter loads ``up`` and ``upb`` more, and the NAND pair then settles
+later within the pulse, so the gain rises with it. ``ip/cp.spice`` uses
+5/24 um, which centres the error at tt, ss and ff within 17 ps with the new
+filter. Wire loads on the two pairs must still be matched in layout.
+
+Source-node steps (open)
+------------------------
+
+``xu`` and ``xd`` still move by 68 to 281 mV a cycle (``src_jump_mv``, the
+largest of ``up_source_step_*_mv`` and ``dn_source_step_*_mv``). The steps
+are not mainly injected charge. While the two gates of a pair cross, the pair
+conducts either more or less than one fully on switch, and the crossing
+point is fixed by the rail-to-rail gate swing while the switch threshold
+follows vctrl across 1 V of window. The PMOS pair overlaps too long and
+``xu`` falls by 70 to 115 mV; the NMOS pair crosses near 1.75 V, below what
+it needs with ``xd`` near 1.1 to 1.6 V, so ``xd`` falls by up to 280 mV at the
+top of the window. Dummies on the source side cancel gate charge only where
+the complementary edge arrives at the same moment, and neither the NAND pair
+nor the up inverters give that.
+
+A capacitor on each node pins it, but then the static error follows the
+window. In the scratch deck at tt with held vctrl and equal pulse widths,
+0.5 pF from ``xu`` to vdda and from ``xd`` to vss kept both nodes within 21 to
+47 mV, and the net charge at equal widths rose from 0.1 to 0.6 fC to 5.8 to
+10 fC (60 to 100 ps of static error). The charge between the two switches is
+then set by where each gate crosses its own threshold, which moves with
+vctrl. Meeting the 30 mV of the plan needs gate levels that follow the source
+nodes, for example a low-swing driver whose levels come from a replica of
+``xu`` and ``xd``.
+
+Loop filter for the new gain
+----------------------------
+
+The gain near lock fell from about 164 uA to about 105 uA at tt. R1 rises in
+proportion, from 4.3 to 6.7 kohm (rppd 1 x 26 um), so Icp*R1 and the unity
+gain stay where they were at tt. C1 falls from 37.8 to 24 pF (four 5.4 pF and
+one 2.4 pF cap_cmim), so the zero stays at 1.0 MHz, and C2 from 0.95 to 0.6 pF,
+so C1/C2 stays at 40. The gain no longer grows at ss as it did (about 210 uA
+before, 113 to 122 uA now), so the unity gain at ss falls by about a fifth
+against the old filter, and at ff (98 to 105 uA, 139 to 167 uA before) it
+rises by about a tenth. The model bench fits the new gains and filter.
+
+Pump bench with the new driver
+------------------------------
+
+The pump bench now also prints the gain against Icp and the largest
+source-node step. ``pump_icp_ua`` is the slope of the net charge from no
+offset to a 600 ps offset at the middle of the window, one extra run of three
+cycles at a 50 ps step cap, where both pulse edges reach the pump settled.
+``pump_gain_walk_ua`` is the mean slope of the 5 ps walk over -20 to +20 ps,
+and ``pump_gain_max_ua`` its largest step. Each of the three walk figures is
+also printed over ``pump_icp_ua``. The single 5 ps steps scatter by about 10 %
+at the 20 ps cap (see "Pump bench run time" above), so read the walk's mean.
+
+"Before" is commit 422c924: the tt run was made on branch ``pump3`` before any
+change, and the ss and ff columns are the runs of commit e9ee84b in "Pump bench
+run time" above, whose deck and cells are those of 422c924. "After" is commit
+e1c5bd1 on branch ``pump3``. Each column is one ``signoff sim
+signoff/pirlane.toml pump --corner CORNER --samples 0``, one ngspice thread, on
+the schematic. The CPU time is user plus system time of the whole command.
+
+==========================  =========  =========  =========  =========  =========  =========
+Figure                      tt before  tt after   ss before  ss after   ff before  ff after
+==========================  =========  =========  =========  =========  =========  =========
+CPU (s)                     102.8      112.1      89.2       94.3       127.4      119.6
+static_pe_ps                -3.85      -11.51     11.36      16.08      -4.28      -16.41
+static_pe_lo_ps             -3.85      -11.51     1.32       -8.47      -4.28      -16.41
+static_pe_mid_ps            -0.48      -1.55      9.89       14.74      -1.36      -5.69
+static_pe_hi_ps             2.02       3.42       11.36      16.08      0.39       -2.05
+pump_gain_lo_ua             151.7      103.1      206.2      113.6      151.9      98.2
+pump_gain_mid_ua            163.4      125.2      219.8      125.3      166.6      105.1
+pump_gain_hi_ua             168.7      98.8       210.8      116.7      180.5      104.3
+pump_gain_min_ua            163.6      100.3      210.7      112.8      139.0      97.5
+pump_gain_max_ua                       115.6                 128.7                 113.5
+pump_gain_walk_ua                      110.4                 121.8                 105.2
+pump_icp_ua                            88.7                  94.9                  85.7
+pump_gain_walk_over_icp                1.24                  1.28                  1.23
+switch_overlap_lo_ps        663.3      553.3      868.6      760.4      509.5      415.8
+switch_overlap_mid_ps       650.6      547.8      852.1      758.1      499.3      411.5
+switch_overlap_hi_ps        644.1      545.0      846.8      753.2      492.5      407.6
+up_source_step_lo_mv        125.5      73.3       136.0      68.2       124.4      73.7
+up_source_step_mid_mv       128.6      74.4       137.9      74.1       127.5      76.8
+up_source_step_hi_mv        183.6      112.4      155.6      97.0       198.8      113.8
+dn_source_step_lo_mv        88.2       99.6       82.5       94.2       83.1       96.7
+dn_source_step_mid_mv       219.5      224.7      238.5      237.9      189.4      197.6
+dn_source_step_hi_mv        287.2      280.6      281.8      271.8      278.8      276.0
+src_jump_mv                            280.6                 271.8                 276.0
+late_in_lock (lo, mid, hi)  0, 0, 0    0, 0, 0    0, 0, 0    0, 0, 0    0, 0, 0    0, 0, 0
+cp_power_mw                 0.754      0.772      0.712      0.727      0.804      0.827
+path_power_mw               1.255      1.447      1.148      1.321      1.382      1.605
+==========================  =========  =========  =========  =========  =========  =========
+
+The DC currents of ``bench/cpdev.spice`` (its operating point and sweeps
+alone, with the committed cells) are 92.8 uA at tt, 94.4 uA at ss and 91.7 uA
+at ff at 1.2 V, with 0.3 to 0.4 % of up/dn mismatch over the window. The
+walk's mean is then 1.19 (tt), 1.29 (ss) and 1.15 (ff) times the DC Icp. The
+gain near lock fell from 1.6 to 2.2 times Icp to 1.15 to 1.29 times, but at ss
+it is still above the 20 % that the plan asks for. What is left comes from the
+chain's settling within the pulse. In the scratch deck at ss and 125 C,
+with the up inverters still at 4/8 um, a pass from the lv input through
+``cpshift`` and the up inverter took about 0.8 ns for the leading edge and
+1.1 ns for the trailing one, against pulses of 0.6 to 0.7 ns in lock.
+
+The bench at ff, its slowest corner, takes 119.6 s of CPU, within its 2
+minutes, with the extra run included. No window was shortened.
+
+Static error with mismatch at the new gain
+------------------------------------------
+
+Ten draws at tt and 27 C (``signoff sim signoff/pirlane.toml pump --corner
+tt --samples 10 -j 1`` on commit e1c5bd1, schematic) give for
+``static_pe_mismatch`` a mean of -0.3 ps and a sigma of 18.2 ps, so mean -+ 3
+sigma spans -54.9 to +54.3 ps against +-60 ps. The row holds, with 5.1 ps of
+margin where the last clean-clone run of 422c924 left 8.5 ps.
+
+=========  ===========  ==============
+Point      Mean         Sigma
+=========  ===========  ==============
+0.7 V      -8.6 ps      11.3 ps
+1.2 V      +1.0 ps      11.1 ps
+1.7 V      +6.9 ps      11.6 ps
+=========  ===========  ==============
+
+Before, the worst point was nearly always 0.7 V and its sigma was 14 to
+15 ps. Now each point has a sigma of about 11 ps, though the gain that
+divides the charge error fell by a third, so in charge the spread is about
+half of what it was. The row's figure is the worst of the
+three points with its sign, and the points now lie on both sides of zero
+(-8.6 ps at 0.7 V, +6.9 ps at 1.7 V), so a draw picks either end and the
+sigma of the worst is 18 ps. The slope over the window is not the DC current
+match (0.3 %), which gives under 2 ps over a 550 ps overlap. It comes from the
+source-node steps, whose charge returns through one switch or the other
+depending on where the gates cross their threshold, so the open item above
+also sets the margin of this row.
+
+The planted fault ``tests/faults/cp_dn_half.patch`` is still caught. On a
+patched copy of commit e1c5bd1 the bench at tt reads 3547 ps, 4224 ps and
+4998 ps at the three window points (``static_pe_ps`` = 4997.9 ps against
++-60 ps) and takes 134.7 s of CPU, over the 2 minutes of a run, as the search
+walks far off.
+
+Closed loop at tt
+-----------------
+
+One run of ``signoff sim signoff/pirlane.toml loop --corner tt --samples 0``
+on commit e1c5bd1 (schematic, 794 s of CPU) locks with ``lock_err_ps`` =
+19.4 ps, ``spur_dbc`` = -46.6 dBc, ``pj_pp_ps`` = 2.6 ps, ``power_mw`` =
+53.9 mW and no late cycle. Its filter reads 6.75 kohm, 24.05 pF and 0.605 pF,
+and its DC pump currents 92.9 uA up and 92.8 uA dn.
+
+The same run misses ``model_agreement`` (42.7 % against 20 %). The pump gain
+that the loop bench prints and hands to the model (``pump_gain_ua`` = 435 uA,
+so ``ugb_mhz`` = 18.4 and ``pm_deg`` = 28.6) comes from the model's own
+pump-charge deck, which still drives the pump through ``lvlshift``, now into
+the larger up inverters. The closed loop itself runs ``ip/pll.spice`` with
+``cpshift``. That deck must use ``cpshift`` on the up and dn paths, as
+``ip/pll.spice`` does, before the model's figures and the agreement mean
+anything for this pump.
