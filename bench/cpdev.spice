@@ -23,8 +23,8 @@ Xbdn dn_lv dn_src vddl 0 sg13g2_buf_1
 Xbpk park_lv park_src vddl 0 sg13g2_buf_1
 
 * drivers and pump
-Xlsu up_lv up upb vdda vddl 0 cpshift
-Xlsd dn_lv dn dnb vdda vddl 0 cpshift
+Xlsu up_lv up upb vdda vddl 0 lvlshift
+Xlsd dn_lv dn dnb vdda vddl 0 lvlshift
 Xlsp park_lv park parkb vdda vddl 0 lvlshift
 Xcp up upb dn dnb park ib vpark pump_out vdda_cp 0 cp
 

@@ -8,7 +8,7 @@
 .include ../ip/refbuf.spice
 .include ../ip/pfd.spice
 .include ../ip/lockchk.spice
-.include ../ip/cpshift.spice
+.include ../ip/lvlshift.spice
 .include ../ip/cp.spice
 .include ../ip/lpf.spice
 .param window=1.2
@@ -34,8 +34,8 @@ Xfbbuf fb_pad fbclk vddl 0 refbuf
 Xpfd refclk fbclk up_lv dn_lv vddl 0 pfd
 Xlockchk refclk fbclk up_lv dn_lv late vddl 0 lockchk
 Xlogic late_b late vddl 0 sg13g2_inv_1
-Xlsup up_lv up upb vdda vddl 0 cpshift
-Xlsdn dn_lv dn dnb vdda vddl 0 cpshift
+Xlsup up_lv up upb vdda vddl 0 lvlshift
+Xlsdn dn_lv dn dnb vdda vddl 0 lvlshift
 Xcp up upb dn dnb 0 ib vpark pump_out vdda 0 cp
 Vq pump_out vctrl 0
 Xlpf vctrl 0 lpf

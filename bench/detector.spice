@@ -34,11 +34,9 @@ Cfbwire fbclk 0 10f
 Xpfd refclk fbclk up dn vddl 0 pfd
 Xlockchk refclk fbclk up dn late vddl 0 lockchk
 
-* cpshift input inverters and logic input
-XMshiftupn up_b up 0 0 sg13_lv_nmos w=3u l=0.2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMshiftupp up_b up vload vload sg13_lv_pmos w=6u l=0.2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMshiftdnn dn_b dn 0 0 sg13_lv_nmos w=3u l=0.2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMshiftdnp dn_b dn vload vload sg13_lv_pmos w=6u l=0.2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* lvlshift inputs and logic input
+Xshiftup up_b up vload 0 sg13g2_inv_2
+Xshiftdn dn_b dn vload 0 sg13g2_inv_2
 Cshiftup up 0 5f
 Cshiftdn dn 0 5f
 Xlogic late_b late vload 0 sg13g2_inv_1

@@ -30,8 +30,8 @@ Xfbbuf fb_pad fbclk vddl 0 refbuf
 Xpfd refclk fbclk up_lv dn_lv vddl 0 pfd
 Xlockchk refclk fbclk up_lv dn_lv late vddl 0 lockchk
 Xlogic late_b late vddl 0 sg13g2_inv_1
-Xlsup up_lv up upb vdda vddl 0 cpshift
-Xlsdn dn_lv dn dnb vdda vddl 0 cpshift
+Xlsup up_lv up upb vdda vddl 0 lvlshift
+Xlsdn dn_lv dn dnb vdda vddl 0 lvlshift
 Xcp up upb dn dnb 0 ib vpark pump_out vdda_cp 0 cp
 Vq pump_out vctrl 0
 Xlpf vctrl 0 lpf
@@ -54,7 +54,6 @@ save qsum refclk fbclk vddl vdda dn late xcp.gup xcp.xu xcp.xd vmeter#branch vdd
 * the 10 ps cap. A 50 ps cap moved the gain by 21 %.
 set names = ( lo mid hi )
 set index = 1
-set src_jump = 0
 foreach point 0.7 1.2 1.7
   alterparam window = $point
   set xa = 0
@@ -83,10 +82,6 @@ foreach point 0.7 1.2 1.7
   meas tran fb_edge when v(fbclk)=$&hl rise=1 td=25n
   let pe = (fb_edge - ref_edge + x - $xa) * 1e12
   set pe_$names[$index] = "$&pe"
-  set gain_$names[$index] = "$&gain"
-  if $index eq 2
-    set q0_mid = "$q0"
-  end
   echo static_pe_$names[$index]_ps = $&pe
   echo pump_gain_$names[$index]_ua = $&gain
 
@@ -106,13 +101,6 @@ foreach point 0.7 1.2 1.7
   echo up_source_step_$names[$index]_mv = $&step
   let step = (xd_hi - xd_lo) * 1e3
   echo dn_source_step_$names[$index]_mv = $&step
-  let jump = (xu_hi - xu_lo) * 1e3
-  if step gt jump
-    let jump = step
-  end
-  if jump gt $src_jump
-    set src_jump = "$&jump"
-  end
   meas tran late_max max v(late) from=22n to=38n
   let late_cycles = late_max gt v(vddl)[0] / 2
   echo late_in_lock_$names[$index] = $&late_cycles
@@ -150,9 +138,7 @@ tran 20p 94.1n
 meas tran qa find v(qsum) at=22n
 meas tran qb find v(qsum) at=30n
 let charge = qb - qa
-let charge_first = charge
 let gain_min = 1e9
-let gain_max = -1e9
 let k = 2
 while k lt 10
   let t = 22n + k * 8n
@@ -164,38 +150,8 @@ while k lt 10
   if slope lt gain_min
     let gain_min = slope
   end
-  if slope gt gain_max
-    let gain_max = slope
-  end
   let k = k + 1
 end
-let gain_walk = (charge - charge_first) * 1e-12 / 40e-12 * 1e6
 echo pump_gain_min_ua = $&gain_min
-echo pump_gain_max_ua = $&gain_max
-echo pump_gain_walk_ua = $&gain_walk
-set gain_least = "$&gain_min"
-set gain_most = "$&gain_max"
-set gain_mean = "$&gain_walk"
-
-* Icp, from the charge of cycle 3 at a 600 ps offset against no offset, mid window
-* Each edge then reaches the pump well settled, so the slope is the pump current alone. The
-* 50 ps cap reads 54 fC here, where its error of about 0.2 fC does not count.
-alterparam offset = 600e-12
-alterparam walk = 0
-reset
-tran 50p 30.1n
-meas tran q1 find v(qsum) at=22n
-meas tran q2 find v(qsum) at=30n
-let icp = ((q2 - q1) * 1e-12 - $q0_mid) / 600e-12 * 1e6
-echo pump_icp_ua = $&icp
-let ratio = $gain_least / icp
-echo pump_gain_min_over_icp = $&ratio
-let ratio = $gain_most / icp
-echo pump_gain_max_over_icp = $&ratio
-let ratio = $gain_mean / icp
-echo pump_gain_walk_over_icp = $&ratio
-
-* largest step of xu or xd over the three window points
-echo src_jump_mv = $src_jump
 .endc
 .end

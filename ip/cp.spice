@@ -45,13 +45,12 @@ XML1 parkb park vss vss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8
 XML2 parkb park vdda vdda sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u $ static
 
 * up gates
-* The up switches are pmos, so their gates need one inversion more than the dn gates. The
-* strong pull-up turns the vctrl switch off and the dump switch off early, which shortens the
-* pmos overlap and centres the static error over the window at ss.
-XMJ1 gup up vss vss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=10.8u pd=10.8u $ 35 fF of switch and dummy
-XMJ2 gup up vdda vdda sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=48.8u pd=48.8u $ about five times the nmos, see above
-XMJ3 gupd upb vss vss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=10.8u pd=10.8u $ as XMJ1
-XMJ4 gupd upb vdda vdda sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=48.8u pd=48.8u $ as XMJ2
+* The up pair needs one inversion more than the dn pair. These inverters load up and upb as the
+* dn switches load dn and dnb. At 6u/12u the static phase error stays within 10 ps at tt, ss and ff.
+XMJ1 gup up vss vss sg13_hv_nmos w=6u l=0.45u as=2.4p ad=2.4p ps=12.8u pd=12.8u $ 35 fF of switch and dummy; sets the balance, see above
+XMJ2 gup up vdda vdda sg13_hv_pmos w=12u l=0.45u as=4.8p ad=4.8p ps=24.8u pd=24.8u $ twice the nmos for equal edges
+XMJ3 gupd upb vss vss sg13_hv_nmos w=6u l=0.45u as=2.4p ad=2.4p ps=12.8u pd=12.8u $ as XMJ1
+XMJ4 gupd upb vdda vdda sg13_hv_pmos w=12u l=0.45u as=4.8p ad=4.8p ps=24.8u pd=24.8u $ as XMJ2
 
 * park switch
 XMP1 vctrl park vpark vss sg13_hv_nmos w=16u l=0.45u as=6.4p ad=6.4p ps=32.8u pd=32.8u $ with XMP2 well under the 1 kohm of vpark

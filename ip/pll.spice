@@ -12,8 +12,8 @@ XPD refc fb up dn vddl vss pfd
 XLC refc fb up dn late vddl vss lockchk
 
 * level shifters, make-before-break for each steering pair
-XLU up upo upob vdda vddl vss cpshift
-XLD dn dno dnob vdda vddl vss cpshift
+XLU up upo upob vdda vddl vss lvlshift
+XLD dn dno dnob vdda vddl vss lvlshift
 XLP park pk pkb vdda vddl vss lvlshift
 XLB0 band0 b0 b0b vdda vddl vss lvlshift
 XLB1 band1 b1 b1b vdda vddl vss lvlshift

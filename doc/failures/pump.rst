@@ -430,6 +430,16 @@ in the pump bench's ``pump_gain_min_ua``, the same scatter is 5 to 10 %.
 Pump switch driver without a latch
 ----------------------------------
 
+This section and the ones that follow record one attempt on repairs C9 and
+C10 of the design review ("Review of the closed loop"). It is kept in commit
+6ea43f4 of main's history and is not in the product: the pump gain came to
+1.15 to 1.29 times Icp, still over the 20 % asked for at ss, the source nodes
+still step by 68 to 281 mV, and the static error with mismatch lost margin
+(-54.9 to +54.3 ps against -51.5 to +37.3 ps), while the model's pump-charge
+deck and every model and loop row would have needed a refit at three corners.
+``ip/cp.spice``, ``ip/lvlshift.spice`` and ``ip/lpf.spice`` stay as the
+earlier sections describe them.
+
 The gain above Icp (see "Pump gain above Icp near lock" above) came from the
 latch in ``lvlshift``, whose falling delay waited for ``nb`` to finish
 rising. The up and dn paths now use their own cell, ``ip/cpshift.spice``,
