@@ -19,7 +19,9 @@ Vn sn 0 pulse({vdd-0.3} {vdd} 0.4n 60p 60p 0.34n 0.8n) ac 1 180
 Vos sp sp1 dc 0
 Rp sp1 inp 300
 Rn sn inn 300
-Xbuf inp inn out ibp pa pl 0 phbuf
+* The averaging links are left open. In the clock the two neighbours sit 1/16 of a period either
+* side, so the links carry little current at the edge (16 uW a link at tt).
+Xbuf inp inn out ibp avl avr pa pl 0 phbuf
 * lane sampler and its wire
 Cload out 0 50f
 
@@ -193,23 +195,23 @@ foreach tag 1250 600 1750 2200 1251
 
   * largest collector-emitter voltage of any npn, and the range of every lv node
   let vce = vector(4)
-  let vce[0] = vecmax(v(xbuf.c1p) - v(xbuf.t1))
-  let vce[1] = vecmax(v(xbuf.c2p) - v(xbuf.t2))
+  let vce[0] = vecmax(v(xbuf.xf.c1p) - v(xbuf.xf.t1))
+  let vce[1] = vecmax(v(xbuf.xf.c2p) - v(xbuf.xf.t2))
   let vce[2] = vecmax(v(xc2c.cp) - v(xc2c.tail))
   let vce[3] = vecmax(v(xc2c.cn) - v(xc2c.tail))
   let lvh = vector(8)
-  let lvh[0] = vecmax(v(xbuf.xa))
-  let lvh[1] = vecmax(v(xbuf.x1))
-  let lvh[2] = vecmax(v(xbuf.x2))
+  let lvh[0] = vecmax(v(xbuf.xo.xa))
+  let lvh[1] = vecmax(v(xbuf.xo.x1))
+  let lvh[2] = vecmax(v(xbuf.xo.x2))
   let lvh[3] = vecmax(v(out))
   let lvh[4] = vecmax(v(xc2c.xa))
   let lvh[5] = vecmax(v(xc2c.x1))
   let lvh[6] = vecmax(v(xc2c.x2))
   let lvh[7] = vecmax(v(cout))
   let lvl = vector(8)
-  let lvl[0] = vecmin(v(xbuf.xa))
-  let lvl[1] = vecmin(v(xbuf.x1))
-  let lvl[2] = vecmin(v(xbuf.x2))
+  let lvl[0] = vecmin(v(xbuf.xo.xa))
+  let lvl[1] = vecmin(v(xbuf.xo.x1))
+  let lvl[2] = vecmin(v(xbuf.xo.x2))
   let lvl[3] = vecmin(v(out))
   let lvl[4] = vecmin(v(xc2c.xa))
   let lvl[5] = vecmin(v(xc2c.x1))
@@ -238,8 +240,8 @@ alter @ibp[dc] = 0
 alter @ibc[dc] = 0
 op
 let vces = vector(4)
-let vces[0] = v(xbuf.c1p) - v(xbuf.t1)
-let vces[1] = v(xbuf.c2p) - v(xbuf.t2)
+let vces[0] = v(xbuf.xf.c1p) - v(xbuf.xf.t1)
+let vces[1] = v(xbuf.xf.c2p) - v(xbuf.xf.t2)
 let vces[2] = v(xc2c.cp) - v(xc2c.tail)
 let vces[3] = v(xc2c.cn) - v(xc2c.tail)
 let vce_startup_v = vecmax(vces)

@@ -1,5 +1,5 @@
 * phase buffer
-.subckt phbuf inp inn out ib vdda vddl vss
+.subckt phbuf inp inn out ib avl avr vdda vddl vss
 XF inp inn c2n ib vdda vss phcml
-XO c2n out vddl vss phcmos
+XO c2n out avl avr vddl vss phcmos
 .ends phbuf

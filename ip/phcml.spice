@@ -19,7 +19,7 @@ XMb eb ib vss vss sg13_hv_nmos w=2u l=1u m=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u $ o
 XQ1 c1n bp t1 vss npn13G2 Nx=1 $ 75 uA, fT about 80 GHz (npn_ft.csv)
 XQ2 c1p bn t1 vss npn13G2 Nx=1 $ matches XQ1
 XMt1 t1 ib vss vss sg13_hv_nmos w=2u l=1u m=15 as=0.8p ad=0.8p ps=4.8u pd=4.8u $ 150 uA
-XRcm vdda top vss rppd w=1u l=7.6u $ 2 k, drops stage 2's bases 0.3 V, so stage 1 stays under 1.6 V
+XRcm vdda top vss rppd w=1u l=9.5u $ 2.5 k, drops stage 2's bases 0.38 V, so stage 1 stays under 1.6 V through a ring common-mode dip
 XR1p top c1p vss rppd w=1u l=3.8u $ 1 k, 0.15 V swing switches stage 2 fully
 XR1n top c1n vss rppd w=1u l=3.8u $ matches XR1p
 * wire loads, estimated for a compact cell

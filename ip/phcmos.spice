@@ -1,5 +1,5 @@
 * phase buffer output stage
-.subckt phcmos in out vddl vss
+.subckt phcmos in out avl avr vddl vss
 
 * output coupling
 XCc in xa cap_cmim w=8u l=8u $ 97 fF against about 30 fF at xa
@@ -20,7 +20,18 @@ XMi2n1 x2 x1 vss vss sg13_lv_nmos w=1.2u l=0.26u as=0.408p ad=0.408p ps=3.08u pd
 XMi2p0 x2 x1 vddl vddl sg13_lv_pmos w=2.8u l=0.26u as=0.952p ad=0.952p ps=6.28u pd=6.28u $ as the first stage
 XMi2p1 x2 x1 vddl vddl sg13_lv_pmos w=2.8u l=0.26u as=0.952p ad=0.952p ps=6.28u pd=6.28u
 Cwire_x2 x2 vss 3f
-XMi3n0 out x2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the 50 fF lane sampler and its wire; its fast input edge makes its length term small
+
+* phase averaging
+* The links join the second inverters' outputs, where the front end's and the first two
+* inverters' random delays have all arrived. At the first inverter's input they tie the
+* self-biased inputs together at dc, which spreads each inverter's trip-point offset into its
+* delay (2.5 ps against 2.4 ps without links). Half of each link sits in either buffer.
+XRal x2 avl vss rppd w=2u l=1.9u $ 250 ohm, half of a 500 ohm link against the second inverter's few kohm
+XRar x2 avr vss rppd w=2u l=1.9u $ matches XRal
+
+* output driver
+* Its spread is left unaveraged and is most of what the links leave (about 1 ps at tt).
+XMi3n0 out x2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the 50 fF lane sampler and its wire
 XMi3n1 out x2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMi3p0 out x2 vddl vddl sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the NMOS
 XMi3p1 out x2 vddl vddl sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
