@@ -55,8 +55,9 @@ set wr_vecnames
 option method=trap
 
 * keep the middle buffer's inputs and output from 24 ns, once the self-bias has settled
-* The delay over 24 to 32.4 ns is within 0.001 ps of any later window at tt, ss and ff. A 5 ps
-* step reads each sample 0.01 to 0.05 ps later than a 2 ps step, so the sigma moves by 0.006 ps.
+* The delay over 24 to 32.4 ns reads 0.05, 0.05 and 0.03 ps short of the 49.2 to 57.6 ns window
+* at tt, ss and ff (nominal runs). A 5 ps step reads each sample of a single buffer 0.01 to
+* 0.05 ps later than a 2 ps step, so the sigma moves by 0.006 ps.
 save inp inn out
 tran 5p 32.4n 24n 5p
 wrdata bufdelay.txt v(inp) v(inn) v(out)

@@ -293,3 +293,134 @@ The lv inverters set the spread in both cells, and their part did not fall
 with the split, as two instances at twice the minimum length match eight at
 the minimum on every mismatch term. Phase averaging between neighbouring
 buffers is the repair that the row waits for.
+
+Phase averaging between neighbouring buffers (not met)
+------------------------------------------------------
+
+Each ``phbuf`` has two averaging ports, ``avl`` and ``avr``, and holds half
+of the rppd link to either neighbour. In ``ip/clock.spice`` link k joins the
+buffers of phases k and k + 1, and link 15 closes the ring of sixteen, so every
+buffer sees its two neighbours 1/16 of a period either side. The clock still
+holds 192 lv instances, because the links are rppd.
+
+The buffer delay bench now holds five buffers, each fed by antiphase CML at
+1.25 GHz through 300 ohm and loaded by 50 fF, 1/16 of a period apart. The
+middle buffer is read, and the links past the outer two are left open. Its
+sigma is that of a buffer between averaging neighbours, and a seed draws other
+values than in the single-buffer bench of the section above. A run takes
+about 14 s of CPU alone at tt.
+
+The sigma and delay columns below come from ``signoff sim
+signoff/pirlane.toml bufdelay --corner tt --samples 10`` on branch phbuf3,
+seeds 1 to 10, tt and 27 C, on the schematic with estimated wire loads. The
+variants hold the same instances, so the draws are paired. The delay column
+gives the range over the ten seeds. Power is one fifth of both supplies in a
+nominal run of the same five-buffer deck (the outer buffers' missing links
+make it slightly low).
+
+=======================================================  =========  ===============  =========
+Attempt                                                  Sigma, ps  Delay, ps        Power, mW
+=======================================================  =========  ===============  =========
+Links open (no averaging)                                2.36       314.0 to 321.0   1.451
+2 kohm links at the first inverter's input (``xa``)      2.50       317.5 to 326.6
+2 kohm links at the second inverter's output (``x2``)    1.57       312.1 to 317.0
+1 kohm links at ``x2``                                   1.39       312.0 to 316.7   1.458
+1 kohm links, output inverter drawn without mismatch     0.88       313.4 to 316.0
+1 kohm links, output inverter at 0.26 um and twice W     1.05       382.1 to 385.2
+500 ohm links at ``x2`` (kept)                           1.27       313.7 to 318.1   1.463
+500 ohm links, second inverter 1.5 times wider           1.63       331.6 to 336.6   1.494
+=======================================================  =========  ===============  =========
+
+Links at the first inverter's input made the spread worse. Each first
+inverter is held at its own trip point by the 50 kohm self-bias from its
+output. A link of a few kohm ties these inputs together at dc, so each
+inverter's trip-point offset turns into delay on an input edge of only
+3.1 mV/ps (nominal run, tt). The links were therefore moved to the second
+inverter's output, where the random delays of the front end and of the first
+two inverters have all arrived.
+
+At ``x2`` the links take the spread from 2.36 to 1.27 ps. With the output
+inverter's mismatch switched off (``mm_ok=0`` on its four instances) 0.88 ps
+is left, so the unaveraged output inverter is now the larger part, about
+1 ps. Its input edge is slow because the links join edges 50 ps apart. In the
+nominal runs ``x2`` crosses at 12.1 mV/ps without links, 8.3 mV/ps with
+1 kohm and 7.8 mV/ps with 500 ohm, and the output at 17.1, 14.4 and
+14.6 mV/ps. An output inverter at twice the minimum length and twice the
+width reached 1.05 ps, but it added 70 ps of delay and drew 1.572 mW at
+1.25 GHz in the buffer bench (tt, 27 C), over the 1.5 mW budget. A wider
+second inverter slowed the first inverter's edge (3.3 mV/ps at ``x1``) and
+widened the spread. Neither was kept.
+
+The 500 ohm links cost 16 uW a link at tt. In the buffer bench (one buffer,
+links open, tt, 27 C) the rise delay went from 314.8 to 318.3 ps and the power
+at 1.25 GHz from 1.452 to 1.451 mW against the cell before the links.
+
+The row still misses by 0.27 ps. What remains is the output inverter's
+threshold and length terms on its slowed input edge, and the part of the
+first stages that the links leave. A faster edge into the output inverter, or
+a lower-mismatch output inverter paid for by power saved elsewhere in the
+buffer, is the next step.
+
+The spacing bench at tt (``signoff sim signoff/pirlane.toml spacing --corner
+tt --samples 0``, branch phbuf3) reads err_ps = 0.019 ps with the links in
+place (band 2, vctrl 1.0556 V, 1.2491 GHz), so the closed ring of links adds
+no systematic spacing error.
+
+Because the links tie neighbouring phases together, the spacing between them
+spreads less than the buffer's own delay. The spacing mismatch case
+(``signoff sim signoff/pirlane.toml spacing --corner tt --samples 10 -j 1``,
+branch phbuf3, schematic with estimated wire loads) read err_ps of 2.40 to
+4.74 ps in the 8 samples that ran, a mean of 3.65 ps and 6.37 ps at mean + 3
+sigma against 7 ps. The clean-clone CI run of commit 4f7f5ac read 3.81 to
+7.12 ps and about 9.3 ps there. Samples 2 and 8 lost the operating point of
+the whole deck (timestep too small in the transient operating point), so the
+row is still unread.
+
+============  =========
+Sample        err_ps
+============  =========
+1             4.346 ps
+3             4.736 ps
+4             4.498 ps
+5             3.246 ps
+6             3.240 ps
+7             4.177 ps
+9             2.397 ps
+10            2.568 ps
+============  =========
+
+The delay bench reads its 11 cycles from 24 to 32.4 ns. With five buffers
+that window reads 0.05, 0.05 and 0.03 ps short of the 49.2 to 57.6 ns window
+at tt, ss and ff (nominal runs to 64 ns of the same deck), against 0.001 ps
+for one buffer.
+
+Larger common load for the input pair
+-------------------------------------
+
+``XRcm``, the rppd from vdda to the first stage's load node ``top``, went from
+2 to 2.5 kohm. With the 150 uA tail it drops ``top`` by 0.38 V in place of
+0.3 V, so the collector of the cut-off input npn13G2 sits 75 mV lower at the
+same base bias. The base bias keeps its 90 kohm, which leaves the operating
+point of the spacing bench as it was. The common-mode dip of the ring now
+lifts ``top`` by 100 mV in place of 80 mV, which gives back 20 mV. The second
+stage's bases sit 75 mV lower as well, which widens its base-collector margin.
+
+Every figure in this table is from the schematic with estimated wire loads.
+The 2 kohm column is from the clean-clone CI run of commit 4f7f5ac, the
+2.5 kohm column from ``signoff sim signoff/pirlane.toml ring --corner CORNER
+--at temp=-40 --samples 0`` on branch phbuf3 with the averaging links in
+place.
+
+=====================================  ===========  ===========
+Figure, ring bench                     2 kohm       2.5 kohm
+=====================================  ===========  ===========
+vce_max_v, ss, -40 C                   1.6056 V     1.5459 V
+vce_max_v, tt, -40 C                   1.5861 V     1.5216 V
+min_pulse_ps, tt, -40 C                228.1 ps     226.6 ps
+=====================================  ===========  ===========
+
+The worst device is still ``xck.xp7.xf.xq1``. A run at ss and -40 C before
+the links were added read 1.5455 V, so the links do not bear on it. The buffer
+bench at tt and 27 C reads vce_max_v = 1.326 V in place of 1.381 V. The ring
+frequencies at ss and -40 C moved by 0.0001 GHz at most, and min_pulse_ps by
+0.3 ps, when the links were added.
