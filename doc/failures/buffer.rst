@@ -329,6 +329,7 @@ Links open (no averaging)                                2.36       314.0 to 321
 1 kohm links, output inverter at 0.26 um and twice W     1.05       382.1 to 385.2
 500 ohm links at ``x2`` (kept)                           1.27       313.7 to 318.1   1.463
 500 ohm links, second inverter 1.5 times wider           1.63       331.6 to 336.6   1.494
+500 ohm links, first inverter 2/3 wide, output at 0.26   1.29       395.5 to 398.8   1.512
 =======================================================  =========  ===============  =========
 
 Links at the first inverter's input made the spread worse. Each first
@@ -349,11 +350,13 @@ nominal runs ``x2`` crosses at 12.1 mV/ps without links, 8.3 mV/ps with
 width reached 1.05 ps, but it added 70 ps of delay and drew 1.572 mW at
 1.25 GHz in the buffer bench (tt, 27 C), over the 1.5 mW budget. A wider
 second inverter slowed the first inverter's edge (3.3 mV/ps at ``x1``) and
-widened the spread. Neither was kept.
+widened the spread. A first inverter two thirds as wide, to pay for an output
+inverter at 0.26 um and 1.5 times the width, left the spread at 1.29 ps with
+80 ps more delay and 1.512 mW. None of these was kept.
 
 The 500 ohm links cost 16 uW a link at tt. In the buffer bench (one buffer,
 links open, tt, 27 C) the rise delay went from 314.8 to 318.3 ps and the power
-at 1.25 GHz from 1.452 to 1.451 mW against the cell before the links.
+at 1.25 GHz from 1.452 to 1.451 mW against the cells of commit 422c924.
 
 The row still misses by 0.27 ps. What remains is the output inverter's
 threshold and length terms on its slowed input edge, and the part of the
