@@ -419,7 +419,9 @@ Figure, ring bench                     2 kohm       2.5 kohm
 =====================================  ===========  ===========
 vce_max_v, ss, -40 C                   1.6056 V     1.5459 V
 vce_max_v, tt, -40 C                   1.5861 V     1.5216 V
+vce_max_v, ff, -40 C                   1.5734 V     1.5065 V
 min_pulse_ps, tt, -40 C                228.1 ps     226.6 ps
+min_pulse_ps, ff, -40 C                191.5 ps     189.9 ps
 =====================================  ===========  ===========
 
 The worst device is still ``xck.xp7.xf.xq1``. A run at ss and -40 C before
