@@ -51,10 +51,12 @@ MIN_STEPS = 50
 
 # reading length
 # Each reading holds four periods of the slowest frequency that its band can reach at its
-# control point at any corner. The floor is band 7 at 0.7 V at ss and 125 C (0.475 GHz), taken
-# down to 0.45 GHz. The ratios of the other bands and control points to it come from the tt
-# table, each 10% low.
+# control point at the corner. The floor is band 7 at 0.7 V, about 10% below the band tables
+# of the clean-clone CI run (ss and 125 C 0.468 GHz, tt and 27 C 0.625 GHz, ff and -40 C
+# 0.817 GHz). Any other temperature reads against the ss floor. The ratios of the other bands
+# and control points to it come from the tt table, each 10% low.
 FLOOR_HZ = 0.45e9
+CORNER_FLOORS_HZ = {("ss", 125.0): 0.45e9, ("tt", 27.0): 0.56e9, ("ff", -40.0): 0.73e9}
 BAND_RATIOS = (2.04, 1.78, 1.56, 1.37, 1.22, 1.09, 1.0, 1.0)
 CONTROL_RATIOS = (1.0, 1.1, 1.33)
 READ_PERIODS = 4
@@ -355,13 +357,18 @@ def start_wait(temp):
     return (COLD_RAMP_S, COLD_WAIT_S) if temp < 0 else (WARM_RAMP_S, 0.0)
 
 
-def reading_length(band, index):
+def reading_floor(corner, temp):
+    """Slowest frequency of band 7 at 0.7 V that the readings allow for at a corner."""
+    return CORNER_FLOORS_HZ.get((corner, float(temp)), FLOOR_HZ)
+
+
+def reading_length(band, index, floor=FLOOR_HZ):
     """Reading length of one band at the control point of that index."""
-    floor = FLOOR_HZ * BAND_RATIOS[band] * CONTROL_RATIOS[index]
-    return max(MEASURE_MIN_S, READ_PERIODS / floor)
+    slowest = floor * BAND_RATIOS[band] * CONTROL_RATIOS[index]
+    return max(MEASURE_MIN_S, READ_PERIODS / slowest)
 
 
-def table_schedule(temp):
+def table_schedule(temp, floor=FLOOR_HZ):
     """Segments (band, vctrl, control start, measure start, end) of the band table run."""
     segments, t = [], START_S + start_wait(temp)[1]
     for band in range(BANDS):
@@ -370,15 +377,15 @@ def table_schedule(temp):
                 settle = CONTROL_SETTLE_S
             else:
                 settle = FIRST_SETTLE_S if band == 0 else BAND_SETTLE_S
-            length = reading_length(band, index)
+            length = reading_length(band, index, floor)
             segments.append((band, vctrl, t, t + settle, t + settle + length))
             t += settle + length
     return segments
 
 
-def band_schedule(band, temp):
+def band_schedule(band, temp, floor=FLOOR_HZ):
     """Segments (vctrl, control start, measure start, end) of one band inside the table run."""
-    return [segment[1:] for segment in table_schedule(temp) if segment[0] == band]
+    return [segment[1:] for segment in table_schedule(temp, floor) if segment[0] == band]
 
 
 def band_source(segments, bit, vddl):
@@ -516,7 +523,7 @@ def table_body(inputs, temp, segments, stop):
 
 def band_run(inputs, temp, folder):
     """Waveforms of the band table run, every band across the control window."""
-    segments = table_schedule(temp)
+    segments = table_schedule(temp, reading_floor(inputs["corner"], temp))
     stop = segments[-1][4] + 0.1e-9
     body = table_body(inputs, temp, segments, stop)
     folder = Path(folder) / f"band_{temp:g}"
@@ -529,12 +536,12 @@ def band_run(inputs, temp, folder):
     return measure.read_wrdata(folder / "band.txt")
 
 
-def read_band(data, band, temp):
+def read_band(data, band, temp, floor=FLOOR_HZ):
     """Frequencies of one band at the control points, with the drift inside each reading."""
     t = data["time"]
     diff = data["v(xck.r0p)"] - data["v(xck.r0n)"]
     freq, drift = [], []
-    for vctrl, _, start, stop in band_schedule(band, temp):
+    for vctrl, _, start, stop in band_schedule(band, temp, floor):
         try:
             freq.append(float(segment_frequency(t, diff, start, stop)))
         except RuntimeError as error:
@@ -558,7 +565,7 @@ def steps_per_cycle(data, start, stop):
     return int(min(np.count_nonzero((t >= a) & (t < b)) for a, b in zip(edges[:-1], edges[1:])))
 
 
-def collect_table(data, vddl, temp, path=True):
+def collect_table(data, vddl, temp, path=True, floor=FLOOR_HZ):
     """Band table, vpark and feedback delay from the band table run at one temperature.
 
     Without path the feedback delay is left out, since only the corner's own temperature
@@ -566,13 +573,13 @@ def collect_table(data, vddl, temp, path=True):
     """
     rows, drifts, runs, steps = [], [], [], []
     for band in range(BANDS):
-        freq, drift = read_band(data, band, temp)
+        freq, drift = read_band(data, band, temp, floor)
         rows.append({"vctrl": list(VCTRL_POINTS), "freq": freq})
         drifts.append(drift)
-        for _, _, start, stop in band_schedule(band, temp):
+        for _, _, start, stop in band_schedule(band, temp, floor):
             runs.append((data, start, stop))
             steps.append(steps_per_cycle(data, start, stop))
-    first = table_schedule(temp)[0]
+    first = table_schedule(temp, floor)[0]
     vpark = float(np.mean(data["v(vpark)"][data["time"] > first[2]]))
     return dict(bands=rows, drift=drifts, vpark=vpark, steps=min(steps),
                 fb_delay=feedback_delay(runs, vddl) if path else None, temp=temp)
@@ -786,9 +793,11 @@ def startup_wait(inputs, folder):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     module.spice = ReusingSpice()
+    # Only the wait is read here, so the held run stops where fast would fall and every run
+    # holds the ring with its bias and the buffers' front ends alone.
     result = module.bias_wait(inputs["header"], inputs["cells"], inputs["vdd"], inputs["vddl"],
-                              Path(folder) / "startup", log=lambda text: print(f"  {text}",
-                                                                               flush=True))
+                              Path(folder) / "startup", through_fall=False, core=True,
+                              log=lambda text: print(f"  {text}", flush=True))
     return float(result["bias_wait_s"])
 
 
@@ -815,7 +824,8 @@ def fit(inputs, folder, full=True, ends=False):
     # Every run goes one after another, the corner's own band table first, since it gives
     # the lock voltage.
     started = time.monotonic()
-    own = collect_table(band_run(inputs, temps[0], folder), inputs["vddl"], temps[0])
+    own = collect_table(band_run(inputs, temps[0], folder), inputs["vddl"], temps[0],
+                        floor=reading_floor(inputs["corner"], temps[0]))
     timing[f"band table at {temps[0]:g} C"] = time.monotonic() - started
     print(f"  fewest time steps in a ring cycle of a reading: {own['steps']}", flush=True)
     if own["steps"] < MIN_STEPS:
@@ -842,7 +852,7 @@ def fit(inputs, folder, full=True, ends=False):
     for temp in temps[1:]:
         started = time.monotonic()
         extreme[temp] = collect_table(band_run(inputs, temp, folder), inputs["vddl"], temp,
-                                      path=False)
+                                      path=False, floor=reading_floor(inputs["corner"], temp))
         timing[f"band table at {temp:g} C"] = time.monotonic() - started
 
     params = {

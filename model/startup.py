@@ -30,9 +30,11 @@ FINAL_WINDOW_S = 200e-9
 FINAL_DRIFT = 0.2
 
 # Each sample run restarts the oscillating ring from the state of the held run at one time.
+# The frequency wait ends 30 to 140 ns before the slowest node's wait at every corner, so
+# three levels and the plateau are enough for its fit.
 SAMPLE_S = 12e-9
 SAMPLE_WINDOW_S = 6e-9
-SAMPLE_LEVELS = (0.04, 0.02, 0.01, 0.005)
+SAMPLE_LEVELS = (0.04, 0.01, 0.005)
 FIT_RESIDUAL = 0.002
 
 # Settled nodes, each by its names in ring_bias as it has changed. A node marked optional is
@@ -80,11 +82,19 @@ XLB2 band2 b2 b2b vdda vddl 0 lvlshift
 Vfast fastl 0 dc 0 pwl(0 0 {ramp} {vddl} {fall} {vddl} {fall_end} 0)
 XLF fastl fast fastb vdda vddl 0 lvlshift
 
+{clock}"""
+
+CLOCK = """
 * ring, buffers and divider in mode 1, each phase into a 50 fF sampler
 Vdiv5 div5 0 dc 0 pwl(0 0 {ramp} {vddl})
 XCK vctrl b0 b0b b1 b1b b2 b2b ib_ring vsw fast ib_div ib_buf div5
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 fb vdda vddl 0 {clock}
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 fb vdda vddl 0 {name}
 {samplers}
+"""
+
+CORE = """
+* ring with its bias, the buffers' front ends and the divider's input load
+XCK vctrl b0 b0b b1 b1b b2 b2b ib_ring vsw fast ib_div ib_buf vdda 0 {name}
 """
 
 # The held ring and the divider get offsets so that they resolve as soon as they have
@@ -93,8 +103,11 @@ XCK vctrl b0 b0b b1 b1b b2 b2b ib_ring vsw fast ib_div ib_buf div5
 # step. 100 uA on stage 0 keeps at least 60 mV on the divider's clock, so the swing and the
 # tail current are read on stage 4.
 HOLD_OFFSET = """
-* held ring and divider offsets
+* held ring offset
 Ihold xck.r0n 0 100u
+"""
+DIVIDER_OFFSET = """
+* divider offset
 Ioffm 0 xck.xd2.mp 2u
 """
 
@@ -297,14 +310,19 @@ def stress(data, devices):
     return vce, lv
 
 
-def held_parents():
-    """The clock with the ring closed without its crossing, so that it latches instead of running."""
+def held_ring():
+    """The ring closed without its crossing, so that it latches instead of running."""
     ring = (ROOT / "ip" / "ring.spice").read_text()
     crossing = re.compile(r"^X0 ph7n ph7p ", re.M)
     if len(crossing.findall(ring)) != 1:
         raise RuntimeError("ip/ring.spice no longer has the crossing at X0 ph7n ph7p")
     ring = crossing.sub("X0 ph7p ph7n ", ring)
-    ring = re.sub(r"^(\.subckt|\.ends) ring\b", r"\1 ring_held", ring, flags=re.M)
+    return re.sub(r"^(\.subckt|\.ends) ring\b", r"\1 ring_held", ring, flags=re.M)
+
+
+def held_parents():
+    """The clock with the held ring."""
+    ring = held_ring()
     clock = (ROOT / "ip" / "clock.spice").read_text()
     clock = re.sub(r"^\.include ring\.spice\s*$", "", clock, flags=re.M)
     buffer = (ROOT / "ip" / "phbuf.spice").read_text()
@@ -317,23 +335,57 @@ def held_parents():
     return ring + clock
 
 
+def core_parents(held):
+    """The ring with its bias, the buffers' CML front ends and div2load in place of div2.
+
+    The wait is read on the ring and its bias, and the buffers' output stages and the divider
+    chain cost most of the clock's time, so a bench that reads only the wait runs this part
+    of the oscillator.
+    """
+    core = (ROOT / "ip" / "oscillator.spice").read_text()
+    name = "core_held" if held else "core"
+    parts = [(r"^\.include ring\.spice\s*$", ""),
+             (r"^\.subckt oscillator vctrl b0 b0b b1 b1b b2 b2b ib_ring vsw fast ib_div ib_buf "
+              r"div5\s*\n\+ fb vdda vddl vss\s*$",
+              f".subckt {name} vctrl b0 b0b b1 b1b b2 b2b ib_ring vsw fast ib_div ib_buf vdda vss"),
+             (r"^\.ends oscillator\b", f".ends {name}"),
+             (r"^XD2 r0p r0n q2p q2n ib_div vdda vss div2\s*$",
+              "XL0 r0p r0n ib_div vdda vss div2load"),
+             (r"^XC q2p q2n ck ib_div vdda vddl vss cml2cmos\s*$", ""),
+             (r"^XD45 ck div5 fb vddl vss div45\s*$", "")]
+    if held:
+        parts.append((r" vdda vss ring\s*$", " vdda vss ring_held"))
+    for pattern, replacement in parts:
+        core, count = re.subn(pattern, replacement, core, flags=re.M)
+        if count != 1:
+            raise RuntimeError(f"ip/oscillator.spice no longer matches {pattern!r}")
+    return (held_ring() if held else spice.inline(ROOT / "ip" / "ring.spice")) + core
+
+
 def supplies(vdd, vddl, fall, clock, band=BAND):
     bits = {f"b{i}": f"{vddl * ((band >> i) & 1):.4g}" for i in range(3)}
     samplers = "\n".join(f"Cs{k} ph{k} 0 50f" for k in range(measure.PHASES))
+    part = (CORE if clock.startswith("core") else CLOCK).format(
+        ramp=f"{RAMP_S:.4g}", vddl=f"{vddl:.4g}", name=clock, samplers=samplers)
     return SUPPLIES.format(ramp=f"{RAMP_S:.4g}", vdd=f"{vdd:.4g}", vddl=f"{vddl:.4g}",
-                           fall=f"{fall:.6g}", fall_end=f"{fall + FAST_EDGE_S:.6g}", clock=clock,
-                           samplers=samplers, **bits)
+                           fall=f"{fall:.6g}", fall_end=f"{fall + FAST_EDGE_S:.6g}", clock=part,
+                           **bits)
 
 
-def held_deck(header, cells, vdd, vddl, fall, stop, shunt):
-    body = supplies(vdd, vddl, fall, "clock_held") + HOLD_OFFSET
-    return "\n".join(["* start-up, ring held", header, cells, held_parents(), body,
+def held_deck(header, cells, vdd, vddl, fall, stop, shunt, core=False):
+    if core:
+        body = supplies(vdd, vddl, fall, "core_held") + HOLD_OFFSET
+        parents = core_parents(True)
+    else:
+        body = supplies(vdd, vddl, fall, "clock_held") + HOLD_OFFSET + DIVIDER_OFFSET
+        parents = held_parents()
+    return "\n".join(["* start-up, ring held", header, cells, parents, body,
                       HELD_CONTROL.format(stop=f"{stop:.6g}", shunt=shunt), ".end"]) + "\n"
 
 
-def sample_deck(header, cells, vdd, vddl, fast_high, state, name, shunt):
-    """The running clock from a held state, every source at its value at that time."""
-    body = supplies(vdd, vddl, 1.0 if fast_high else 0.0, "clock")
+def sample_deck(header, cells, vdd, vddl, fast_high, state, name, shunt, core=False):
+    """The running clock, or its core, from a held state, every source at its value then."""
+    body = supplies(vdd, vddl, 1.0 if fast_high else 0.0, "core" if core else "clock")
     body = re.sub(r"dc 0 pwl\(0 0 [^ ]+ ([^ )]+)[^)]*\)", r"\1", body)
     if not fast_high:
         high = f"Vfast fastl 0 {vddl:.4g}\n"
@@ -346,7 +398,7 @@ def sample_deck(header, cells, vdd, vddl, fast_high, state, name, shunt):
     # Set every node to its held value. The crossing then flips stage 0, which starts the
     # ring at full swing.
     conditions = [f".ic v({node})={value:.6g}" for node, value in state.items()]
-    parents = spice.inline(ROOT / "ip" / "clock.spice")
+    parents = core_parents(False) if core else spice.inline(ROOT / "ip" / "clock.spice")
     control = SAMPLE_CONTROL.format(stop=f"{SAMPLE_S:.6g}", name=name, shunt=shunt)
     return "\n".join([f"* start-up sample {name}", header, cells, parents, body,
                       "\n".join(conditions), control, ".end"]) + "\n"
@@ -376,17 +428,31 @@ def ring_figures(data):
 
 # bench
 
-def bias_wait(header, cells, vdd, vddl, folder, fall=FAST_FALL_S, stop=STOP_S, log=print):
-    """Bias wait, settling after fast falls and start-up stress, from a supply ramp."""
+def bias_wait(header, cells, vdd, vddl, folder, fall=FAST_FALL_S, stop=STOP_S, log=print,
+              through_fall=True, core=False):
+    """Bias wait, settling after fast falls and start-up stress, from a supply ramp.
+
+    Without through_fall the held run ends where fast would fall, and only the wait, the
+    frequency fit and the stress up to then are read. With core every run holds the ring, its
+    bias and the buffers' front ends in place of the whole clock, so the stress covers only
+    those.
+    """
     folder = Path(folder)
-    if not RAMP_S < fall < stop - 4 * FINAL_WINDOW_S:
+    if not through_fall:
+        stop = fall
+        if not RAMP_S + 4 * FINAL_WINDOW_S < fall:
+            raise ValueError(f"the held run must outlast the ramp by {4 * FINAL_WINDOW_S:g} s")
+    elif not RAMP_S < fall < stop - 4 * FINAL_WINDOW_S:
         raise ValueError(f"fast must fall between the ramp and the final window, not at {fall:g} s")
 
     # held run
-    log(f"held run: ramp {RAMP_S * 1e9:.0f} ns, fast falls at {fall * 1e9:.0f} ns, "
-        f"{stop * 1e9:.0f} ns in all")
+    if through_fall:
+        log(f"held run: ramp {RAMP_S * 1e9:.0f} ns, fast falls at {fall * 1e9:.0f} ns, "
+            f"{stop * 1e9:.0f} ns in all")
+    else:
+        log(f"held run: ramp {RAMP_S * 1e9:.0f} ns, {stop * 1e9:.0f} ns in all with fast high")
     for shunt in SHUNTS:
-        deck = held_deck(header, cells, vdd, vddl, fall, stop, shunt)
+        deck = held_deck(header, cells, vdd, vddl, fall, stop, shunt, core)
         try:
             spice.run(deck, folder, "held")
             break
@@ -426,9 +492,10 @@ def bias_wait(header, cells, vdd, vddl, folder, fall=FAST_FALL_S, stop=STOP_S, l
         result[f"{name}_final"] = finals[name]
         result[f"{name}_wait_s"] = settle_time(time[before], wave[before], plateau[name],
                                                TOLERANCE)
-        result[f"{name}_fast_shift_pct"] = 100 * (finals[name] / plateau[name] - 1)
-        result[f"{name}_fast_settle_s"] = max(0.0, settle_time(
-            time[after], wave[after], finals[name], TOLERANCE) - fall)
+        if through_fall:
+            result[f"{name}_fast_shift_pct"] = 100 * (finals[name] / plateau[name] - 1)
+            result[f"{name}_fast_settle_s"] = max(0.0, settle_time(
+                time[after], wave[after], finals[name], TOLERANCE) - fall)
 
     # sample times where the frequency proxy last leaves each level, then the plateau and the end
     times = []
@@ -436,7 +503,7 @@ def bias_wait(header, cells, vdd, vddl, folder, fall=FAST_FALL_S, stop=STOP_S, l
         outside = np.flatnonzero(before & (np.abs(proxy / proxy_plateau - 1) > level))
         if outside.size:
             times.append(time[min(outside[-1] + 1, len(time) - 1)])
-    times += [fall - 2 * SAMPLE_S, stop - SAMPLE_S]
+    times += [fall - 2 * SAMPLE_S] + ([stop - SAMPLE_S] if through_fall else [])
     times = sorted({round(float(t), 12) for t in times if RAMP_S < t <= stop - SAMPLE_S})
 
     # sample runs
@@ -453,7 +520,7 @@ def bias_wait(header, cells, vdd, vddl, folder, fall=FAST_FALL_S, stop=STOP_S, l
             log(f"{name}: running ring from the held state at {time[index] * 1e9:.1f} ns, "
                 f"{sample_shunt:g} ohm shunts")
             text = sample_deck(header, cells, vdd, vddl, time[index] < fall,
-                               node_state(held, index), name, sample_shunt)
+                               node_state(held, index), name, sample_shunt, core)
             try:
                 spice.run(text, folder, name)
                 break
@@ -490,15 +557,17 @@ def bias_wait(header, cells, vdd, vddl, folder, fall=FAST_FALL_S, stop=STOP_S, l
     result["freq_fit_residual"] = residual
     result["freq_wait_s"] = settle_time(time[before], frequency[before], freq_plateau,
                                         FREQ_TOLERANCE)
-    result["freq_fast_shift_pct"] = 100 * (freq_final / freq_plateau - 1)
-    result["freq_fast_settle_s"] = max(0.0, settle_time(
-        time[after], frequency[after], freq_final, FREQ_TOLERANCE) - fall)
+    if through_fall:
+        result["freq_fast_shift_pct"] = 100 * (freq_final / freq_plateau - 1)
+        result["freq_fast_settle_s"] = max(0.0, settle_time(
+            time[after], frequency[after], freq_final, FREQ_TOLERANCE) - fall)
     result["ring_swing_final"] = float(ring_swing[-1])
 
     # slowest of all
     names = list(waves) + ["freq"]
     result["bias_wait_s"] = max(result[f"{name}_wait_s"] for name in names)
-    result["fast_settle_s"] = max(result[f"{name}_fast_settle_s"] for name in names)
+    if through_fall:
+        result["fast_settle_s"] = max(result[f"{name}_fast_settle_s"] for name in names)
     result["held_shunt_ohm"] = shunt
     result["fast_fall_s"] = fall
     result["vce_max_v"], result["vce_max_device"] = vce

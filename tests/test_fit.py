@@ -123,8 +123,19 @@ def test_band_deck_start(monkeypatch, temp, ramp, kick):
     assert f"pwl(0 0 {ramp} {{vddl}})" in deck
     assert all(f"pwl(0 0 {kick} " in line for line in deck.splitlines()
                if line.startswith("Ik"))
-    _, _, _, stop = fit.band_schedule(fit.BANDS - 1, temp)[-1]
+    _, _, _, stop = fit.band_schedule(fit.BANDS - 1, temp, fit.reading_floor("ff", temp))[-1]
     assert f"tran 10p {stop + 0.1e-9:.6g} " in deck
+
+
+def test_readings_follow_the_corner_floor():
+    assert fit.reading_floor("ss", 125) == fit.FLOOR_HZ
+    assert fit.reading_floor("ff", -40) > 1.5 * fit.FLOOR_HZ
+    assert fit.reading_floor("ff", 125) == fit.FLOOR_HZ
+    assert fit.reading_floor("tt", -40) == fit.FLOOR_HZ
+    slow = fit.band_schedule(7, -40.0)[0]
+    fast = fit.band_schedule(7, -40.0, fit.reading_floor("ff", -40))[0]
+    assert (fast[3] - fast[2]) * fit.reading_floor("ff", -40) == pytest.approx(4)
+    assert fast[3] - fast[2] < 0.7 * (slow[3] - slow[2])
 
 
 def test_control_holds_through_each_reading():

@@ -215,3 +215,23 @@ def test_held_ring_has_no_crossing():
     assert "X0 ph7n ph7p" not in text
     assert ".subckt clock_held" in text and ".subckt ring_held" in text
     assert ".include" not in text
+
+
+def test_core_holds_the_ring_bias_and_front_ends_alone():
+    print("core decks hold ring, bias and front ends, with div2load for div2")
+    for held in (True, False):
+        text = startup.core_parents(held)
+        ring = "ring_held" if held else "ring"
+        assert f".subckt {ring} " in text
+        assert f"vdda vss {ring}\n" in text
+        assert text.count(" phcml\n") == 16
+        assert text.count(" div2load\n") == 8
+        assert " div2\n" not in text and "cml2cmos" not in text and "div45" not in text
+        assert ".include" not in text
+    held = startup.held_deck("* header", "* cells", 2.5, 1.2, 2e-6, 2e-6, 1e12, core=True)
+    assert "core_held\n" in held and "Ihold xck.r0n" in held and "xck.xd2" not in held
+    sample = startup.sample_deck("* header", "* cells", 2.5, 1.2, True, {"xck.r0p": 1.0},
+                                 "sample0", 1e12, core=True)
+    assert " core\n" in sample and "pwl(" not in sample and "Vfast fastl 0 1.2\n" in sample
+    whole = startup.held_deck("* header", "* cells", 2.5, 1.2, 2e-6, 8e-6, 1e12)
+    assert "clock_held\n" in whole and "Ioffm 0 xck.xd2.mp" in whole
