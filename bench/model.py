@@ -151,6 +151,14 @@ def bounded(function, no_lock):
     return measure
 
 
+def lock_times(pll_model, params, mode, folder):
+    """Cold lock and relock times in us of one mode, both from its relock run."""
+    relock = bounded(pll_model.relock_us, pll_model.NoLock)(params, mode, folder)
+    cold = bounded(pll_model.cold_lock_before_change_us, pll_model.NoLock)(
+        params, pll_model.relock_us.results)
+    return cold, relock
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -312,22 +320,21 @@ def main():
         elif "bias_wait_s" not in params:
             print("lock_us and relock_us need bias_wait_s; not run", flush=True)
         else:
-            # the relock runs first, since each holds a cold lock too
-            for kind, function in [("relock", pll_model.relock_us),
-                                   ("cold", pll_model.cold_lock_us)]:
-                for mode in fit.MODES:
-                    name = f"{kind} mode {mode}"
-                    print(f"starting {name} in the model", flush=True)
-                    jobs[kind, mode] = pool.submit(part, name, bounded(function, pll_model.NoLock), params,
-                                                   mode, folder / "model")
+            for mode in fit.MODES:
+                name = f"relock mode {mode}"
+                print(f"starting {name} in the model, its cold lock read before the change",
+                      flush=True)
+                jobs[mode] = pool.submit(part, name, lock_times, pll_model, params, mode,
+                                         folder / "model")
 
     # cold lock and relock
-    for kind in ("cold", "relock"):
-        values = [jobs[kind, mode].result() for mode in fit.MODES if (kind, mode) in jobs]
+    times = {mode: jobs[mode].result() for mode in fit.MODES if mode in jobs}
+    for index, kind in enumerate(("cold", "relock")):
+        values = [times[mode][index] if times.get(mode) else None for mode in fit.MODES]
         for mode, value in zip(fit.MODES, values):
             if value is not None:
                 print(f"  {kind} mode {mode}: {value:.3f} us", flush=True)
-        if len(values) == len(fit.MODES) and None not in values:
+        if times and None not in values:
             print(f"{'lock_us' if kind == 'cold' else 'relock_us'} = {max(values):.3f}",
                   flush=True)
 

@@ -610,6 +610,7 @@ def relock_us(params, from_mode, folder):
             "mode": [(0.0, from_mode), (change, 1 - from_mode)]}
     results = run_case(params, case, Path(folder) / f"relock{from_mode}")
     relock_us.seconds = results["seconds"]
+    relock_us.results = results
     rises = results["lock_rise_s"]
     if not np.any(rises < change):
         raise NoLock(f"no lock in mode {from_mode} before the mode change", RELOCK_STOP_S * 1e6)
@@ -621,6 +622,19 @@ def relock_us(params, from_mode, folder):
         raise RuntimeError(f"div5 is {results['div5'][-1]} after the change to mode "
                            f"{1 - from_mode}")
     return (after[0] - change) * 1e6
+
+
+def cold_lock_before_change_us(params, results):
+    """Cold lock time in us from a relock run, read before its mode change.
+
+    Up to the change a relock run has the cold case's stimulus, so it gives the same lock. A
+    lock that has not risen by the change is reported as at least the time to the change,
+    which lies past the cold lock's limit.
+    """
+    change = RESET_RELEASE_S + MODE_CHANGE_S
+    early = dict(results, lock_rise_s=results["lock_rise_s"][results["lock_rise_s"] < change],
+                 edges_s=results["edges_s"][results["edges_s"] < change])
+    return cold_lock_figure(params, early, RESET_RELEASE_S)
 
 
 def main():

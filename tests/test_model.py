@@ -195,6 +195,21 @@ def test_run_without_lock_gives_its_span_as_a_lower_bound():
     assert caught.value.bound_us == pytest.approx(7.0)
 
 
+def test_cold_lock_is_read_before_the_mode_change():
+    change = pll_model.RESET_RELEASE_S + pll_model.MODE_CHANGE_S
+    params = {"bias_wait_s": 1.0e-6}
+    results = {"fast_fall_s": np.array([1.2e-6]),
+               "edges_s": np.arange(1e-9, change + 3e-6, pll_model.T_REF),
+               "lock_rise_s": np.array([3.9e-6, change + 2.7e-6])}
+    assert pll_model.cold_lock_before_change_us(params, results) == pytest.approx(3.88)
+
+    # a lock that rises only after the change is no cold lock
+    late = dict(results, lock_rise_s=np.array([change + 2.7e-6]))
+    with pytest.raises(pll_model.NoLock) as caught:
+        pll_model.cold_lock_before_change_us(params, late)
+    assert 6.0 < caught.value.bound_us <= pll_model.MODE_CHANGE_S * 1e6
+
+
 def test_bounded_lock_time_gives_the_bound_and_passes_other_errors():
     spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
     bench = importlib.util.module_from_spec(spec)
