@@ -324,6 +324,14 @@ def finished(make_deck, folder, name, output):
     return any(text == make_deck(gmin) for gmin in GMIN)
 
 
+def keep_failed(folder, name, tag):
+    """Move a failed run's deck and log aside, so that its retry keeps them."""
+    for suffix in ("sp", "log"):
+        path = Path(folder) / f"{name}.{suffix}"
+        if path.exists():
+            path.replace(Path(folder) / f"{name}.{tag}.{suffix}")
+
+
 def run(make_deck, folder, name, output=None):
     """Run a deck in its own folder, trying the next gmin when the operating point fails.
 
@@ -341,7 +349,9 @@ def run(make_deck, folder, name, output=None):
             log = (folder / f"{name}.log").read_text()
             if index == len(GMIN) - 1 or not re.search(OP_FAILURE, log, re.I):
                 raise
-            print(f"  {name} failed with gmin {gmin}; trying again", flush=True)
+            keep_failed(folder, name, f"gmin{gmin}")
+            print(f"  {name} failed with gmin {gmin}; trying again, its log kept as "
+                  f"{name}.gmin{gmin}.log", flush=True)
 
 
 def deck(title, inputs, body, temp=None, parents=()):

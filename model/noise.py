@@ -259,7 +259,11 @@ def run(deck, folder, name, options):
             log = (Path(folder) / f"{name}.log").read_text()
             if index == len(GMIN) - 1 or not re.search(OP_FAILURE, log, re.I):
                 raise
-            print(f"  {name} failed with gmin {gmin}; trying again", flush=True)
+            for suffix in ("sp", "log"):
+                (Path(folder) / f"{name}.{suffix}").replace(
+                    Path(folder) / f"{name}.gmin{gmin}.{suffix}")
+            print(f"  {name} failed with gmin {gmin}; trying again, its log kept as "
+                  f"{name}.gmin{gmin}.log", flush=True)
 
 
 def band_sources(band, vdd):

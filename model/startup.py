@@ -428,6 +428,14 @@ def ring_figures(data):
 
 # bench
 
+def keep_failed(folder, name, tag):
+    """Move a failed run's deck and log aside, so that its retry keeps them."""
+    for suffix in ("sp", "log"):
+        path = Path(folder) / f"{name}.{suffix}"
+        if path.exists():
+            path.replace(Path(folder) / f"{name}.{tag}.{suffix}")
+
+
 def bias_wait(header, cells, vdd, vddl, folder, fall=FAST_FALL_S, stop=STOP_S, log=print,
               through_fall=True, core=False):
     """Bias wait, settling after fast falls and start-up stress, from a supply ramp.
@@ -459,7 +467,9 @@ def bias_wait(header, cells, vdd, vddl, folder, fall=FAST_FALL_S, stop=STOP_S, l
         except RuntimeError:
             if shunt == SHUNTS[-1]:
                 raise
-            log(f"held run failed with {shunt:g} ohm node shunts; trying the next")
+            keep_failed(folder, "held", f"shunt{shunt:g}")
+            log(f"held run failed with {shunt:g} ohm node shunts; trying the next, its log "
+                f"kept as held.shunt{shunt:g}.log")
     held = read_raw(folder / "held.raw")
     time = held["time"]
     devices = kit_devices(deck)
@@ -527,7 +537,8 @@ def bias_wait(header, cells, vdd, vddl, folder, fall=FAST_FALL_S, stop=STOP_S, l
             except RuntimeError:
                 if attempt == len(tries) - 1:
                     raise
-                log(f"{name}: failed to start")
+                keep_failed(folder, name, f"try{attempt}")
+                log(f"{name}: failed to start, its log kept as {name}.try{attempt}.log")
         done.add(index)
         data = read_raw(folder / f"{name}.raw")
         frequency, swing = ring_figures(data)

@@ -313,3 +313,22 @@ def test_fitted_loop_takes_the_band_locking_nearest_the_middle():
     assert loop.kvco == pytest.approx(KVCO, rel=1e-6)
     assert loop.icp == 170e-6 and loop.n == 10
     assert loop.r1 == 4.3e3 and loop.c1 == 37.8e-12
+
+
+def test_a_retry_keeps_the_failed_log(tmp_path, monkeypatch):
+    calls = []
+
+    def failing_once(deck, folder, name):
+        calls.append(deck)
+        (Path(folder) / f"{name}.sp").write_text(deck)
+        (Path(folder) / f"{name}.log").write_text("timestep too small" if len(calls) == 1
+                                                  else "done")
+        if len(calls) == 1:
+            raise RuntimeError("ngspice failed")
+        return "done"
+
+    monkeypatch.setattr(fit.spice, "run", failing_once)
+    assert fit.run(lambda gmin: f"deck {gmin}", tmp_path, "table") == "done"
+    assert (tmp_path / "table.gmin1e-12.log").read_text() == "timestep too small"
+    assert (tmp_path / "table.gmin1e-12.sp").read_text() == "deck 1e-12"
+    assert (tmp_path / "table.log").read_text() == "done"
