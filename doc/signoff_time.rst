@@ -149,6 +149,105 @@ which moved min_pulse_ps by 2.2 ps in one run. The loop's closed loop alone is
 about 840 s at tt even without the band table. The logic bench's cost follows
 the ring model's time points, about 72 a ring cycle.
 
+Model bench cuts after the clean-clone CI run
+---------------------------------------------
+
+The filter fault reruns the model bench at tt after every row, so the bench
+sets CI's wall time. Five cuts took it from 25.9 minutes at ff and 22.9 at tt
+in the clean-clone CI run of commit 4f7f5ac to about 17.5 and 12.8 minutes of
+CPU alone. Every before figure below is a part's seconds in that run's
+command log, where each part ran on one core of a loaded machine. The after
+figures at ff come from ``signoff sim`` at ff on branch model3, commit 1c2c541
+(1051 s of CPU alone), and at tt from ``make params`` on commit 4b378d3 (766 s
+of CPU alone). A part's seconds are its wall time in the bench's own log.
+
+=====================  ==========  ==========  ==========  ==========
+Part                   ff before   ff after    tt before   tt after
+=====================  ==========  ==========  ==========  ==========
+band table             679         520         473         385
+pump runs              129         100         91          62
+vbp pole               4           4           1           1
+bias wait              206         90          381         61
+noise estimate         417         275         311         194
+model runs             121         63          117         65
+=====================  ==========  ==========  ==========  ==========
+
+The same noise deck took 166 s in an earlier run at ff and 227 s in this one,
+so a part's time can move by a third with the machine's load.
+
+Band readings
+   Each reading holds four periods of the corner's own slowest band (band 7
+   at 0.7 V) instead of the ss floor. The floors are about 10 % below the CI
+   run's band tables: 0.45 GHz at ss and 125 C, 0.56 GHz at tt and 27 C,
+   0.73 GHz at ff and -40 C, and 0.45 GHz at any other temperature. The
+   table runs 310 ns at ff (365 before) and 296 ns at tt (325). Read again
+   from the CI run's own waveforms over the shorter windows, no reading moved
+   by more than 0.03 %. The settles were kept: on the same waveforms a
+   control step read 5 ns after it was still 0.32 % off at ss, and a band
+   switch read 8 ns after it 0.37 % off.
+
+Bias wait
+   The model bench reads only the wait, so its held run stops where fast
+   would fall (2 us instead of 8 us), the sample at the end of the run goes,
+   and three proxy levels (4, 1 and 0.5 %) with the plateau replace four.
+   Every run holds the ring, ``ring_bias`` and the buffers' CML front ends,
+   with ``div2load`` in place of ``div2``, instead of the whole clock, so the
+   sample runs have a held value for every node. The waits moved by -0.2,
+   -0.1 and +0.9 ns at ff, tt and ss (the start-up bench's decks with the CI
+   run's netlists), and the frequency wait ends 30 to 140 ns before the
+   slowest node's, so the fewer samples leave it inside. ``make startup``
+   keeps the whole clock and the run through the fall, with the same three
+   levels.
+
+Noise estimate
+   The ring is kicked sixteen times instead of thirty. Recomputed from the
+   CI run's kick waveforms, rj_ring_ps moved by -0.08, -0.03 and -0.04 ps at
+   ss, tt and ff, and rj_ps by less than 0.02 ps.
+
+Pump runs
+   Each offset of the charge table is read in its single cycle instead of
+   the second of two. On the CI run's charge waveforms the first cycle gave
+   the second's charge within 0.7 %, and the loop figures recomputed from it
+   moved by at most +0.04 MHz and -0.1 degree at ss, tt and ff.
+
+Model runs
+   The cold lock is read from each relock run before its mode change, where
+   the relock run has the cold case's stimulus. In the CI run the two gave
+   the same lock and fast-fall times to the picosecond at every corner and
+   mode, so the two cold runs go.
+
+================================  ==============  ==============
+Figure                            Before          After
+================================  ==============  ==============
+model, ff: ugb_min_mhz            5.247           5.274
+model, ff: ugb_max_mhz            6.268           6.275
+model, ff: pm_min_deg             61.24           61.24
+model, ff: rj_ps                  5.382           5.369
+model, ff: lock_us                4.429           4.429
+model, ff: relock_us              3.245           3.245
+model, ff: bias_wait_us           0.487           0.487
+model, tt: ugb_min_mhz            5.086           5.097
+model, tt: ugb_max_mhz            6.249           6.268
+model, tt: pm_min_deg             61.34           61.31
+model, tt: rj_ps                  6.123           6.119
+model, tt: lock_us                3.885           3.885
+model, tt: relock_us              2.701           2.701
+model, tt: bias_wait_us           0.640           0.640
+================================  ==============  ==============
+
+Every figure moved by less than a tenth of its row's margin. Against the
+committed parameters of the old fit, the new tt fit differs by 0.232 %
+(fb_delay_s), and ``model/params_tt.json`` was regenerated with ``make
+params``. A ``signoff sim`` at tt on commit 98fc600 then took 793 s of CPU
+alone, printed the same figures and params_diff_pct 0.000.
+
+The bench is still over its 12-minute budget at ff. The band table alone
+takes about 520 s there: 310 ns of the oscillator at a 7.5 ps step cap,
+which band 0 at 1.7 V (2.63 GHz) needs for 50 steps a cycle. The noise
+estimate's kick run, two copies of the ring and its bias at a 4 ps cap for
+200 steps a cycle, takes 170 to 230 s, and KLU finds no operating point of
+that deck at ff and -40 C. Reaching 10 minutes needs a cheaper table deck.
+
 The clean-clone CI run
 ----------------------
 

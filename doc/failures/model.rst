@@ -177,3 +177,27 @@ outcome, not a failed simulation. ``model/pll_model.py`` now raises
 as lock_us or relock_us, a lower bound past the row's limit, and exits
 cleanly. A failed simulation still exits with 1. The CI run named in the
 README is the first to plant the fault with this change.
+
+Bias wait on the ring core
+--------------------------
+
+The held bias-wait run without the buffers and the divider (see the model fit
+failures) lost the sample runs' operating point, because those runs restarted
+the whole clock from a state that held no value for the buffers' and the
+divider's nodes. The model bench now runs both the held run and the sample
+runs on one reduced part of the oscillator: the ring, ``ring_bias`` and the
+sixteen CML front ends, with ``div2load`` in place of ``div2`` and no
+``cml2cmos`` or ``div45``. Every node of a sample run then has its held value,
+and no sample run needed gmin stepping at tt, where the whole clock's fast-high
+samples had. At ss and 125 C they still start through gmin stepping. With the CI run's netlists (start-up decks run by hand, schematic
+with estimated wire loads) the bias wait read 486.8, 639.8 and 1112.7 ns at
+ff, tt and ss, against 487.0, 639.9 and 1111.8 ns on the whole clock, in 89,
+57 and 175 s of CPU against 206, 381 and 435 s for the whole bias wait in the
+CI run.
+
+At ff and -40 C the reduced held run failed with 1 Tohm node shunts and ran
+with 1 Gohm, the next value the bench tries. The 1 Gohm shunts pull the
+filtered swing reference about 2 mV low only once fast has fallen, and the
+model bench's held run stops there. The failed run's log was overwritten by
+its retry, as every retry of the fit, the bias wait and the noise estimate
+then did. A retry now keeps the failed run's deck and log beside its own.
