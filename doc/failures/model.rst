@@ -201,3 +201,16 @@ filtered swing reference about 2 mV low only once fast has fallen, and the
 model bench's held run stops there. The failed run's log was overwritten by
 its retry, as every retry of the fit, the bias wait and the noise estimate
 then did. A retry now keeps the failed run's deck and log beside its own.
+
+Filter fault after the model bench's cuts
+-----------------------------------------
+
+With the cuts of the sign-off time notes, a hand ``signoff sim`` at tt of a
+copy of commit 98fc600 with ``tests/faults/lpf_r1_nano.patch`` applied
+(schematic fit, loop figures from the model) printed r1_kohm 0.0743 and
+params_diff_pct 98.286, so row params_match (at most 5 %) is missed, with
+ugb_min_mhz 2.214, pm_min_deg -1.88, rj_ps 48.712 and relock_us 5.000 (the
+span of its run). The bench exited cleanly. The cold lock is now read from the
+relock runs before their mode change, so a loop that has not locked by then is
+printed as at least 6.197 us, the time to the change, where the cold run had
+printed 7.47 us. Both lie past the row's 6 us.
