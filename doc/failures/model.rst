@@ -212,5 +212,5 @@ params_diff_pct 98.286, so row params_match (at most 5 %) is missed, with
 ugb_min_mhz 2.214, pm_min_deg -1.88, rj_ps 48.712 and relock_us 5.000 (the
 span of its run). The bench exited cleanly. The cold lock is now read from the
 relock runs before their mode change, so a loop that has not locked by then is
-printed as at least 6.197 us, the time to the change, where the cold run had
-printed 7.47 us. Both lie past the row's 6 us.
+printed as at least 6.197 us, the time to the change, where the cold run
+covered 7.47 us. Both lie past the row's 6 us.
