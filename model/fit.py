@@ -559,6 +559,12 @@ def read_band(data, band, temp, floor=FLOOR_HZ):
         except RuntimeError as error:
             raise RuntimeError(f"band {band} at {vctrl:g} V and {temp:g} C: {error}") from None
         drift.append(segment_drift(t, diff, start, stop))
+
+        # a ring slower than its floor reads over fewer periods
+        periods = freq[-1] * (stop - start)
+        if periods < READ_PERIODS:
+            print(f"  band {band} at {vctrl:g} V and {temp:g} C reads over {periods:.2f} periods, "
+                  f"under {READ_PERIODS}; its floor in CORNER_FLOORS_HZ is too high", flush=True)
     for vctrl, value in zip(VCTRL_POINTS, drift):
         if value is not None and abs(value) > DRIFT_LIMIT:
             print(f"  band {band} at {vctrl:g} V and {temp:g} C drifts {value * 100:+.2f}% "
