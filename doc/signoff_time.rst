@@ -233,13 +233,23 @@ model, tt: rj_ps                  6.123           6.119
 model, tt: lock_us                3.885           3.885
 model, tt: relock_us              2.701           2.701
 model, tt: bias_wait_us           0.640           0.640
+model, ss: ugb_min_mhz            4.948           4.966
+model, ss: ugb_max_mhz            6.874           6.899
+model, ss: pm_min_deg             58.07           58.00
+model, ss: rj_ps                  6.674           6.644
+model, ss: lock_us                4.429           4.429
+model, ss: relock_us              3.245           3.245
+model, ss: bias_wait_us           1.112           1.113
 ================================  ==============  ==============
 
 Every figure moved by less than a tenth of its row's margin. Against the
 committed parameters of the old fit, the new tt fit differs by 0.232 %
 (fb_delay_s), and ``model/params_tt.json`` was regenerated with ``make
 params``. A ``signoff sim`` at tt on commit 98fc600 then took 793 s of CPU
-alone, printed the same figures and params_diff_pct 0.000.
+alone, printed the same figures and params_diff_pct 0.000. The ss figures
+come from ``signoff sim`` at ss on commit b177526 (921 s of CPU alone: band
+table 375 s, pump runs 51 s, bias wait 219 s, noise estimate 210 s, model
+runs 59 s, against 424, 80, 435, 317 and 101 s in the CI run).
 
 The bench is still over its 12-minute budget at ff. The band table alone
 takes about 520 s there: 310 ns of the oscillator at a 7.5 ps step cap,
