@@ -247,7 +247,7 @@ committed parameters of the old fit, the new tt fit differs by 0.232 %
 (fb_delay_s), and ``model/params_tt.json`` was regenerated with ``make
 params``. A ``signoff sim`` at tt on commit 98fc600 then took 793 s of CPU
 alone, printed the same figures and params_diff_pct 0.000. The ss figures
-come from ``signoff sim`` at ss on commit b177526 (921 s of CPU alone: band
+come from ``signoff sim`` at ss on commit 03d21ce (921 s of CPU alone: band
 table 375 s, pump runs 51 s, bias wait 219 s, noise estimate 210 s, model
 runs 59 s, against 424, 80, 435, 317 and 101 s in the CI run).
 
