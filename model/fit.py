@@ -51,10 +51,12 @@ MIN_STEPS = 50
 
 # reading length
 # Each reading holds four periods of the slowest frequency that its band can reach at its
-# control point at any corner. The floor is band 7 at 0.7 V at ss and 125 C (0.475 GHz), taken
-# down to 0.45 GHz. The ratios of the other bands and control points to it come from the tt
-# table, each 10% low.
+# control point at the corner. The floor is band 7 at 0.7 V, about 10% below the band tables
+# of the clean-clone CI run (ss and 125 C 0.468 GHz, tt and 27 C 0.625 GHz, ff and -40 C
+# 0.817 GHz). Any other temperature reads against the ss floor. The ratios of the other bands
+# and control points to it come from the tt table, each 10% low.
 FLOOR_HZ = 0.45e9
+CORNER_FLOORS_HZ = {("ss", 125.0): 0.45e9, ("tt", 27.0): 0.56e9, ("ff", -40.0): 0.73e9}
 BAND_RATIOS = (2.04, 1.78, 1.56, 1.37, 1.22, 1.09, 1.0, 1.0)
 CONTROL_RATIOS = (1.0, 1.1, 1.33)
 READ_PERIODS = 4
@@ -72,7 +74,9 @@ COLD_WAIT_S = 40e-9
 # A reading whose two halves differ by more than this is reported as not settled.
 DRIFT_LIMIT = 0.005
 
-# pump offsets at the detector inputs, each held for two cycles and read in the second
+# pump offsets at the detector inputs, one cycle each
+# A second cycle at the same offset moved the charge by 0.7% at most in the clean-clone CI
+# run, so each offset is read in its first cycle.
 OFFSETS_PS = (0, 10, -10, 20, -20, 100, -100, 500, -500)
 WARMUP_CYCLES = 3
 GAIN_SPAN_PS = 20
@@ -320,6 +324,14 @@ def finished(make_deck, folder, name, output):
     return any(text == make_deck(gmin) for gmin in GMIN)
 
 
+def keep_failed(folder, name, tag):
+    """Move a failed run's deck and log aside, so that its retry keeps them."""
+    for suffix in ("sp", "log"):
+        path = Path(folder) / f"{name}.{suffix}"
+        if path.exists():
+            path.replace(Path(folder) / f"{name}.{tag}.{suffix}")
+
+
 def run(make_deck, folder, name, output=None):
     """Run a deck in its own folder, trying the next gmin when the operating point fails.
 
@@ -337,7 +349,9 @@ def run(make_deck, folder, name, output=None):
             log = (folder / f"{name}.log").read_text()
             if index == len(GMIN) - 1 or not re.search(OP_FAILURE, log, re.I):
                 raise
-            print(f"  {name} failed with gmin {gmin}; trying again", flush=True)
+            keep_failed(folder, name, f"gmin{gmin}")
+            print(f"  {name} failed with gmin {gmin}; trying again, its log kept as "
+                  f"{name}.gmin{gmin}.log", flush=True)
 
 
 def deck(title, inputs, body, temp=None, parents=()):
@@ -355,13 +369,18 @@ def start_wait(temp):
     return (COLD_RAMP_S, COLD_WAIT_S) if temp < 0 else (WARM_RAMP_S, 0.0)
 
 
-def reading_length(band, index):
+def reading_floor(corner, temp):
+    """Slowest frequency of band 7 at 0.7 V that the readings allow for at a corner."""
+    return CORNER_FLOORS_HZ.get((corner, float(temp)), FLOOR_HZ)
+
+
+def reading_length(band, index, floor=FLOOR_HZ):
     """Reading length of one band at the control point of that index."""
-    floor = FLOOR_HZ * BAND_RATIOS[band] * CONTROL_RATIOS[index]
-    return max(MEASURE_MIN_S, READ_PERIODS / floor)
+    slowest = floor * BAND_RATIOS[band] * CONTROL_RATIOS[index]
+    return max(MEASURE_MIN_S, READ_PERIODS / slowest)
 
 
-def table_schedule(temp):
+def table_schedule(temp, floor=FLOOR_HZ):
     """Segments (band, vctrl, control start, measure start, end) of the band table run."""
     segments, t = [], START_S + start_wait(temp)[1]
     for band in range(BANDS):
@@ -370,15 +389,15 @@ def table_schedule(temp):
                 settle = CONTROL_SETTLE_S
             else:
                 settle = FIRST_SETTLE_S if band == 0 else BAND_SETTLE_S
-            length = reading_length(band, index)
+            length = reading_length(band, index, floor)
             segments.append((band, vctrl, t, t + settle, t + settle + length))
             t += settle + length
     return segments
 
 
-def band_schedule(band, temp):
+def band_schedule(band, temp, floor=FLOOR_HZ):
     """Segments (vctrl, control start, measure start, end) of one band inside the table run."""
-    return [segment[1:] for segment in table_schedule(temp) if segment[0] == band]
+    return [segment[1:] for segment in table_schedule(temp, floor) if segment[0] == band]
 
 
 def band_source(segments, bit, vddl):
@@ -516,7 +535,7 @@ def table_body(inputs, temp, segments, stop):
 
 def band_run(inputs, temp, folder):
     """Waveforms of the band table run, every band across the control window."""
-    segments = table_schedule(temp)
+    segments = table_schedule(temp, reading_floor(inputs["corner"], temp))
     stop = segments[-1][4] + 0.1e-9
     body = table_body(inputs, temp, segments, stop)
     folder = Path(folder) / f"band_{temp:g}"
@@ -529,17 +548,23 @@ def band_run(inputs, temp, folder):
     return measure.read_wrdata(folder / "band.txt")
 
 
-def read_band(data, band, temp):
+def read_band(data, band, temp, floor=FLOOR_HZ):
     """Frequencies of one band at the control points, with the drift inside each reading."""
     t = data["time"]
     diff = data["v(xck.r0p)"] - data["v(xck.r0n)"]
     freq, drift = [], []
-    for vctrl, _, start, stop in band_schedule(band, temp):
+    for vctrl, _, start, stop in band_schedule(band, temp, floor):
         try:
             freq.append(float(segment_frequency(t, diff, start, stop)))
         except RuntimeError as error:
             raise RuntimeError(f"band {band} at {vctrl:g} V and {temp:g} C: {error}") from None
         drift.append(segment_drift(t, diff, start, stop))
+
+        # a ring slower than its floor reads over fewer periods
+        periods = freq[-1] * (stop - start)
+        if periods < READ_PERIODS:
+            print(f"  band {band} at {vctrl:g} V and {temp:g} C reads over {periods:.2f} periods, "
+                  f"under {READ_PERIODS}; its floor in CORNER_FLOORS_HZ is too high", flush=True)
     for vctrl, value in zip(VCTRL_POINTS, drift):
         if value is not None and abs(value) > DRIFT_LIMIT:
             print(f"  band {band} at {vctrl:g} V and {temp:g} C drifts {value * 100:+.2f}% "
@@ -558,7 +583,7 @@ def steps_per_cycle(data, start, stop):
     return int(min(np.count_nonzero((t >= a) & (t < b)) for a, b in zip(edges[:-1], edges[1:])))
 
 
-def collect_table(data, vddl, temp, path=True):
+def collect_table(data, vddl, temp, path=True, floor=FLOOR_HZ):
     """Band table, vpark and feedback delay from the band table run at one temperature.
 
     Without path the feedback delay is left out, since only the corner's own temperature
@@ -566,13 +591,13 @@ def collect_table(data, vddl, temp, path=True):
     """
     rows, drifts, runs, steps = [], [], [], []
     for band in range(BANDS):
-        freq, drift = read_band(data, band, temp)
+        freq, drift = read_band(data, band, temp, floor)
         rows.append({"vctrl": list(VCTRL_POINTS), "freq": freq})
         drifts.append(drift)
-        for _, _, start, stop in band_schedule(band, temp):
+        for _, _, start, stop in band_schedule(band, temp, floor):
             runs.append((data, start, stop))
             steps.append(steps_per_cycle(data, start, stop))
-    first = table_schedule(temp)[0]
+    first = table_schedule(temp, floor)[0]
     vpark = float(np.mean(data["v(vpark)"][data["time"] > first[2]]))
     return dict(bands=rows, drift=drifts, vpark=vpark, steps=min(steps),
                 fb_delay=feedback_delay(runs, vddl) if path else None, temp=temp)
@@ -628,7 +653,7 @@ def edge_source(times, vddl, rise=150e-12, high=T_REF / 2):
 
 def pump_charge(inputs, vlock, folder):
     """Net pump charge per cycle against the offset at the detector, and the reference delay."""
-    offsets = [0.0] * WARMUP_CYCLES + [o * 1e-12 for o in OFFSETS_PS for _ in range(2)]
+    offsets = [0.0] * WARMUP_CYCLES + [o * 1e-12 for o in OFFSETS_PS]
     ref = [2e-9 + k * T_REF for k in range(len(offsets))]
     fb = [t + o for t, o in zip(ref, offsets)]
     stop = ref[-1] + T_REF - 1e-9
@@ -648,7 +673,7 @@ def pump_charge(inputs, vlock, folder):
 
     # charge in a window from 3 ns before each reference edge to 5 ns after it
     table = []
-    for index in range(WARMUP_CYCLES + 1, len(ref), 2):
+    for index in range(WARMUP_CYCLES, len(ref)):
         before, after = np.interp([ref[index] - 3e-9, ref[index] + 5e-9], t, data["v(qsum)"])
         table.append((float(fbc[index] - refc[index]), float((after - before) * 1e-12)))
     table.sort()
@@ -662,7 +687,7 @@ def pump_charge(inputs, vlock, folder):
         raise RuntimeError(f"pump gain {gain:.4g} A is not positive; a swapped edge or sign")
 
     # up and dn overlap at zero offset, in the first measured cycle
-    index = WARMUP_CYCLES + 1
+    index = WARMUP_CYCLES
     window = (t > ref[index] - 3e-9) & (t < ref[index] + 5e-9)
     up_on = measure.crossings(t[window], data["v(up)"][window], half, True)
     up_off = measure.crossings(t[window], data["v(up)"][window], half, False)
@@ -786,9 +811,11 @@ def startup_wait(inputs, folder):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     module.spice = ReusingSpice()
+    # Only the wait is read here, so the held run stops where fast would fall and every run
+    # holds the ring with its bias and the buffers' front ends alone.
     result = module.bias_wait(inputs["header"], inputs["cells"], inputs["vdd"], inputs["vddl"],
-                              Path(folder) / "startup", log=lambda text: print(f"  {text}",
-                                                                               flush=True))
+                              Path(folder) / "startup", through_fall=False, core=True,
+                              log=lambda text: print(f"  {text}", flush=True))
     return float(result["bias_wait_s"])
 
 
@@ -815,7 +842,8 @@ def fit(inputs, folder, full=True, ends=False):
     # Every run goes one after another, the corner's own band table first, since it gives
     # the lock voltage.
     started = time.monotonic()
-    own = collect_table(band_run(inputs, temps[0], folder), inputs["vddl"], temps[0])
+    own = collect_table(band_run(inputs, temps[0], folder), inputs["vddl"], temps[0],
+                        floor=reading_floor(inputs["corner"], temps[0]))
     timing[f"band table at {temps[0]:g} C"] = time.monotonic() - started
     print(f"  fewest time steps in a ring cycle of a reading: {own['steps']}", flush=True)
     if own["steps"] < MIN_STEPS:
@@ -842,7 +870,7 @@ def fit(inputs, folder, full=True, ends=False):
     for temp in temps[1:]:
         started = time.monotonic()
         extreme[temp] = collect_table(band_run(inputs, temp, folder), inputs["vddl"], temp,
-                                      path=False)
+                                      path=False, floor=reading_floor(inputs["corner"], temp))
         timing[f"band table at {temp:g} C"] = time.monotonic() - started
 
     params = {
