@@ -629,7 +629,7 @@ XBI vbg ib_cp ib_ring ib_div ib_buf vsw vpark vdda 0 bias
 * one buffer driven differentially near the ring's common mode
 Vp inp 0 {vcm:.4g} ac 1
 Vn inn 0 {vcm:.4g} ac 1 180
-XP inp inn out ib_buf vdda vddl 0 phbuf
+XP inp inn out ib_buf avl avr vdda vddl 0 phbuf
 Cs out 0 50f
 
 {{options}}
