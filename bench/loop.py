@@ -43,9 +43,13 @@ SEARCH_VCTRL = 1.2
 FILTERS = {"xck.xb.vswf": "vsw", "xck.xb.xcfs.1": "vsw", "xck.xb.ibf": "ib_ring",
            "xck.xb.xcfi.1": "ib_ring"}
 
-# Band reads: every code at the search's control voltage in one run, each read after the band
-# settles. The first code waits for the kick to grow to full swing.
-BAND_ORDER = (4, 5, 6, 7, 3, 2, 1, 0)
+# Band reads at the search's control voltage, each read after the band settles. Band 4 runs
+# alone first, and a second run reads only the codes on the side of 1.25 GHz that it falls short
+# of, because the ring slows with every code. The first code of a run waits for the kick to grow
+# to full swing.
+FIRST_BAND = 4
+FASTER_BANDS = (3, 2, 1, 0)
+SLOWER_BANDS = (5, 6, 7)
 KICK_SETTLE_S = 5e-9
 BAND_SETTLE_S = 2e-9
 BAND_EDGE_S = 200e-12
@@ -67,6 +71,10 @@ MAX_STEP = "16p"
 # preset band from .ic values (1.756 V at 74 ps in phbuf's input npn13G2 at tt, 1.39 V at most
 # from 0.2 ns on). Band steps on the running ring are the ring bench's case.
 VCE_FROM_S = 1e-9
+
+# The closed loop ends half a reference cycle after its last judged reference edge, so that edge's
+# feedback edge falls inside the record, and the reference receiver's 100 to 150 ps fit in the rest
+LOOP_TAIL_S = 0.5e-9
 
 # Above this temperature the cold start begins with the clock powered
 HOT_C = 100
@@ -116,6 +124,13 @@ Cref2 ref2o 0 10f
 
 # Initial divider states tried in turn until the first feedback edge comes late enough
 START_STATES = ["", "v(xpll.fb)={vddl}", "v(xpll.fb)=0"]
+
+# The probe keeps every vector, and its operating point seeds the closed loop's. The whole PLL's
+# operating point needs dynamic gmin stepping at ff and -40 C, 35 s of CPU, while from the
+# probe's node voltages it converges in a dozen Newton iterations to within 0.4 uV. The probe's
+# own receiver is not in the closed loop.
+PROBE_RAW = "probe_op.raw"
+PROBE_ONLY = r"src2|ref2|ref2o|xrb2\..*"
 
 
 def cpu_seconds():
@@ -351,6 +366,46 @@ def read_point(path):
     return nodes
 
 
+def first_point(path):
+    """Node voltages at the first point of a binary raw file."""
+    data = Path(path).read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise RuntimeError(f"{path} is not a binary raw file")
+    lines = data[:marker].decode().splitlines()
+    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+    start = lines.index("Variables:") + 1
+    names = [lines[start + k].split()[1:3] for k in range(count)]
+    values = np.frombuffer(data, dtype="<f8", count=count, offset=marker + len("Binary:\n"))
+    if names[0][0] != "time" or values[0] != 0:
+        raise RuntimeError(f"{path} does not start at time zero")
+    nodes = {}
+    for (name, kind), value in zip(names, values):
+        node = re.fullmatch(r"v\((.*)\)", name)
+        if kind == "voltage" and node and "#" not in node.group(1):
+            nodes[node.group(1)] = float(value)
+    return nodes
+
+
+def ic_nodes(text):
+    """Nodes that the .ic cards of a deck hold, continuation lines included."""
+    held, inside = set(), False
+    for line in text.splitlines():
+        inside = line.lower().startswith(".ic") or (inside and line.startswith("+"))
+        if inside:
+            held.update(re.findall(r"v\(([^)]+)\)\s*=", line))
+    return held
+
+
+def operating_point(nodes, body):
+    """A nodeset of the probe's operating point on every node the closed loop does not hold."""
+    held = ic_nodes(body)
+    items = [f"v({node})={value:.9g}" for node, value in nodes.items()
+             if node not in held and not re.fullmatch(PROBE_ONLY, node)]
+    lines = [".nodeset " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
+    return "* operating point of the probe\n" + "\n".join(lines) + "\n"
+
+
 def initial_conditions(nodes, title):
     items = [f"v({node})={value:.9g}" for node, value in nodes.items()]
     lines = [".ic " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
@@ -473,15 +528,29 @@ def inside_oscillator(nodes):
     return renamed
 
 
-def band_schedule():
-    """Segments (band, start, read start, end) of the band run."""
+def band_schedule(order):
+    """Segments (band, start, read start, end) of a band run over codes in that order."""
     segments, t = [], 0.0
-    for index, band in enumerate(BAND_ORDER):
+    for index, band in enumerate(order):
         settle = KICK_SETTLE_S if index == 0 else BAND_SETTLE_S
         end = t + settle + FIT.reading_length(band, 1)
         segments.append((band, t, t + settle, end))
         t = end
     return segments
+
+
+def search_side(first):
+    """Codes still to read once band 4 runs at first Hz."""
+    return SLOWER_BANDS if first >= F_OUT else FASTER_BANDS
+
+
+def nearest_band(points):
+    """The code nearest 1.25 GHz, once the read codes are seen to slow the ring in turn."""
+    codes = sorted(points)
+    if any(points[slow] >= points[fast] for fast, slow in zip(codes, codes[1:])):
+        raise RuntimeError("the band reads do not fall with the code: "
+                           + ", ".join(f"{code} {points[code] / 1e9:.5f} GHz" for code in codes))
+    return min(codes, key=lambda code: abs(points[code] - F_OUT))
 
 
 def bit_source(segments, bit, vddl):
@@ -523,14 +592,18 @@ def preset(header, cells, vddl, state, folder):
     """Band, control voltage, oscillator gain and the feedback path for 1.25 GHz, from the open
     ring."""
 
-    # read every band at the search voltage in one run, keeping the nearest
-    segments = band_schedule()
-    data = oscillator_run(header, cells, vddl, state, segments, [(0.0, SEARCH_VCTRL)],
-                          segments[-1][3] + 0.1e-9, ["v(xck.r0p)", "v(xck.r0n)"], folder,
-                          "bands")
-    points = {band: read_frequency(data, start, end, f"band {band} at {SEARCH_VCTRL:.4f} V")
-              for band, _, start, end in segments}
-    band = min(points, key=lambda code: abs(points[code] - F_OUT))
+    # read band 4, then the codes on the side of 1.25 GHz, keeping the nearest
+    def band_run(order, name):
+        segments = band_schedule(order)
+        data = oscillator_run(header, cells, vddl, state, segments, [(0.0, SEARCH_VCTRL)],
+                              segments[-1][3] + 0.1e-9, ["v(xck.r0p)", "v(xck.r0n)"], folder,
+                              name)
+        return {code: read_frequency(data, start, end, f"band {code} at {SEARCH_VCTRL:.4f} V")
+                for code, _, start, end in segments}
+
+    points = band_run((FIRST_BAND,), "band4")
+    points.update(band_run(search_side(points[FIRST_BAND]), "bands"))
+    band = nearest_band(points)
 
     # second control voltage in that band, at least 50 mV away, for the gain
     shift = (F_OUT - points[band]) / (0.4 * F_OUT)
@@ -591,7 +664,8 @@ def pump_and_filter(header, cells, vddl, vctrl, folder):
 
 
 def probe(header, cells, vddl, band, vctrl, clock, folder):
-    """First feedback edge with the reference held off, and the reference path's delay."""
+    """First feedback edge with the reference held off, the reference path's delay, the start
+    state that gave it and the node voltages of its operating point."""
     for index, state in enumerate(START_STATES):
         extra = state.format(vddl=vddl)
         body = top_level(40e-9, band, vctrl, extra, clock) + PROBE_EXTRA
@@ -602,10 +676,12 @@ def probe(header, cells, vddl, band, vctrl, clock, folder):
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xpll.fb) v(src2) v(ref2o)
+set filetype=binary
+save all
 tran 10p {stop}
 wrdata probe.txt v(xpll.fb) v(src2) v(ref2o)
-.endc""".replace("{stop}", f"{PROBE_S:.3g}")
+write {raw}
+.endc""".replace("{stop}", f"{PROBE_S:.3g}").replace("{raw}", PROBE_RAW)
         name = f"probe{index}"
         run(lambda options: deck("* loop probe", header, cells, body,
                                  control.replace("{options}", options)), folder, name)
@@ -618,10 +694,18 @@ wrdata probe.txt v(xpll.fb) v(src2) v(ref2o)
         if len(source) == 0 or len(received) == 0:
             raise RuntimeError("no reference edge in the probe run")
         if fb[0] >= EARLIEST_FB_S:
-            return fb[0], received[0] - source[0], extra
+            point = first_point(folder / PROBE_RAW)
+            (folder / PROBE_RAW).unlink()
+            return fb[0], received[0] - source[0], extra, point
         print(f"first feedback edge at {fb[0] * 1e9:.3f} ns is too early; trying another start",
               flush=True)
     raise RuntimeError("no start state gives a late enough first feedback edge")
+
+
+def loop_stop(delay, cycles):
+    """End of the closed loop, half a cycle after the last judged reference edge and its
+    receiver's delay."""
+    return delay + (cycles - 0.5) * T_REF + LOOP_TAIL_S
 
 
 def main():
@@ -676,7 +760,8 @@ def main():
 
     mark = spent("pump gain", mark)
     print("probing the first feedback edge", flush=True)
-    first_fb, ref_delay, extra = probe(header, cells, vddl, band, vctrl, clock, folder)
+    first_fb, ref_delay, extra, probe_point = probe(header, cells, vddl, band, vctrl, clock,
+                                                    folder)
     delay = first_fb - STEP_S - ref_delay - 0.075e-9
     print(f"first feedback edge {first_fb * 1e9:.3f} ns, reference path {ref_delay * 1e12:.1f} ps",
           flush=True)
@@ -685,10 +770,10 @@ def main():
     # the netlist names every npn13G2, whose collector-emitter voltages are kept as maxima
     parents = spice.inline(ROOT / "ip" / "pll.spice")
     body = top_level(delay, band, vctrl, extra, clock)
-    body += thermal_nodeset("\n".join([cells, parents, body]))
+    body += operating_point(probe_point, body)
     pairs = measure.npn_terminals("\n".join([cells, parents, body]))
     nodes = sorted({node for _, c, e in pairs for node in (c, e) if node != "0"})
-    stop = delay + args.cycles * T_REF + 1e-9
+    stop = loop_stop(delay, args.cycles)
     lines = [".control", "set num_threads=1", "set wr_singlescale",
              "set wr_vecnames",
              "save v(xpll.refc) v(xpll.fb) v(ph0) v(late) v(xpll.vctrl) i(vdd) i(vddl) "
@@ -717,6 +802,8 @@ def main():
     ref = ref[ref < time[-1] - 0.5 * T_REF]
     fb = fb[(fb > ref[0] - 0.5 * T_REF) & (fb < ref[-1] + 0.5 * T_REF)]
     errors = measure.phase_errors(ref, fb)
+    if len(errors) != args.cycles:
+        raise RuntimeError(f"{len(errors)} reference cycles in the record, {args.cycles} run")
     window = (ref[-JUDGED - 1], ref[-1])
     np.savetxt(folder / "phase_error.csv",
                np.column_stack([ref[:len(errors)], errors]), delimiter=",",
