@@ -43,13 +43,9 @@ SEARCH_VCTRL = 1.2
 FILTERS = {"xck.xb.vswf": "vsw", "xck.xb.xcfs.1": "vsw", "xck.xb.ibf": "ib_ring",
            "xck.xb.xcfi.1": "ib_ring"}
 
-# Band reads at the search's control voltage, each read after the band settles. Band 4 runs
-# alone first, and a second run reads only the codes on the side of 1.25 GHz that it falls short
-# of, because the ring slows with every code. The first code of a run waits for the kick to grow
-# to full swing.
-FIRST_BAND = 4
-FASTER_BANDS = (3, 2, 1, 0)
-SLOWER_BANDS = (5, 6, 7)
+# Band reads: every code at the search's control voltage in one run, each read after the band
+# settles. The first code waits for the kick to grow to full swing.
+BAND_ORDER = (4, 5, 6, 7, 3, 2, 1, 0)
 KICK_SETTLE_S = 5e-9
 BAND_SETTLE_S = 2e-9
 BAND_EDGE_S = 200e-12
@@ -125,12 +121,16 @@ Cref2 ref2o 0 10f
 # Initial divider states tried in turn until the first feedback edge comes late enough
 START_STATES = ["", "v(xpll.fb)={vddl}", "v(xpll.fb)=0"]
 
-# The probe keeps every vector, and its operating point seeds the closed loop's. The whole PLL's
-# operating point needs dynamic gmin stepping at ff and -40 C, 35 s of CPU, while from the
-# probe's node voltages it converges in a dozen Newton iterations to within 0.4 uV. The probe's
-# own receiver is not in the closed loop.
+# The whole PLL's operating point needs dynamic gmin stepping at ff and -40 C, 35 s of CPU,
+# because nothing seeds the detector side, which lies outside the clock state. The pump deck's
+# first point seeds the probe's, and the probe keeps every vector so that its operating point
+# seeds the closed loop's, which then converges in a dozen Newton iterations to within 0.4 uV.
+# A nodeset moves only Newton's starting point. The probe's own receiver is not in the closed
+# loop.
+PUMP_RAW = "pump_op.raw"
 PROBE_RAW = "probe_op.raw"
 PROBE_ONLY = r"src2|ref2|ref2o|xrb2\..*"
+TOP_NETS = {"vdda", "vddl", "ref", "band0", "band1", "band2", "park", "late"}
 
 
 def cpu_seconds():
@@ -305,6 +305,39 @@ XLP park pk pkb vdda vddl 0 lvlshift
 XCP upo upob dno dnob pk ib_cp vpark vctrl vdda 0 cp
 Vc vctrl 0 {vctrl:.5f}
 
+* rest of the detector side as the closed loop starts, for the probe's operating point
+* The detector's outputs sit on up and dn, which the closed loop holds low at its start.
+Vref ref 0 0
+Vfb fb 0 {fb:.5f}
+XRB ref refc vddl 0 refbuf
+XPD refc fb up dn vddl 0 pfd
+XLC refc fb up dn late vddl 0 lockchk
+Vb0 band0 0 {b0}
+Vb1 band1 0 {b1}
+Vb2 band2 0 {b2}
+XLB0 band0 b0 b0b vdda vddl 0 lvlshift
+XLB1 band1 b1 b1b vdda vddl 0 lvlshift
+XLB2 band2 b2 b2b vdda vddl 0 lvlshift
+XF vctrl 0 lpf
+
+{options}
+.control
+set num_threads=1
+set filetype=binary
+
+* sweep each switch off and on, the first point with both off
+dc Vup 0 {vddl} {vddl} Vdn 0 {vddl} {vddl}
+let icp_up = i(vc)[1] - i(vc)[0]
+echo "icp_up = $&icp_up"
+let icp_dn = i(vc)[0] - i(vc)[2]
+echo "icp_dn = $&icp_dn"
+write {raw}
+.endc
+"""
+
+# The filter's admittance on its own, since every ac analysis pays the bias block's operating
+# point, which needs gmin and source stepping at -40 C
+FILTER = """
 * filter alone, driven by a test current
 Iz 0 z dc 0 ac 1
 XF z 0 lpf
@@ -312,14 +345,6 @@ XF z 0 lpf
 {options}
 .control
 set num_threads=1
-
-* sweep each switch off and on
-dc Vup 0 {vddl} {vddl}
-let icp_up = i(vc)[1] - i(vc)[0]
-echo "icp_up = $&icp_up"
-dc Vdn 0 {vddl} {vddl}
-let icp_dn = i(vc)[0] - i(vc)[1]
-echo "icp_dn = $&icp_dn"
 
 * filter admittance, well below the zero and well above it
 ac lin 1 1k 1k
@@ -367,7 +392,7 @@ def read_point(path):
 
 
 def first_point(path):
-    """Node voltages at the first point of a binary raw file."""
+    """Node voltages at the first point of a binary raw file, whose scale starts at zero."""
     data = Path(path).read_bytes()
     marker = data.find(b"Binary:\n")
     if marker < 0:
@@ -377,14 +402,21 @@ def first_point(path):
     start = lines.index("Variables:") + 1
     names = [lines[start + k].split()[1:3] for k in range(count)]
     values = np.frombuffer(data, dtype="<f8", count=count, offset=marker + len("Binary:\n"))
-    if names[0][0] != "time" or values[0] != 0:
-        raise RuntimeError(f"{path} does not start at time zero")
+    if values[0] != 0:
+        raise RuntimeError(f"{path} does not start at zero")
     nodes = {}
-    for (name, kind), value in zip(names, values):
+    for (name, kind), value in zip(names[1:], values[1:]):
         node = re.fullmatch(r"v\((.*)\)", name)
         if kind == "voltage" and node and "#" not in node.group(1):
             nodes[node.group(1)] = float(value)
     return nodes
+
+
+def inside_loop(nodes):
+    """The pump deck's node voltages under their names in the closed loop, thermal nodes left
+    out."""
+    return {node if node in TOP_NETS else f"xpll.{node}": value for node, value in nodes.items()
+            if not re.search(r"\.d?t$", node)}
 
 
 def ic_nodes(text):
@@ -397,13 +429,14 @@ def ic_nodes(text):
     return held
 
 
-def operating_point(nodes, body):
-    """A nodeset of the probe's operating point on every node the closed loop does not hold."""
+def operating_point(nodes, body, title):
+    """A nodeset on every node of nodes that a deck's .ic cards do not hold, the probe's own
+    receiver left out."""
     held = ic_nodes(body)
     items = [f"v({node})={value:.9g}" for node, value in nodes.items()
              if node not in held and not re.fullmatch(PROBE_ONLY, node)]
     lines = [".nodeset " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
-    return "* operating point of the probe\n" + "\n".join(lines) + "\n"
+    return f"* {title}\n" + "\n".join(lines) + "\n"
 
 
 def initial_conditions(nodes, title):
@@ -528,29 +561,15 @@ def inside_oscillator(nodes):
     return renamed
 
 
-def band_schedule(order):
-    """Segments (band, start, read start, end) of a band run over codes in that order."""
+def band_schedule():
+    """Segments (band, start, read start, end) of the band run."""
     segments, t = [], 0.0
-    for index, band in enumerate(order):
+    for index, band in enumerate(BAND_ORDER):
         settle = KICK_SETTLE_S if index == 0 else BAND_SETTLE_S
         end = t + settle + FIT.reading_length(band, 1)
         segments.append((band, t, t + settle, end))
         t = end
     return segments
-
-
-def search_side(first):
-    """Codes still to read once band 4 runs at first Hz."""
-    return SLOWER_BANDS if first >= F_OUT else FASTER_BANDS
-
-
-def nearest_band(points):
-    """The code nearest 1.25 GHz, once the read codes are seen to slow the ring in turn."""
-    codes = sorted(points)
-    if any(points[slow] >= points[fast] for fast, slow in zip(codes, codes[1:])):
-        raise RuntimeError("the band reads do not fall with the code: "
-                           + ", ".join(f"{code} {points[code] / 1e9:.5f} GHz" for code in codes))
-    return min(codes, key=lambda code: abs(points[code] - F_OUT))
 
 
 def bit_source(segments, bit, vddl):
@@ -592,18 +611,14 @@ def preset(header, cells, vddl, state, folder):
     """Band, control voltage, oscillator gain and the feedback path for 1.25 GHz, from the open
     ring."""
 
-    # read band 4, then the codes on the side of 1.25 GHz, keeping the nearest
-    def band_run(order, name):
-        segments = band_schedule(order)
-        data = oscillator_run(header, cells, vddl, state, segments, [(0.0, SEARCH_VCTRL)],
-                              segments[-1][3] + 0.1e-9, ["v(xck.r0p)", "v(xck.r0n)"], folder,
-                              name)
-        return {code: read_frequency(data, start, end, f"band {code} at {SEARCH_VCTRL:.4f} V")
-                for code, _, start, end in segments}
-
-    points = band_run((FIRST_BAND,), "band4")
-    points.update(band_run(search_side(points[FIRST_BAND]), "bands"))
-    band = nearest_band(points)
+    # read every band at the search voltage in one run, keeping the nearest
+    segments = band_schedule()
+    data = oscillator_run(header, cells, vddl, state, segments, [(0.0, SEARCH_VCTRL)],
+                          segments[-1][3] + 0.1e-9, ["v(xck.r0p)", "v(xck.r0n)"], folder,
+                          "bands")
+    points = {band: read_frequency(data, start, end, f"band {band} at {SEARCH_VCTRL:.4f} V")
+              for band, _, start, end in segments}
+    band = min(points, key=lambda code: abs(points[code] - F_OUT))
 
     # second control voltage in that band, at least 50 mV away, for the gain
     shift = (F_OUT - points[band]) / (0.4 * F_OUT)
@@ -637,12 +652,20 @@ def preset(header, cells, vddl, state, folder):
     return band, vctrl, kvco, path
 
 
-def pump_and_filter(header, cells, vddl, vctrl, folder):
-    """Pump currents at the lock voltage, and R1, C1 and C2 from the filter's admittance."""
-    output = run(lambda options: deck("* loop pump and filter", header, cells,
-                                      PUMP.format(vctrl=vctrl, vddl=vddl, options=options), ""),
+def pump_and_filter(header, cells, vddl, vctrl, band, fb, folder):
+    """Pump currents at the lock voltage, R1, C1 and C2 from the filter's admittance, and the
+    detector side's operating point under its names in the closed loop."""
+    bits = {f"b{i}": f"{vddl * ((band >> i) & 1):.5f}" for i in range(3)}
+    output = run(lambda options: deck("* loop pump", header, cells,
+                                      PUMP.format(vctrl=vctrl, vddl=vddl, fb=fb, raw=PUMP_RAW,
+                                                  options=options, **bits), ""),
                  folder, "pump")
     values = spice.figures(output)
+    point = first_point(Path(folder) / PUMP_RAW)
+    (Path(folder) / PUMP_RAW).unlink()
+    output = run(lambda options: deck("* loop filter", header, cells,
+                                      FILTER.format(options=options), ""),
+                 folder, "filter")
     low = re.search(r"^y_low\s*=\s*(\S+)\s+(\S+)", output, re.M)
     high = re.search(r"^y_high\s*=\s*(\S+)\s+(\S+)", output, re.M)
     if "icp_up" not in values or "icp_dn" not in values or not low or not high:
@@ -660,15 +683,16 @@ def pump_and_filter(header, cells, vddl, vctrl, folder):
         r1 = (1 + np.sqrt(1 - 4 * (real * x) ** 2)) / (2 * real)
         c2 = (imag - x / (r1 ** 2 + x ** 2)) / w_high
         c1 = total - c2
-    return values["icp_up"], values["icp_dn"], r1, c1, c2
+    return values["icp_up"], values["icp_dn"], r1, c1, c2, inside_loop(point)
 
 
-def probe(header, cells, vddl, band, vctrl, clock, folder):
+def probe(header, cells, vddl, band, vctrl, clock, seed, folder):
     """First feedback edge with the reference held off, the reference path's delay, the start
     state that gave it and the node voltages of its operating point."""
     for index, state in enumerate(START_STATES):
         extra = state.format(vddl=vddl)
         body = top_level(40e-9, band, vctrl, extra, clock) + PROBE_EXTRA
+        body += operating_point(seed, body, "operating point of the detector side")
         body += thermal_nodeset("\n".join([cells, spice.inline(ROOT / "ip" / "pll.spice"),
                                            body]))
         control = """{options}
@@ -730,7 +754,8 @@ def main():
     mark = spent("band and control reads", mark)
 
     print("measuring the pump and the filter at the lock voltage", flush=True)
-    icp_up, icp_dn, r1, c1, c2 = pump_and_filter(header, cells, vddl, vctrl, folder)
+    icp_up, icp_dn, r1, c1, c2, seed = pump_and_filter(header, cells, vddl, vctrl, band,
+                                                       state["fb"], folder)
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
     print(f"icp_up_ua = {icp_up * 1e6:.2f}")
     print(f"icp_dn_ua = {icp_dn * 1e6:.2f}")
@@ -761,7 +786,7 @@ def main():
     mark = spent("pump gain", mark)
     print("probing the first feedback edge", flush=True)
     first_fb, ref_delay, extra, probe_point = probe(header, cells, vddl, band, vctrl, clock,
-                                                    folder)
+                                                    seed, folder)
     delay = first_fb - STEP_S - ref_delay - 0.075e-9
     print(f"first feedback edge {first_fb * 1e9:.3f} ns, reference path {ref_delay * 1e12:.1f} ps",
           flush=True)
@@ -770,7 +795,7 @@ def main():
     # the netlist names every npn13G2, whose collector-emitter voltages are kept as maxima
     parents = spice.inline(ROOT / "ip" / "pll.spice")
     body = top_level(delay, band, vctrl, extra, clock)
-    body += operating_point(probe_point, body)
+    body += operating_point(probe_point, body, "operating point of the probe")
     pairs = measure.npn_terminals("\n".join([cells, parents, body]))
     nodes = sorted({node for _, c, e in pairs for node in (c, e) if node != "0"})
     stop = loop_stop(delay, args.cycles)

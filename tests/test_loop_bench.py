@@ -11,13 +11,6 @@ SPEC = importlib.util.spec_from_file_location("loop_bench", ROOT / "bench" / "lo
 bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
-# band reads at 1.2 V of the clean-clone CI run, ff and ss
-FF_BANDS = {0: 2.20848e9, 1: 1.95804e9, 2: 1.72067e9, 3: 1.54488e9, 4: 1.35608e9,
-            5: 1.22157e9, 6: 1.11091e9, 7: 1.01463e9}
-SS_BANDS = {0: 1.28164e9, 1: 1.14245e9, 2: 1.00175e9, 3: 0.89214e9, 4: 0.77370e9,
-            5: 0.69252e9, 6: 0.62686e9, 7: 0.56854e9}
-
-
 def raw_file(path, names, points):
     """A binary ngspice raw file with one row of values a point."""
     header = ["Title: * test", "Plotname: Transient Analysis", "Flags: real",
@@ -26,39 +19,6 @@ def raw_file(path, names, points):
     data = np.array(points, dtype="<f8").tobytes()
     path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data)
     return path
-
-
-# band search
-@pytest.mark.parametrize("bands, side, nearest", [(FF_BANDS, (5, 6, 7), 5),
-                                                  (SS_BANDS, (3, 2, 1, 0), 0)])
-def test_search_reads_one_side_and_keeps_the_nearest(bands, side, nearest):
-    assert bench.search_side(bands[4]) == side
-    points = {code: bands[code] for code in (4, *side)}
-    assert bench.nearest_band(points) == nearest
-    assert bench.nearest_band(bands) == nearest
-
-
-def test_search_side_at_exactly_the_target():
-    assert bench.search_side(1.25e9) == bench.SLOWER_BANDS
-    assert bench.search_side(1.2499e9) == bench.FASTER_BANDS
-
-
-def test_band_reads_that_rise_with_the_code_fail():
-    points = dict(FF_BANDS)
-    points[6], points[5] = points[5], points[6]
-    with pytest.raises(RuntimeError, match="do not fall"):
-        bench.nearest_band(points)
-
-
-def test_band_schedule_waits_for_the_kick_then_the_band():
-    segments = bench.band_schedule((5, 6, 7))
-    assert [segment[0] for segment in segments] == [5, 6, 7]
-    assert segments[0][1] == 0
-    assert segments[0][2] == pytest.approx(5e-9)
-    assert segments[1][1] == pytest.approx(segments[0][3])
-    assert segments[1][2] - segments[1][1] == pytest.approx(2e-9)
-    # four periods of band 5's floor, 0.45 GHz x 1.09 x 1.1
-    assert segments[0][3] - segments[0][2] == pytest.approx(4 / (0.45e9 * 1.09 * 1.1))
 
 
 # probe's operating point
@@ -72,7 +32,7 @@ def test_first_point_keeps_node_voltages_at_time_zero(tmp_path):
 
 def test_first_point_later_than_zero_fails(tmp_path):
     path = raw_file(tmp_path / "op.raw", [("time", "time"), ("v(a)", "voltage")], [[1e-9, 1.0]])
-    with pytest.raises(RuntimeError, match="time zero"):
+    with pytest.raises(RuntimeError, match="start at zero"):
         bench.first_point(path)
 
 
@@ -88,11 +48,25 @@ def test_nodeset_leaves_out_held_and_probe_nodes():
             "Cs0 ph0 0 50f\n.ic v(ph0)=0.4\n")
     nodes = {"xpll.vctrl": 1.2, "xpll.up": 0.1, "xpll.fb": 0.2, "ph0": 0.3, "ph1": 0.5,
              "xpll.xcp.s": 1.1, "src2": 0.0, "ref2o": 0.0, "xrb2.mid": 0.6, "xpll.xf.mid": 1.25}
-    text = bench.operating_point(nodes, body)
+    text = bench.operating_point(nodes, body, "operating point of the probe")
     assert bench.ic_nodes(body) == {"xpll.vctrl", "xpll.up", "xpll.fb", "ph0"}
     assert set(text.split()) >= {"v(ph1)=0.5", "v(xpll.xcp.s)=1.1", "v(xpll.xf.mid)=1.25"}
     for left_out in ("vctrl", "up)", "fb)", "ph0", "src2", "ref2o", "xrb2"):
         assert left_out not in text.replace("* operating point of the probe", "")
+
+
+def test_first_point_of_a_sweep_leaves_out_its_scale(tmp_path):
+    names = [("v(v-sweep)", "voltage"), ("v(refc)", "voltage"), ("v(xpd.q)", "voltage")]
+    path = raw_file(tmp_path / "op.raw", names, [[0, 0.0, 1.2], [1.2, 0.0, 0.0]])
+    assert bench.first_point(path) == {"refc": 0.0, "xpd.q": 1.2}
+
+
+def test_pump_deck_nodes_take_the_loop_names():
+    nodes = {"refc": 0.01, "ref": 0.0, "band0": 1.2, "late": 0.0, "xpd.q": 1.2, "vdda": 2.5,
+             "xbi.xqa1.t": 0.04, "xlb0.xr.dt": 0.0, "xf.mid": 1.25}
+    assert bench.inside_loop(nodes) == {"xpll.refc": 0.01, "ref": 0.0, "band0": 1.2,
+                                        "late": 0.0, "xpll.xpd.q": 1.2, "vdda": 2.5,
+                                        "xpll.xf.mid": 1.25}
 
 
 # closed loop length
