@@ -122,12 +122,12 @@ Cref2 ref2o 0 10f
 START_STATES = ["", "v(xpll.fb)={vddl}", "v(xpll.fb)=0"]
 
 # The whole PLL's operating point needs dynamic gmin stepping at ff and -40 C, 35 s of CPU,
-# because nothing seeds the detector side, which lies outside the clock state. The pump deck's
-# first point seeds the probe's, and the probe keeps every vector so that its operating point
+# because nothing seeds the detector side, which lies outside the clock state. A small deck of
+# that side seeds the probe's, and the probe keeps every vector so that its operating point
 # seeds the closed loop's, which then converges in a dozen Newton iterations to within 0.4 uV.
 # A nodeset moves only Newton's starting point. The probe's own receiver is not in the closed
 # loop.
-PUMP_RAW = "pump_op.raw"
+DETECTOR_RAW = "detector_op.raw"
 PROBE_RAW = "probe_op.raw"
 PROBE_ONLY = r"src2|ref2|ref2o|xrb2\..*"
 TOP_NETS = {"vdda", "vddl", "ref", "band0", "band1", "band2", "park", "late"}
@@ -305,38 +305,22 @@ XLP park pk pkb vdda vddl 0 lvlshift
 XCP upo upob dno dnob pk ib_cp vpark vctrl vdda 0 cp
 Vc vctrl 0 {vctrl:.5f}
 
-* rest of the detector side as the closed loop starts, for the probe's operating point
-* The detector's outputs sit on up and dn, which the closed loop holds low at its start.
-Vref ref 0 0
-Vfb fb 0 {fb:.5f}
-XRB ref refc vddl 0 refbuf
-XPD refc fb up dn vddl 0 pfd
-XLC refc fb up dn late vddl 0 lockchk
-Vb0 band0 0 {b0}
-Vb1 band1 0 {b1}
-Vb2 band2 0 {b2}
-XLB0 band0 b0 b0b vdda vddl 0 lvlshift
-XLB1 band1 b1 b1b vdda vddl 0 lvlshift
-XLB2 band2 b2 b2b vdda vddl 0 lvlshift
-XF vctrl 0 lpf
-
 {options}
 .control
 set num_threads=1
-set filetype=binary
 
-* sweep each switch off and on, the first point with both off
-dc Vup 0 {vddl} {vddl} Vdn 0 {vddl} {vddl}
+* sweep each switch off and on
+dc Vup 0 {vddl} {vddl}
 let icp_up = i(vc)[1] - i(vc)[0]
 echo "icp_up = $&icp_up"
-let icp_dn = i(vc)[0] - i(vc)[2]
+dc Vdn 0 {vddl} {vddl}
+let icp_dn = i(vc)[0] - i(vc)[1]
 echo "icp_dn = $&icp_dn"
-write {raw}
 .endc
 """
 
-# The filter's admittance on its own, since every ac analysis pays the bias block's operating
-# point, which needs gmin and source stepping at -40 C
+# The filter's admittance on its own, since every analysis of the pump deck pays the bias
+# block's operating point, which needs gmin and source stepping at -40 C
 FILTER = """
 * filter alone, driven by a test current
 Iz 0 z dc 0 ac 1
@@ -357,6 +341,49 @@ let y = 1/v(z)
 let yr_high = real(y)
 let yi_high = imag(y)
 echo "y_high = $&yr_high $&yi_high"
+.endc
+"""
+
+
+# The PLL outside the clock, with the bias and the clock's outputs as sources at the clock state,
+# the reference low and up and dn held low as the closed loop starts
+DETECTOR = """
+* supplies, bias currents and the clock's outputs at the clock state
+Vdd vdda 0 {{vdd}}
+Vddl vddl 0 {vddl}
+Vibcp ib_cp 0 {ib_cp:.6f}
+Vvpark vpark 0 {vpark:.6f}
+Vfb fb 0 {fb:.6f}
+Vref ref 0 0
+Vpark park 0 0
+
+* detector, lock checker, shifters, pump and filter
+XRB ref refc vddl 0 refbuf
+XPD refc fb up dn vddl 0 pfd
+XLC refc fb up dn late vddl 0 lockchk
+Vup up 0 0
+Vdn dn 0 0
+XLU up upo upob vdda vddl 0 lvlshift
+XLD dn dno dnob vdda vddl 0 lvlshift
+XLP park pk pkb vdda vddl 0 lvlshift
+XCP upo upob dno dnob pk ib_cp vpark vctrl vdda 0 cp
+Vc vctrl 0 {vctrl:.5f}
+XF vctrl 0 lpf
+
+* band shifters
+Vb0 band0 0 {b0}
+Vb1 band1 0 {b1}
+Vb2 band2 0 {b2}
+XLB0 band0 b0 b0b vdda vddl 0 lvlshift
+XLB1 band1 b1 b1b vdda vddl 0 lvlshift
+XLB2 band2 b2 b2b vdda vddl 0 lvlshift
+
+{{options}}
+.control
+set num_threads=1
+set filetype=binary
+op
+write {raw}
 .endc
 """
 
@@ -392,7 +419,8 @@ def read_point(path):
 
 
 def first_point(path):
-    """Node voltages at the first point of a binary raw file, whose scale starts at zero."""
+    """Node voltages of an operating point, or of the first point of a sweep or transient that
+    starts at zero, from a binary raw file."""
     data = Path(path).read_bytes()
     marker = data.find(b"Binary:\n")
     if marker < 0:
@@ -402,10 +430,12 @@ def first_point(path):
     start = lines.index("Variables:") + 1
     names = [lines[start + k].split()[1:3] for k in range(count)]
     values = np.frombuffer(data, dtype="<f8", count=count, offset=marker + len("Binary:\n"))
-    if values[0] != 0:
-        raise RuntimeError(f"{path} does not start at zero")
+    if "Plotname: Operating Point" not in lines:
+        if values[0] != 0:
+            raise RuntimeError(f"{path} does not start at zero")
+        names, values = names[1:], values[1:]
     nodes = {}
-    for (name, kind), value in zip(names[1:], values[1:]):
+    for (name, kind), value in zip(names, values):
         node = re.fullmatch(r"v\((.*)\)", name)
         if kind == "voltage" and node and "#" not in node.group(1):
             nodes[node.group(1)] = float(value)
@@ -413,8 +443,8 @@ def first_point(path):
 
 
 def inside_loop(nodes):
-    """The pump deck's node voltages under their names in the closed loop, thermal nodes left
-    out."""
+    """The detector deck's node voltages under their names in the closed loop, thermal nodes
+    left out."""
     return {node if node in TOP_NETS else f"xpll.{node}": value for node, value in nodes.items()
             if not re.search(r"\.d?t$", node)}
 
@@ -652,17 +682,12 @@ def preset(header, cells, vddl, state, folder):
     return band, vctrl, kvco, path
 
 
-def pump_and_filter(header, cells, vddl, vctrl, band, fb, folder):
-    """Pump currents at the lock voltage, R1, C1 and C2 from the filter's admittance, and the
-    detector side's operating point under its names in the closed loop."""
-    bits = {f"b{i}": f"{vddl * ((band >> i) & 1):.5f}" for i in range(3)}
+def pump_and_filter(header, cells, vddl, vctrl, folder):
+    """Pump currents at the lock voltage, and R1, C1 and C2 from the filter's admittance."""
     output = run(lambda options: deck("* loop pump", header, cells,
-                                      PUMP.format(vctrl=vctrl, vddl=vddl, fb=fb, raw=PUMP_RAW,
-                                                  options=options, **bits), ""),
+                                      PUMP.format(vctrl=vctrl, vddl=vddl, options=options), ""),
                  folder, "pump")
     values = spice.figures(output)
-    point = first_point(Path(folder) / PUMP_RAW)
-    (Path(folder) / PUMP_RAW).unlink()
     output = run(lambda options: deck("* loop filter", header, cells,
                                       FILTER.format(options=options), ""),
                  folder, "filter")
@@ -683,7 +708,24 @@ def pump_and_filter(header, cells, vddl, vctrl, band, fb, folder):
         r1 = (1 + np.sqrt(1 - 4 * (real * x) ** 2)) / (2 * real)
         c2 = (imag - x / (r1 ** 2 + x ** 2)) / w_high
         c1 = total - c2
-    return values["icp_up"], values["icp_dn"], r1, c1, c2, inside_loop(point)
+    return values["icp_up"], values["icp_dn"], r1, c1, c2
+
+
+def detector_side(header, cells, vddl, vctrl, band, state, folder):
+    """Operating point of the PLL outside the clock as the closed loop starts, under its names
+    in the closed loop, or nothing when it does not converge."""
+    bits = {f"b{i}": f"{vddl * ((band >> i) & 1):.5f}" for i in range(3)}
+    body = DETECTOR.format(vctrl=vctrl, vddl=vddl, raw=DETECTOR_RAW, fb=state["fb"],
+                           ib_cp=state["ib_cp"], vpark=state["vpark"], **bits)
+    try:
+        run(lambda options: deck("* loop detector side", header, cells,
+                                 body.replace("{options}", options), ""), folder, "detector")
+    except RuntimeError as error:
+        print(f"  no seed for the probe's operating point: {error}", flush=True)
+        return {}
+    point = first_point(Path(folder) / DETECTOR_RAW)
+    (Path(folder) / DETECTOR_RAW).unlink()
+    return inside_loop(point)
 
 
 def probe(header, cells, vddl, band, vctrl, clock, seed, folder):
@@ -754,8 +796,7 @@ def main():
     mark = spent("band and control reads", mark)
 
     print("measuring the pump and the filter at the lock voltage", flush=True)
-    icp_up, icp_dn, r1, c1, c2, seed = pump_and_filter(header, cells, vddl, vctrl, band,
-                                                       state["fb"], folder)
+    icp_up, icp_dn, r1, c1, c2 = pump_and_filter(header, cells, vddl, vctrl, folder)
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
     print(f"icp_up_ua = {icp_up * 1e6:.2f}")
     print(f"icp_dn_ua = {icp_dn * 1e6:.2f}")
@@ -785,6 +826,7 @@ def main():
 
     mark = spent("pump gain", mark)
     print("probing the first feedback edge", flush=True)
+    seed = detector_side(header, cells, vddl, vctrl, band, state, folder)
     first_fb, ref_delay, extra, probe_point = probe(header, cells, vddl, band, vctrl, clock,
                                                     seed, folder)
     delay = first_fb - STEP_S - ref_delay - 0.075e-9

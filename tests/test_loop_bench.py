@@ -11,9 +11,9 @@ SPEC = importlib.util.spec_from_file_location("loop_bench", ROOT / "bench" / "lo
 bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
-def raw_file(path, names, points):
+def raw_file(path, names, points, plot="Transient Analysis"):
     """A binary ngspice raw file with one row of values a point."""
-    header = ["Title: * test", "Plotname: Transient Analysis", "Flags: real",
+    header = ["Title: * test", f"Plotname: {plot}", "Flags: real",
               f"No. Variables: {len(names)}", f"No. Points: {len(points)}", "Variables:"]
     header += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(names)]
     data = np.array(points, dtype="<f8").tobytes()
@@ -61,7 +61,13 @@ def test_first_point_of_a_sweep_leaves_out_its_scale(tmp_path):
     assert bench.first_point(path) == {"refc": 0.0, "xpd.q": 1.2}
 
 
-def test_pump_deck_nodes_take_the_loop_names():
+def test_operating_point_has_no_scale(tmp_path):
+    names = [("v(vdda)", "voltage"), ("v(refc)", "voltage"), ("i(vdd)", "current")]
+    path = raw_file(tmp_path / "op.raw", names, [[2.625, 0.001, -1e-3]], "Operating Point")
+    assert bench.first_point(path) == {"vdda": 2.625, "refc": 0.001}
+
+
+def test_detector_nodes_take_the_loop_names():
     nodes = {"refc": 0.01, "ref": 0.0, "band0": 1.2, "late": 0.0, "xpd.q": 1.2, "vdda": 2.5,
              "xbi.xqa1.t": 0.04, "xlb0.xr.dt": 0.0, "xf.mid": 1.25}
     assert bench.inside_loop(nodes) == {"xpll.refc": 0.01, "ref": 0.0, "band0": 1.2,
