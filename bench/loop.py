@@ -122,9 +122,11 @@ Cref2 ref2o 0 10f
 START_STATES = ["", "v(xpll.fb)={vddl}", "v(xpll.fb)=0"]
 
 # The whole PLL's operating point needs dynamic gmin stepping at ff and -40 C, 35 s of CPU,
-# because nothing seeds the detector side, which lies outside the clock state. A small deck of
-# that side seeds the probe's, and the probe keeps every vector so that its operating point
-# seeds the closed loop's, which then converges in a dozen Newton iterations to within 0.4 uV.
+# because nothing seeds the detector side, which lies outside the clock state. Below 0 C a small
+# deck of that side seeds the probe's, and the probe keeps every vector so that its operating
+# point seeds the closed loop's, which then converges in a dozen Newton iterations to within
+# 0.4 uV. At 125 C the closed loop still needs gmin stepping from that seed, and the detector
+# side's seed made the probe's dynamic gmin stepping fail, so that true gmin stepping took 165 s.
 # A nodeset moves only Newton's starting point. The probe's own receiver is not in the closed
 # loop.
 DETECTOR_RAW = "detector_op.raw"
@@ -734,7 +736,8 @@ def probe(header, cells, vddl, band, vctrl, clock, seed, folder):
     for index, state in enumerate(START_STATES):
         extra = state.format(vddl=vddl)
         body = top_level(40e-9, band, vctrl, extra, clock) + PROBE_EXTRA
-        body += operating_point(seed, body, "operating point of the detector side")
+        if seed:
+            body += operating_point(seed, body, "operating point of the detector side")
         body += thermal_nodeset("\n".join([cells, spice.inline(ROOT / "ip" / "pll.spice"),
                                            body]))
         control = """{options}
@@ -826,7 +829,7 @@ def main():
 
     mark = spent("pump gain", mark)
     print("probing the first feedback edge", flush=True)
-    seed = detector_side(header, cells, vddl, vctrl, band, state, folder)
+    seed = detector_side(header, cells, vddl, vctrl, band, state, folder) if temp < 0 else {}
     first_fb, ref_delay, extra, probe_point = probe(header, cells, vddl, band, vctrl, clock,
                                                     seed, folder)
     delay = first_fb - STEP_S - ref_delay - 0.075e-9
