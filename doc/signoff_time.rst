@@ -158,3 +158,88 @@ pending list) in 59 minutes: 35 minutes for the 55 row runs (267 core-minutes)
 and 23 for the three faults, of which the filter fault's model bench at tt
 took the most. No run was stopped by its minutes key. The README lists each
 bench's longest run in it.
+
+The loop bench's operating points
+---------------------------------
+
+The loop bench's reads cannot be cut without moving its figures. The lock
+figure at ss and ff still falls over the 16 judged cycles, so the closed loop
+keeps 28 cycles, and the lock figure at ss follows the open-ring preset by
+about 9 ps a millivolt, so the band and control reads stay as they were
+(``doc/failures/loop.rst``, sections "Closed loop held at 28 cycles" and
+"Band search on one side of 1.25 GHz"). The cuts below leave every read and
+every printed figure unchanged.
+
+Operating points
+   The whole PLL's operating point needed dynamic gmin stepping at ff and
+   -40 C, 35 to 38 s of CPU in the probe and again in the closed loop. The
+   probe now keeps its operating point, and the closed loop starts Newton
+   from it: 1.6 s against 35 s in hand runs of the closed-loop deck at ff,
+   the same state within 0.4 uV. Below 0 C the probe's own operating point
+   is seeded in the same way from a deck of the PLL outside the clock, with
+   the bias and the clock's outputs as sources at the clock state (1.3 s):
+   5 s against 38 s, the same state within 25 uV.
+
+Pump and filter
+   The filter's two ac analyses run on the filter alone, so the bias block's
+   operating point is paid by the two pump sweeps only.
+
+Closed-loop tail
+   The closed loop ends half a cycle and 0.5 ns after its last judged
+   reference edge, 4.5 ns earlier than before. It reads the same 28 errors.
+
+CPU by phase at ff and -40 C, before in the clean-clone CI run of 4f7f5ac
+(eight runs at once) and after in ``signoff sim`` of the loop bench on commit
+550cc29, whose ff path is that of 9ae6e29 (load average 7 to 8 on 8 cores):
+
+========================  ==========  ==========
+Phase                     Before, s   After, s
+========================  ==========  ==========
+cold start                87          75
+band and control reads    198         177
+pump and filter           18          15
+pump gain                 73          72
+probe                     73          37
+closed loop               524         487
+agreement                 6           5
+whole bench               979         870
+========================  ==========  ==========
+
+The unchanged decks show how far the machine's load moves a figure: the cold
+start took 63 to 87 s and the band and control reads 162 to 198 s in runs of
+the same decks. Taken phase by phase, the cuts save about 75 s at ff, against
+the 13.9 and 16.1 minutes of CPU that the bench took at ff before (section
+"Tail reference drifting under the closed loop at ff" of
+``doc/failures/loop.rst``), so it still misses its 12 minutes. Most of the
+rest is the closed loop (about 2 s of CPU a ns for 226 ns) and the pump-gain
+run of the fit (72 s), which the loop bench calls unchanged.
+
+Every printed figure of the loop bench, before in the clean-clone CI run of
+4f7f5ac and after in ``signoff sim`` of the loop bench (ff on commit 550cc29,
+ss on 9ae6e29; the ss run took 771 s of CPU), all from the schematic with
+estimated wire loads, agree_pct from the model against it:
+
+=================  ==========  ==========  ==========  ==========
+Figure             ff before   ff after    ss before   ss after
+=================  ==========  ==========  ==========  ==========
+kvco_mhz_v         535.4       535.4       505.1       505.1
+icp_up_ua          103.04      103.04      84.25       84.25
+icp_dn_ua          102.86      102.86      84.15       84.15
+r1_kohm            3.875       3.875       4.849       4.849
+c1_pf              34.08       34.08       41.66       41.66
+c2_pf              0.849       0.849       1.037       1.037
+pump_gain_ua       178.71      178.71      198.48      198.48
+ugb_mhz            5.83        5.83        7.39        7.39
+pm_deg             61.0        61.0        57.6        57.6
+init_err_ps        527.5       527.5       533.0       533.0
+lock_err_ps        9.98        9.98        68.44       68.44
+settle_ns          64.0        64.0        80.0        80.0
+spur_dbc           -48.01      -48.01      -49.93      -49.93
+pj_pp_ps           3.67        3.67        2.65        2.65
+freq_ghz           1.25011     1.25011     1.25043     1.25043
+power_mw           64.164      64.164      42.260      42.260
+late_count         0           0           0           0
+vce_max_v          1.4427      1.4427      1.3176      1.3176
+vctrl_offset_mv    10.81       10.81       17.31       17.31
+agree_pct          22.0        22.0        42.1        42.1
+=================  ==========  ==========  ==========  ==========

@@ -277,3 +277,79 @@ bench at ss with it (schematic with estimated wire loads, 749 s of CPU) locks
 with lock_err_ps 68.4 (preset band 0 at 1.146 V; the error is still falling,
 from 68.4 to 35.4 ps over the last 16 cycles), spur_dbc -49.93, vce_max_v
 1.3176, late_count 0, pj_pp_ps 2.65 and agree_pct 42.1.
+
+Band search on one side of 1.25 GHz
+-----------------------------------
+
+To cut the bench's CPU, the band search was split in two runs: band 4 alone,
+then only the codes on the side of 1.25 GHz that band 4 falls short of (5 to
+7 at ff, 3 to 0 at tt and ss), since the ring slows with every code. The
+chosen band was the same at every corner, and at ff the band and control
+reads took 126 s of CPU against 162 s with the eight-band run (``signoff
+sim`` of the loop bench at ff on commits c96591c and 7587897). At ss, though,
+the chosen band's search read moved from 1.28164 to 1.28334 GHz, because
+band 0 was now read after a different history of band steps. The second control point is
+set from that read, so it moved from 1.1367 to 1.1333 V, the interpolated
+preset from 1.1464 to 1.1459 V, and lock_err_ps at ss from 68.44 to 72.99
+(``signoff sim`` of the loop bench at ss on commit c96591c, schematic with
+estimated wire loads). That is more than a tenth of the row's margin, so the
+eight-band run is back unchanged.
+
+The lock figure at ss follows the preset by about 9 ps a millivolt. The loop
+settles 17 to 18 mV above the open-ring preset there, and the last 16 cycles
+still hold the tail of that offset (the error falls from 68 to 35 ps over
+them). Any change to the band or control reads that moves the preset by a few
+tenths of a millivolt moves the row by more than 3 ps, so such cuts need the
+preset itself made insensitive first.
+
+Closed loop held at 28 cycles
+-----------------------------
+
+The closed loop reads lock_err_ps over its last 16 reference cycles, and the
+spur, jitter, power and late windows over the same cycles. Lock is reached
+(the error inside 100 ps from then on) after 7 cycles at tt, 10 at ss and 8
+at ff, so settling plus 16 cycles would be 23 to 26 cycles. The phase errors
+of the clean-clone CI run of 4f7f5ac (schematic with estimated wire loads)
+give what a shorter run would read, since the cycles before the cut are the
+same:
+
+=======  ========  ========  ========  ========  ========
+Cycles   24        25        26        27        28
+=======  ========  ========  ========  ========  ========
+tt, ps   39.7      18.5      14.5      14.5      14.5
+ss, ps   141.1     115.7     95.2      79.7      68.4
+ff, ps   93.1      61.9      38.1      19.7      10.0
+=======  ========  ========  ========  ========  ========
+
+One cycle fewer moves ss by 11.3 ps and ff by 9.7 ps, against a tenth of the
+margins of 3.2 and 9.0 ps, so the run stays at 28 cycles. Only the tail after
+the last judged reference edge was cut (``LOOP_TAIL_S``): the run now ends
+half a cycle and 0.5 ns after that edge, 4.5 ns earlier than before, and the
+same 28 errors are read.
+
+Detector side in the pump deck
+------------------------------
+
+The whole PLL's operating point needs dynamic gmin stepping at ff and -40 C
+(35 s of CPU in the probe and again in the closed loop), because the clock
+state holds every clock node but nothing outside the clock. Seeded with the
+converged node voltages of the detector, lock checker, shifters, pump and
+filter, it converges directly. The first attempt took those voltages from the
+pump deck, with the reference receiver, detector, lock checker, band shifters
+and filter added to it and both switch sweeps folded into one nested sweep.
+That sweep failed at gmin 1e-12 and 1e-10 at ff, at its point with both
+switches on, which the bench never reads ("trouble with node xbi.vref"), and
+at gmin 3e-11 icp_up_ua read 101.87 against 103.04 (``signoff sim`` of the
+loop bench at ff on commit 7587897, stopped after the pump). The pump deck is
+back to its two sweeps, and the detector side has a deck of its own with the
+bias and the clock's outputs as sources at the clock state.
+
+That deck's operating point seeds the probe's at ff and -40 C, where the
+probe's operating point then converges without gmin stepping (5 s of CPU
+against 38 s in a hand run of the probe deck, the same state within 25 uV).
+At ss and 125 C the same seed made the probe's dynamic gmin stepping fail,
+and true gmin stepping took the probe from 71 to 195 s of CPU (``signoff
+sim`` of the loop bench at ss on commit 550cc29, stopped in the closed loop).
+The seed is therefore used below 0 C only. At 125 C the closed loop needs
+dynamic gmin stepping even from the probe's own operating point, so the seed
+saves nothing there.
