@@ -288,12 +288,12 @@ chosen band was the same at every corner, and at ff the band and control
 reads took 126 s of CPU against 162 s with the eight-band run (``signoff
 sim`` of the loop bench at ff on commits c96591c and 7587897). At ss, though,
 the chosen band's search read moved from 1.28164 to 1.28334 GHz, because
-band 0 was now read after a different history of band steps. The second control point is
-set from that read, so it moved from 1.1367 to 1.1333 V, the interpolated
-preset from 1.1464 to 1.1459 V, and lock_err_ps at ss from 68.44 to 72.99
-(``signoff sim`` of the loop bench at ss on commit c96591c, schematic with
-estimated wire loads). That is more than a tenth of the row's margin, so the
-eight-band run is back unchanged.
+band 0 was now read after a different history of band steps. The second
+control point is set from that read, so it moved from 1.1367 to 1.1333 V, the
+interpolated preset from 1.1464 to 1.1459 V, and lock_err_ps at ss from 68.44
+to 72.99 (``signoff sim`` of the loop bench at ss on commit c96591c,
+schematic with estimated wire loads). That is more than a tenth of the row's
+margin, so the eight-band run is back unchanged.
 
 The lock figure at ss follows the preset by about 9 ps a millivolt. The loop
 settles 17 to 18 mV above the open-ring preset there, and the last 16 cycles
