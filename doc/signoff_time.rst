@@ -247,6 +247,8 @@ agree_pct          22.0        22.0        42.1        42.1
 At tt the same bench on commit 9ae6e29 printed every figure as in the CI run
 (lock_err_ps 14.50, spur_dbc -52.50, pj_pp_ps 2.62, power_mw 53.683,
 late_count 0, vce_max_v 1.3932, vctrl_offset_mv 7.56, agree_pct 10.0) in
-890 s of CPU. At 27 C and 125 C the closed loop still needs dynamic gmin
-stepping from the probe's operating point, so only ff gains from the seeds,
-and with the machine's load the tt run was the longest of the three.
+890 s of CPU, the longest of the three runs with the machine's load. There
+the closed loop converged from the probe's operating point without gmin
+stepping, while the probe itself, unseeded above 0 C, still needed it. At
+125 C the closed loop needs dynamic gmin stepping even from the probe's
+operating point.
