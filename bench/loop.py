@@ -68,6 +68,10 @@ MAX_STEP = "16p"
 # from 0.2 ns on). Band steps on the running ring are the ring bench's case.
 VCE_FROM_S = 1e-9
 
+# The closed loop ends half a reference cycle after its last judged reference edge, so that edge's
+# feedback edge falls inside the record, and the reference receiver's 100 to 150 ps fit in the rest
+LOOP_TAIL_S = 0.5e-9
+
 # Above this temperature the cold start begins with the clock powered
 HOT_C = 100
 
@@ -116,6 +120,19 @@ Cref2 ref2o 0 10f
 
 # Initial divider states tried in turn until the first feedback edge comes late enough
 START_STATES = ["", "v(xpll.fb)={vddl}", "v(xpll.fb)=0"]
+
+# The whole PLL's operating point needs dynamic gmin stepping at ff and -40 C, 35 s of CPU,
+# because nothing seeds the detector side, which lies outside the clock state. Below 0 C a small
+# deck of that side seeds the probe's, and the probe keeps every vector so that its operating
+# point seeds the closed loop's, which then converges in a dozen Newton iterations to within
+# 0.4 uV. At 125 C the closed loop still needs gmin stepping from that seed, and the detector
+# side's seed made the probe's dynamic gmin stepping fail, so that true gmin stepping took 165 s.
+# A nodeset moves only Newton's starting point. The probe's own receiver is not in the closed
+# loop.
+DETECTOR_RAW = "detector_op.raw"
+PROBE_RAW = "probe_op.raw"
+PROBE_ONLY = r"src2|ref2|ref2o|xrb2\..*"
+TOP_NETS = {"vdda", "vddl", "ref", "band0", "band1", "band2", "park", "late"}
 
 
 def cpu_seconds():
@@ -290,10 +307,6 @@ XLP park pk pkb vdda vddl 0 lvlshift
 XCP upo upob dno dnob pk ib_cp vpark vctrl vdda 0 cp
 Vc vctrl 0 {vctrl:.5f}
 
-* filter alone, driven by a test current
-Iz 0 z dc 0 ac 1
-XF z 0 lpf
-
 {options}
 .control
 set num_threads=1
@@ -305,6 +318,19 @@ echo "icp_up = $&icp_up"
 dc Vdn 0 {vddl} {vddl}
 let icp_dn = i(vc)[0] - i(vc)[1]
 echo "icp_dn = $&icp_dn"
+.endc
+"""
+
+# The filter's admittance on its own, since every analysis of the pump deck pays the bias
+# block's operating point, which needs gmin and source stepping at -40 C
+FILTER = """
+* filter alone, driven by a test current
+Iz 0 z dc 0 ac 1
+XF z 0 lpf
+
+{options}
+.control
+set num_threads=1
 
 * filter admittance, well below the zero and well above it
 ac lin 1 1k 1k
@@ -317,6 +343,49 @@ let y = 1/v(z)
 let yr_high = real(y)
 let yi_high = imag(y)
 echo "y_high = $&yr_high $&yi_high"
+.endc
+"""
+
+
+# The PLL outside the clock, with the bias and the clock's outputs as sources at the clock state,
+# the reference low and up and dn held low as the closed loop starts
+DETECTOR = """
+* supplies, bias currents and the clock's outputs at the clock state
+Vdd vdda 0 {{vdd}}
+Vddl vddl 0 {vddl}
+Vibcp ib_cp 0 {ib_cp:.6f}
+Vvpark vpark 0 {vpark:.6f}
+Vfb fb 0 {fb:.6f}
+Vref ref 0 0
+Vpark park 0 0
+
+* detector, lock checker, shifters, pump and filter
+XRB ref refc vddl 0 refbuf
+XPD refc fb up dn vddl 0 pfd
+XLC refc fb up dn late vddl 0 lockchk
+Vup up 0 0
+Vdn dn 0 0
+XLU up upo upob vdda vddl 0 lvlshift
+XLD dn dno dnob vdda vddl 0 lvlshift
+XLP park pk pkb vdda vddl 0 lvlshift
+XCP upo upob dno dnob pk ib_cp vpark vctrl vdda 0 cp
+Vc vctrl 0 {vctrl:.5f}
+XF vctrl 0 lpf
+
+* band shifters
+Vb0 band0 0 {b0}
+Vb1 band1 0 {b1}
+Vb2 band2 0 {b2}
+XLB0 band0 b0 b0b vdda vddl 0 lvlshift
+XLB1 band1 b1 b1b vdda vddl 0 lvlshift
+XLB2 band2 b2 b2b vdda vddl 0 lvlshift
+
+{{options}}
+.control
+set num_threads=1
+set filetype=binary
+op
+write {raw}
 .endc
 """
 
@@ -349,6 +418,57 @@ def read_point(path):
         if kind == "voltage" and node and "#" not in node.group(1):
             nodes[node.group(1)] = value
     return nodes
+
+
+def first_point(path):
+    """Node voltages of an operating point, or of the first point of a sweep or transient that
+    starts at zero, from a binary raw file."""
+    data = Path(path).read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise RuntimeError(f"{path} is not a binary raw file")
+    lines = data[:marker].decode().splitlines()
+    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+    start = lines.index("Variables:") + 1
+    names = [lines[start + k].split()[1:3] for k in range(count)]
+    values = np.frombuffer(data, dtype="<f8", count=count, offset=marker + len("Binary:\n"))
+    if "Plotname: Operating Point" not in lines:
+        if values[0] != 0:
+            raise RuntimeError(f"{path} does not start at zero")
+        names, values = names[1:], values[1:]
+    nodes = {}
+    for (name, kind), value in zip(names, values):
+        node = re.fullmatch(r"v\((.*)\)", name)
+        if kind == "voltage" and node and "#" not in node.group(1):
+            nodes[node.group(1)] = float(value)
+    return nodes
+
+
+def inside_loop(nodes):
+    """The detector deck's node voltages under their names in the closed loop, thermal nodes
+    left out."""
+    return {node if node in TOP_NETS else f"xpll.{node}": value for node, value in nodes.items()
+            if not re.search(r"\.d?t$", node)}
+
+
+def ic_nodes(text):
+    """Nodes that the .ic cards of a deck hold, continuation lines included."""
+    held, inside = set(), False
+    for line in text.splitlines():
+        inside = line.lower().startswith(".ic") or (inside and line.startswith("+"))
+        if inside:
+            held.update(re.findall(r"v\(([^)]+)\)\s*=", line))
+    return held
+
+
+def operating_point(nodes, body, title):
+    """A nodeset on every node of nodes that a deck's .ic cards do not hold, the probe's own
+    receiver left out."""
+    held = ic_nodes(body)
+    items = [f"v({node})={value:.9g}" for node, value in nodes.items()
+             if node not in held and not re.fullmatch(PROBE_ONLY, node)]
+    lines = [".nodeset " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
+    return f"* {title}\n" + "\n".join(lines) + "\n"
 
 
 def initial_conditions(nodes, title):
@@ -566,10 +686,13 @@ def preset(header, cells, vddl, state, folder):
 
 def pump_and_filter(header, cells, vddl, vctrl, folder):
     """Pump currents at the lock voltage, and R1, C1 and C2 from the filter's admittance."""
-    output = run(lambda options: deck("* loop pump and filter", header, cells,
+    output = run(lambda options: deck("* loop pump", header, cells,
                                       PUMP.format(vctrl=vctrl, vddl=vddl, options=options), ""),
                  folder, "pump")
     values = spice.figures(output)
+    output = run(lambda options: deck("* loop filter", header, cells,
+                                      FILTER.format(options=options), ""),
+                 folder, "filter")
     low = re.search(r"^y_low\s*=\s*(\S+)\s+(\S+)", output, re.M)
     high = re.search(r"^y_high\s*=\s*(\S+)\s+(\S+)", output, re.M)
     if "icp_up" not in values or "icp_dn" not in values or not low or not high:
@@ -590,11 +713,31 @@ def pump_and_filter(header, cells, vddl, vctrl, folder):
     return values["icp_up"], values["icp_dn"], r1, c1, c2
 
 
-def probe(header, cells, vddl, band, vctrl, clock, folder):
-    """First feedback edge with the reference held off, and the reference path's delay."""
+def detector_side(header, cells, vddl, vctrl, band, state, folder):
+    """Operating point of the PLL outside the clock as the closed loop starts, under its names
+    in the closed loop, or nothing when it does not converge."""
+    bits = {f"b{i}": f"{vddl * ((band >> i) & 1):.5f}" for i in range(3)}
+    body = DETECTOR.format(vctrl=vctrl, vddl=vddl, raw=DETECTOR_RAW, fb=state["fb"],
+                           ib_cp=state["ib_cp"], vpark=state["vpark"], **bits)
+    try:
+        run(lambda options: deck("* loop detector side", header, cells,
+                                 body.replace("{options}", options), ""), folder, "detector")
+    except RuntimeError as error:
+        print(f"  no seed for the probe's operating point: {error}", flush=True)
+        return {}
+    point = first_point(Path(folder) / DETECTOR_RAW)
+    (Path(folder) / DETECTOR_RAW).unlink()
+    return inside_loop(point)
+
+
+def probe(header, cells, vddl, band, vctrl, clock, seed, folder):
+    """First feedback edge with the reference held off, the reference path's delay, the start
+    state that gave it and the node voltages of its operating point."""
     for index, state in enumerate(START_STATES):
         extra = state.format(vddl=vddl)
         body = top_level(40e-9, band, vctrl, extra, clock) + PROBE_EXTRA
+        if seed:
+            body += operating_point(seed, body, "operating point of the detector side")
         body += thermal_nodeset("\n".join([cells, spice.inline(ROOT / "ip" / "pll.spice"),
                                            body]))
         control = """{options}
@@ -602,10 +745,12 @@ def probe(header, cells, vddl, band, vctrl, clock, folder):
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xpll.fb) v(src2) v(ref2o)
+set filetype=binary
+save all
 tran 10p {stop}
 wrdata probe.txt v(xpll.fb) v(src2) v(ref2o)
-.endc""".replace("{stop}", f"{PROBE_S:.3g}")
+write {raw}
+.endc""".replace("{stop}", f"{PROBE_S:.3g}").replace("{raw}", PROBE_RAW)
         name = f"probe{index}"
         run(lambda options: deck("* loop probe", header, cells, body,
                                  control.replace("{options}", options)), folder, name)
@@ -618,10 +763,18 @@ wrdata probe.txt v(xpll.fb) v(src2) v(ref2o)
         if len(source) == 0 or len(received) == 0:
             raise RuntimeError("no reference edge in the probe run")
         if fb[0] >= EARLIEST_FB_S:
-            return fb[0], received[0] - source[0], extra
+            point = first_point(folder / PROBE_RAW)
+            (folder / PROBE_RAW).unlink()
+            return fb[0], received[0] - source[0], extra, point
         print(f"first feedback edge at {fb[0] * 1e9:.3f} ns is too early; trying another start",
               flush=True)
     raise RuntimeError("no start state gives a late enough first feedback edge")
+
+
+def loop_stop(delay, cycles):
+    """End of the closed loop, half a cycle after the last judged reference edge and its
+    receiver's delay."""
+    return delay + (cycles - 0.5) * T_REF + LOOP_TAIL_S
 
 
 def main():
@@ -676,7 +829,9 @@ def main():
 
     mark = spent("pump gain", mark)
     print("probing the first feedback edge", flush=True)
-    first_fb, ref_delay, extra = probe(header, cells, vddl, band, vctrl, clock, folder)
+    seed = detector_side(header, cells, vddl, vctrl, band, state, folder) if temp < 0 else {}
+    first_fb, ref_delay, extra, probe_point = probe(header, cells, vddl, band, vctrl, clock,
+                                                    seed, folder)
     delay = first_fb - STEP_S - ref_delay - 0.075e-9
     print(f"first feedback edge {first_fb * 1e9:.3f} ns, reference path {ref_delay * 1e12:.1f} ps",
           flush=True)
@@ -685,10 +840,10 @@ def main():
     # the netlist names every npn13G2, whose collector-emitter voltages are kept as maxima
     parents = spice.inline(ROOT / "ip" / "pll.spice")
     body = top_level(delay, band, vctrl, extra, clock)
-    body += thermal_nodeset("\n".join([cells, parents, body]))
+    body += operating_point(probe_point, body, "operating point of the probe")
     pairs = measure.npn_terminals("\n".join([cells, parents, body]))
     nodes = sorted({node for _, c, e in pairs for node in (c, e) if node != "0"})
-    stop = delay + args.cycles * T_REF + 1e-9
+    stop = loop_stop(delay, args.cycles)
     lines = [".control", "set num_threads=1", "set wr_singlescale",
              "set wr_vecnames",
              "save v(xpll.refc) v(xpll.fb) v(ph0) v(late) v(xpll.vctrl) i(vdd) i(vddl) "
@@ -717,6 +872,8 @@ def main():
     ref = ref[ref < time[-1] - 0.5 * T_REF]
     fb = fb[(fb > ref[0] - 0.5 * T_REF) & (fb < ref[-1] + 0.5 * T_REF)]
     errors = measure.phase_errors(ref, fb)
+    if len(errors) != args.cycles:
+        raise RuntimeError(f"{len(errors)} reference cycles in the record, {args.cycles} run")
     window = (ref[-JUDGED - 1], ref[-1])
     np.savetxt(folder / "phase_error.csv",
                np.column_stack([ref[:len(errors)], errors]), delimiter=",",
