@@ -47,7 +47,7 @@ def search(bands, vpark, f_out):
     """Band that the logic's search picks from the parked frequencies.
 
     Successive approximation from band 4, keeping the highest (slowest) code that still counts
-    64 or more, then the bracketing band whose count is nearer 64. An end band is counted again.
+    64 or more, then the bracketing band whose count is nearer 64. Band 0 is counted again.
     """
     counts = [0] * len(bands)
 
@@ -59,7 +59,7 @@ def search(bands, vpark, f_out):
         counts[band] = count(band)
         code = band if counts[band] >= TARGET_COUNT else code
         band = code | next_bit
-    if code in (0, len(bands) - 1):
+    if code == 0:
         counts[code] = count(code)
     if code == len(bands) - 1 or counts[code] < TARGET_COUNT:
         return code
