@@ -1008,6 +1008,8 @@ def load_loop():
     import importlib.util
     spec = importlib.util.spec_from_file_location("loop_equations", ROOT / "model" / "loop.py")
     module = importlib.util.module_from_spec(spec)
+    # the loop's dataclasses look their module up by name while it loads
+    sys.modules[spec.name] = module
     spec.loader.exec_module(module)
     return module
 
