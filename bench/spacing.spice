@@ -88,8 +88,11 @@ Ik7 xck.r7n xck.r7p pwl(0 0 2.55n {kick*sin(pi*7.5/8)} 2.75n {kick*sin(pi*7.5/8)
 * corner, where the samples run, every node of the clock starts from this deck's nominal operating
 * point at band 4 and 1.2 V (commit e0e5d01), and the bias block, the band capacitor nodes and
 * ring_bias's filter nodes find their own. When a clock cell changes, regenerate the list from
-* "print all" after an op of the nominal deck.
+* "print all" after an op of the nominal deck. Newton also gets 500 iterations there, because
+* sample 2 of the averaged buffers needs more than the default 100 from these nodesets and its
+* gmin and source stepping then fail.
 .if (vdd == 2.5)
+.option itl1=500
 .nodeset v(xck.av0)=0.6061 v(xck.av1)=0.6061 v(xck.av2)=0.6061 v(xck.av3)=0.6061 v(xck.av4)=0.6061
 + v(xck.av5)=0.6061 v(xck.av6)=0.6061 v(xck.av7)=0.6061 v(xck.av8)=0.6061 v(xck.av9)=0.6061
 + v(xck.av10)=0.6061 v(xck.av11)=0.6061 v(xck.av12)=0.6061 v(xck.av13)=0.6061 v(xck.av14)=0.6061
