@@ -315,13 +315,18 @@ repair" below.
      - Every bench saves only what it reads, runs its simulations one after
        another and starts each deck once; frequency reads run on the
        oscillator parent with the buffers' front ends alone. The spacing and
-       pump benches fit their budgets; the ring, loop, model and logic
-       benches still miss theirs (``doc/signoff_time.rst``).
+       logic benches fit their budgets; the ring (530 to 554 s at ff and
+       -40 C), loop (771 to 890 s), model (793 s at tt to 1051 s at ff) and
+       pump (127 s at ff) benches still miss theirs (``doc/signoff_time.rst``).
      - CI wall time and each bench's longest run in the README.
    * - C2
      - Serious
      - Random jitter 6.1 ps at tt against 4 ps, mostly from ring_bias.
-     - Open (circuit repair).
+     - Open. The third rework (npn followers, degenerated mirror, filtered
+       fixed part) reaches 3.30 ps at tt in the noise estimate and a 165 MHz
+       vbp loop at ss and 125 C, but leaves its fixed-part filter unsettled
+       after the spacing bench's 2 ns bias wait, so it is recorded in
+       ``doc/failures/bias.rst`` (commit e82999f) and not in the clock.
      - Row random_jitter.
    * - C3
      - Serious
@@ -333,20 +338,34 @@ repair" below.
    * - C4
      - Serious
      - Spacing samples with mismatch lose their operating point.
-     - Open. The deck starts the samples from nodesets of the nominal
-       solution at tt, which moved the failing seeds (now 3 and 4) rather
-       than removing them.
+     - Every clock node starts from the nominal operating point at tt (the
+       bias block, the band capacitors and ring_bias's filter nodes find
+       their own), Newton gets 500 iterations there, and the search, trim
+       and record run as one transient. All ten samples read, none needing
+       gmin stepping (signoff sim at tt with ten samples, commit 07bf90e).
      - Row spacing_mismatch with every sample read.
    * - C5
      - Serious
      - The band walk makes codes that the logic never makes, and misses
        make-before-break hazards.
-     - Open (circuit repair).
+     - Band changes drive the OR of the old and new codes for one reference
+       cycle. A reset sets band 7, which only adds capacitance from any band,
+       and the first reference edge after the release clears it to band 4,
+       the search's first trial, so the bias wait still runs on band 4. The
+       ring bench's walk replays the search at its corner from the lock band
+       of each mode, with those steps, on the band table the same run has
+       measured.
      - Row no_runt; logic bench check.
    * - C6
      - Serious
      - phbuf delay sigma 1.45 ps against 1.0 ps.
-     - Open (circuit repair).
+     - Made in part. 500 ohm rppd links join neighbouring buffers at the
+       second inverter's output (new ports avl and avr, a closed ring of
+       sixteen). At the first inverter's input, as planned, the links made
+       the spread worse (2.50 against 2.36 ps), because each self-biased
+       input trip point then turns into delay on the slow edge
+       (``doc/failures/buffer.rst``). The buffer reads 1.27 ps, its output
+       inverter about 1 ps of that; spacing_mismatch is met.
      - Buffer sigma over ten seeds; row spacing_mismatch.
    * - C7
      - Minor
@@ -361,19 +380,25 @@ repair" below.
    * - C8
      - Minor
      - Mode synchroniser and the pin's last value reset to different values.
-     - Open (circuit repair).
+     - Both reset to 1. The Icarus reset test holds the pin high and low and
+       fails on the previous logic with the pin high.
      - Icarus reset test with the pin high and low.
    * - C9
      - Serious
      - Static phase error with mismatch near its limit, from unequal up and
        dn paths.
-     - Open (circuit repair).
+     - Open. One attempt, a latch-free pump shifter with both paths alike
+       and a re-sized filter, left the static error with mismatch at -54.9
+       to +54.3 ps, less margin than before; it is kept in commit 6ea43f4
+       of main's history (``doc/failures/pump.rst``).
      - Row static_pe_mismatch.
    * - C10
      - Minor
      - The pump's source nodes jump 124 to 279 mV an edge, and its gain is
        1.6 to 1.9 times Icp.
-     - Open (circuit repair).
+     - Open. The same attempt brought the gain to 1.15 to 1.29 times Icp,
+       but the source nodes still stepped by 68 to 281 mV, because the
+       switch pairs conduct too much or too little while their gates cross.
      - Pump bench.
    * - C11
      - Minor
@@ -385,12 +410,16 @@ repair" below.
    * - C12
      - Minor
      - The 0.4 % offset case would pass a 32-cycle late rule.
-     - Open (circuit repair).
+     - The case checks its longest late-low stretch against the lock rule,
+       and a 0.3 % case runs a sweep over every phase of the window's end.
      - Logic bench.
    * - C13
      - Minor
      - Search timing differs from the plan, and three cases are missing.
-     - Open (circuit repair).
+     - The settle counts four cycles from the sampled count, the last trial
+       changes the band only when the search ends on band 0, band 7 is not
+       counted again, and the bench runs a 0 to 1 mode change in a search, a
+       reference below band 7's range and a reference stop in a search.
      - Logic bench.
    * - C14
      - Minor
@@ -470,7 +499,10 @@ clean-clone CI run that reads every row.
      - Minor
      - Windows were longer than what is read.
      - The spacing search reads 12 ns and its record runs at 10 ps from 20 to
-       36 ns, confirmed at ss and ff. The ring's table windows are unchanged.
+       36 ns, confirmed at ss and ff. The ring's table has one control step
+       and reads at most four periods from 3 ns after each step; the harmonic
+       start stops 11 ns after its kick; the model's band reads hold four
+       periods of the corner's slowest band.
      - Spacing runs at tt, ss and ff.
    * - D6
      - Minor
@@ -490,8 +522,9 @@ clean-clone CI run that reads every row.
    * - D9
      - Minor
      - gmin retries overwrote the failed run's log.
-     - The loop bench keeps each failed run as ``NAME.gminG.log``. The model
-       fit's retries still overwrite theirs.
+     - The loop bench keeps each failed run as ``NAME.gminG.log``, and the
+       model fit, bias wait and noise estimate keep a failed run's deck and
+       log beside the retry.
      - Loop bench logs.
    * - D10
      - Minor
