@@ -77,13 +77,16 @@ cml2cmos    inp inn out ib vdda vddl vss                    CML in from div2, CM
                                                             div45
 div45       ck div5 out vddl vss                            Divides by 5 when div5 is high, else
                                                             by 4; out is the feedback clock
-phbuf       inp inn out ib vdda vddl vss                    Parent of phcml and phcmos; CML in
+phbuf       inp inn out ib avl avr vdda vddl vss            Parent of phcml and phcmos; CML in
                                                             from a ring stage, out drives 50 fF
                                                             (a lane sampler and its wire)
 phcml       inp inn out ib vdda vss                         Front end of phbuf: level shift and
                                                             two CML stages, out into phcmos
-phcmos      in out vddl vss                                 Output stage of phbuf: coupling,
-                                                            self-bias and three 1.2 V inverters
+phcmos      in out avl avr vddl vss                         Output stage of phbuf: coupling,
+                                                            self-bias and three 1.2 V inverters;
+                                                            avl and avr link the second
+                                                            inverter's output to the neighbours'
+                                                            through 250 ohm each
 phload      in vss                                          15 fF stand-in for phcmos where a
                                                             bench reads only frequencies
 bias        vbg ib_cp ib_ring ib_div ib_buf vsw vpark       Feeds every analog block
