@@ -87,7 +87,15 @@ The phase buffer is split into its CML front end (`phcml`) and its CMOS output s
 (`phcmos`), whose inverters have two instances a device with the first two at twice the minimum
 length. The split took the ring bench at ff and -40 C from 1683 to 728 s of CPU, and raised the
 buffer's delay from 217 to 315 ps at tt. Benches that read only frequencies use the clock with
-the front ends alone (`ip/oscillator.spice`).
+the front ends alone (`ip/oscillator.spice`). Neighbouring buffers are joined by 500 ohm links at
+their second inverter's output, which average the delay mismatch of the first two stages; the
+output inverter is outside the links and sets most of the remaining 1.27 ps of delay sigma.
+
+The band logic changes the band make-before-break: each step drives the OR of the old and new
+codes for one reference cycle, so the ring never passes through a faster band while the three
+level-shifted bits settle. A reset sets band 7 and the first reference edge after the release
+clears it to band 4. The ring bench replays the logic's search at each corner with these steps
+and reads the shortest output pulse on that walk.
 
 Every block's shortest bench was also run once at the corner crossings (slow and cold, fast and
 hot at both supplies, passives against transistors) on earlier cells; `doc/crossings.rst` has
