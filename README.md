@@ -80,8 +80,8 @@ The random-jitter figure is an estimate: ngspice has no periodic noise analysis,
 device noise from `.noise` at points of the cycle. Of the 6.12 ps at tt, the V-to-I, replica and
 vbp amplifier line of ring_bias gives 5.68 ps (86 % of the power), the ring 1.46 ps, vsw and the
 tail reference 1.73 ps, the pump and R1 0.42 ps and the reference 0.02 ps (CI 4f7f5ac). `make
-noise` draws `doc/plots/phase_noise.png` from the fitted loop; the plot in the repository is
-from an earlier filter and gave 4.92 ps in total.
+noise` draws `doc/plots/phase_noise.png` from the fitted loop; the plot in the repository is from
+`make noise` at tt on commit 771a058 (model, 6.12 ps in total).
 
 The phase buffer is split into its CML front end (`phcml`) and its CMOS output stage
 (`phcmos`), whose inverters have two instances a device with the first two at twice the minimum
