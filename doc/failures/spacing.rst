@@ -323,3 +323,38 @@ The ten samples give a mean of 5.330 ps and a sample sigma of 1.254 ps, so
 and missed. The eight samples that ran before moved by 0.022 ps at most. The
 spread is the buffer's delay mismatch, which the buffer's own repair
 addresses. The nominal run in the same batch took 183 s and gave 0.039 ps.
+
+Operating point of sample 2 with the averaged buffers
+-----------------------------------------------------
+
+The phase-averaging links between neighbouring buffers changed the clock's
+nodes, so the nodeset list was regenerated from an op of the nominal deck at
+tt (984 clock nodes, commit e0e5d01). With it, nine samples found their
+operating point at once, but sample 2 failed in the transient's operating
+point: Newton stopped at its default 100 iterations after a NaN at an npn13G2
+thermal node, and gmin and source stepping then failed. An op of the same
+deck alone converged, and so did the transient's operating point once Newton
+had 500 iterations (18 s of CPU). The typical block of the deck therefore
+sets ``itl1=500`` beside its nodesets. It does not apply at ss and ff, whose
+runs start without nodesets.
+
+With it, all ten samples read and none needed gmin stepping. Over seeds 1 to
+10 at tt (signoff sim with ten samples, commit 07bf90e, six runs at a time):
+
+======  ========
+Sample  err_ps
+======  ========
+1       4.334
+2       2.808
+3       4.744
+4       4.505
+5       3.248
+6       3.249
+7       4.198
+8       4.459
+9       2.405
+10      2.570
+======  ========
+
+The mean is 3.652 ps and mean + 3 sigma 6.32 ps against 7 ps, so the row
+spacing_mismatch is met on the schematic. The nominal run gave 0.015 ps.
