@@ -294,7 +294,9 @@ Review of the closed loop
 
 The closed loop at tt, the logic, the model, the noise estimate and the corners
 were read and run beside a clean-clone CI run of commit 32c2cb5. Every case
-below is still open unless its Fix column says otherwise. C1, C3, C4, C7, C11,
+below is still open unless its Fix column says otherwise. Each row's Covered
+by column is read in the clean-clone CI run of commit 0e1c488 (green, 44.1
+minutes), which made the figures below unless another run is named. C1, C3, C4, C7, C11,
 C14, C15 and C16 are bench and sign-off repairs. The rest are circuit and logic
 repairs that come with the next change of those blocks, marked "circuit
 repair" below.
@@ -318,6 +320,7 @@ repair" below.
        logic benches fit their budgets; the ring (530 to 554 s at ff and
        -40 C), loop (771 to 890 s), model (793 s at tt to 1051 s at ff) and
        pump (127 s at ff) benches still miss theirs (``doc/signoff_time.rst``).
+       CI takes 44.1 minutes (rows 29.1, faults 13.6).
      - CI wall time and each bench's longest run in the README.
    * - C2
      - Serious
@@ -364,8 +367,9 @@ repair" below.
        sixteen). At the first inverter's input, as planned, the links made
        the spread worse (2.50 against 2.36 ps), because each self-biased
        input trip point then turns into delay on the slow edge
-       (``doc/failures/buffer.rst``). The buffer reads 1.27 ps, its output
-       inverter about 1 ps of that; spacing_mismatch is met.
+       (``doc/failures/buffer.rst``). The buffer reads 1.61 ps (1.27 ps in a
+       hand run at commit 614f8c5), its output inverter about 1 ps of that;
+       spacing_mismatch is met at 6.32 ps.
      - Buffer sigma over ten seeds; row spacing_mismatch.
    * - C7
      - Minor

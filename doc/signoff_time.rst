@@ -22,14 +22,14 @@ Where the time went
 ============  =================  ==========  ===========  =====================
 Bench         Slowest corner     Before, s   After, s     After, run
 ============  =================  ==========  ===========  =====================
-ring          ff, -40 C          1669        614          ring branch, e55f522
-harmonic      ss, 125 C          (in ring)   221          ring branch, e55f522
-spacing       ff, -40 C          786 (tt)    232          spacing branch, ff58b95
-pump          ff, -40 C          135         127          pump branch, e9ee84b
-loop          ff, -40 C          1892        969          loop branch, 8a3cc18
+ring          ff, -40 C          1669        614          commit e55f522
+harmonic      ss, 125 C          (in ring)   221          commit e55f522
+spacing       ff, -40 C          786 (tt)    232          commit ff58b95
+pump          ff, -40 C          135         127          commit e9ee84b
+loop          ff, -40 C          1892        969          commit 8a3cc18
 model         ff, -40 C          2997        about 1700   estimate, see below
-logic         none               822         537          main, fdca00d
-bufdelay      tt                 none        4            buffer branch, ad64ddc
+logic         none               822         537          commit fdca00d
+bufdelay      tt                 none        4            commit ad64ddc
 ============  =================  ==========  ===========  =====================
 
 The logic bench's figures are one hand run of ``bench/logic.py`` each, with
@@ -157,7 +157,7 @@ sets CI's wall time. Five cuts took it from 25.9 minutes at ff and 22.9 at tt
 in the clean-clone CI run of commit 4f7f5ac to about 17.5 and 12.8 minutes of
 CPU alone. Every before figure below is a part's seconds in that run's
 command log, where each part ran on one core of a loaded machine. The after
-figures at ff come from ``signoff sim`` at ff on branch model3, commit 1c2c541
+figures at ff come from ``signoff sim`` at ff on commit 1c2c541
 (1051 s of CPU alone), and at tt from ``make params`` on commit 4b378d3 (766 s
 of CPU alone). A part's seconds are its wall time in the bench's own log.
 
@@ -348,7 +348,7 @@ kicks 9 ns after time zero instead of waiting 20 ns for a ramp it does not
 have.
 
 Runs alone, one thread, on the schematic with estimated wire loads. Before is
-commit 422c924 and after is the ring branch's commit that made the change.
+commit 422c924 and after is commit 744990e, which made the change.
 The harmonic runs after the change shared the machine with eight other
 ngspice runs, so their CPU can read up to about 20 % high:
 
@@ -475,3 +475,32 @@ the closed loop converged from the probe's operating point without gmin
 stepping, while the probe itself, unseeded above 0 C, still needed it. At
 125 C the closed loop needs dynamic gmin stepping even from the probe's
 operating point.
+
+The clean-clone CI run after the closed-loop repairs
+----------------------------------------------------
+
+The clean-clone ``.ci/run`` of commit 0e1c488 with an empty HOME, on an
+otherwise idle 8-core machine, was green (SIGNOFF OPEN) in 2648 s, 44.1
+minutes: 29.1 minutes for the 55 row runs (226.8 core-minutes) and 13.6 for
+the three faults, whose longest part is the filter fault's model bench at tt.
+No run was stopped by its minutes key. Its longest runs, in minutes:
+
+==========  ====  ===========================  ============
+Bench       Runs  Longest run                  Core-minutes
+==========  ====  ===========================  ============
+model       3     18.4 (ff)                    48.4
+loop        3     15.4 (ff)                    42.8
+logic       1     5.7                          5.7
+ring        6     10.2 (tt, -40 C)             53.2
+harmonic    6     1.9 (ff, -40 C)              9.9
+spacing     13    3.6 (tt, sample 6)           41.5
+pump        13    1.9 (ff)                     22.9
+bufdelay    10    0.3                          2.4
+==========  ====  ===========================  ============
+
+Against the run of commit 4f7f5ac, the model bench's longest run fell from
+25.9 to 18.4 minutes and its fault run with it, the harmonic bench from 4.4
+to 1.9 minutes and the logic bench from 9.1 to 5.7, while the ring bench now
+replays the band search and the spacing bench reads all ten samples. The ring
+runs at 125 C, which run without KLU, took 584 s (ff) and 684 s (ss) of CPU in
+hand runs on commit 6f6d843 with seven other runs on the machine.

@@ -311,7 +311,7 @@ values than in the single-buffer bench of the section above. A run takes
 about 14 s of CPU alone at tt.
 
 The sigma and delay columns below come from ``signoff sim
-signoff/pirlane.toml bufdelay --corner tt --samples 10`` on branch phbuf3,
+signoff/pirlane.toml bufdelay --corner tt --samples 10`` at commit 614f8c5,
 seeds 1 to 10, tt and 27 C, on the schematic with estimated wire loads. The
 variants hold the same instances, so the draws are paired. The delay column
 gives the range over the ten seeds. Power is one fifth of both supplies in a
@@ -365,14 +365,14 @@ a lower-mismatch output inverter paid for by power saved elsewhere in the
 buffer, is the next step.
 
 The spacing bench at tt (``signoff sim signoff/pirlane.toml spacing --corner
-tt --samples 0``, branch phbuf3) reads err_ps = 0.019 ps with the links in
+tt --samples 0``, commit 614f8c5) reads err_ps = 0.019 ps with the links in
 place (band 2, vctrl 1.0556 V, 1.2491 GHz), so the closed ring of links adds
 no systematic spacing error.
 
 Because the links tie neighbouring phases together, the spacing between them
 spreads less than the buffer's own delay. The spacing mismatch case
 (``signoff sim signoff/pirlane.toml spacing --corner tt --samples 10 -j 1``,
-branch phbuf3, schematic with estimated wire loads) read err_ps of 2.40 to
+commit 614f8c5, schematic with estimated wire loads) read err_ps of 2.40 to
 4.74 ps in the 8 samples that ran, a mean of 3.65 ps and 6.37 ps at mean + 3
 sigma against 7 ps. The clean-clone CI run of commit 4f7f5ac read 3.81 to
 7.12 ps and about 9.3 ps there. Samples 2 and 8 lost the operating point of
@@ -411,7 +411,7 @@ stage's bases sit 75 mV lower as well, which widens its base-collector margin.
 Every figure in this table is from the schematic with estimated wire loads.
 The 2 kohm column is from the clean-clone CI run of commit 4f7f5ac, the
 2.5 kohm column from ``signoff sim signoff/pirlane.toml ring --corner CORNER
---at temp=-40 --samples 0`` on branch phbuf3 with the averaging links in
+--at temp=-40 --samples 0`` at commit 614f8c5 with the averaging links in
 place.
 
 =====================================  ===========  ===========
@@ -429,3 +429,16 @@ the links were added read 1.5455 V, so the links do not bear on it. The buffer
 bench at tt and 27 C reads vce_max_v = 1.326 V in place of 1.381 V. The ring
 frequencies at ss and -40 C moved by 0.0001 GHz at most, and min_pulse_ps by
 0.3 ps, when the links were added.
+
+Buffer sigma in CI
+------------------
+
+The clean-clone CI run of commit 0e1c488 read the five-buffer delay bench at
+1.61 ps over seeds 1 to 10 at tt (delays 313.1 to 317.9 ps), against 1.27 ps
+in the hand run of commit 614f8c5 above. The cells and the bench are the same
+in both, and the cause of the difference was not found in this work: it was
+not checked whether the two runs drew the same values for each seed. The
+row buffer_sigma stays pending on the CI figure. The whole ring's
+spacing_mismatch, which the averaging is for, reads 6.32 ps at mean + 3 sigma
+in that CI run, against about 9.3 ps before the links.
+

@@ -135,7 +135,7 @@ each case's line gives the CPU seconds that it took, ngspice and Icarus
 included. Run alone this way, the whole bench takes 906 s of CPU (15.1
 minutes), against a budget of 6 minutes a run. The figures in this section
 come from ``signoff sim signoff/pirlane.toml logic`` with the model's typical
-parameters, on branch logic at commit 85eab6f, unless another run is named.
+parameters, at commit 85eab6f, unless another run is named.
 The same cases took 822 s one run earlier (commit 2c74e4b with the cases made
 sequential, the offset case at 16 points a cycle), so you should expect one
 run's CPU to move by about 10% with the load on the machine.

@@ -139,7 +139,7 @@ lock_window_ns         0.877            0.637
 park_kohm              0.362            0.194
 =====================  ===============  ===============
 
-The tt column comes from ``make params`` on this branch, and the ff column
+The tt column comes from ``make params`` on the code that commit a1bfb9b records, and the ff column
 from the fit's own pump runs of a ``signoff sim`` at ff that was stopped in
 its bias wait (see "Held bias-wait run without the buffers and the divider"
 in the model fit failures). All three come from the schematic.

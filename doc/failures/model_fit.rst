@@ -278,7 +278,7 @@ Model bench over its budget after the cuts
 
 The model bench must take about 10 minutes of CPU alone at ff. With the band
 table in one run and every simulation one after another, ``make params`` at tt
-on this branch took 1410 s of CPU (23.5 minutes, one core) in these parts:
+on the code that commit a1bfb9b records took 1410 s of CPU (23.5 minutes, one core) in these parts:
 
 =====================  ==========
 Part                   Seconds

@@ -268,7 +268,7 @@ The table gives every printed figure before and after the cut. Each column is
 one ``signoff sim signoff/pirlane.toml pump --corner CORNER --samples 0``, one
 ngspice thread, on the schematic. "Before" is the deck of commit 2c74e4b (the
 tt run was made from another checkout of the same deck) and "after" the deck
-of commit e9ee84b on branch ``pump``. The CPU time is
+of commit e9ee84b. The CPU time is
 user plus system time of the whole command, ngspice included, on the shared
 machine. The before runs at tt and ss kept only their summary line, so their
 power figures were not read.
@@ -387,7 +387,7 @@ For ss at -40 C change only ``.temp``. For ff at -40 C use ``mos_ff``,
 that ngspice writes its notes to stderr, which can split a charge line in
 the log.
 
-The table comes from these runs on branch ``pump``, with the deck of commit
+The table comes from these runs, with the deck of commit
 a5f308e (only its comments changed after the runs) and ``ip/`` of commit
 07a943d, on the schematic with its estimated wire loads. A 1 ps gain is the change of net charge between neighbouring cycles,
 in uA (fC per ps times 1000). The gain over 4 ps spans -2 to +2 ps and the
@@ -552,10 +552,10 @@ and ``pump_gain_max_ua`` its largest step. Each of the three walk figures is
 also printed over ``pump_icp_ua``. The single 5 ps steps scatter by about 10 %
 at the 20 ps cap (see "Pump bench run time" above), so read the walk's mean.
 
-"Before" is commit 422c924: the tt run was made on branch ``pump3`` before any
+"Before" is commit 422c924: the tt run was made on that commit before any
 change, and the ss and ff columns are the runs of commit e9ee84b in "Pump bench
 run time" above, whose deck and cells are those of 422c924. "After" is commit
-e1c5bd1 on branch ``pump3``. Each column is one ``signoff sim
+e1c5bd1. Each column is one ``signoff sim
 signoff/pirlane.toml pump --corner CORNER --samples 0``, one ngspice thread, on
 the schematic. The CPU time is user plus system time of the whole command.
 

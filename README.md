@@ -29,57 +29,57 @@ says. The Run column names the run that made each figure:
 
 | Run | What it is |
 |---|---|
-| CI 4f7f5ac | `.ci/run` of commit 4f7f5ac in a clean clone with an empty HOME, on an otherwise idle 8-core machine: green, SIGNOFF OPEN, 59 minutes |
+| CI 0e1c488 | `.ci/run` of commit 0e1c488 in a clean clone with an empty HOME, on an otherwise idle 8-core machine: green, SIGNOFF OPEN, 44.1 minutes |
 
 The ring rows give -40 / 125 C at each process corner. Bold figures miss their limit and stand
 in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| Lock error over the last 16 cycles | 100 ps | 14.5 ps | 68.4 ps | 10.0 ps | schematic | CI 4f7f5ac |
-| Reference spur | -32 dBc | -52.5 dBc | -49.9 dBc | -48.0 dBc | schematic | CI 4f7f5ac |
-| Power, mode 1 | 60 mW | 53.7 mW | | | schematic | CI 4f7f5ac |
-| Largest npn13G2 Vce in the loop, from 1 ns on | 1.6 V | 1.39 V | 1.32 V | 1.44 V | schematic | CI 4f7f5ac |
-| late raised after settling | 0 cycles | 0 | 0 | 0 | schematic | CI 4f7f5ac |
-| Period jitter, peak to peak (stretch) | 5 ps | 2.62 ps | 2.65 ps | 3.67 ps | schematic | CI 4f7f5ac |
-| Model against transistors, phase step | 20 % | 10.0 % | **42.1 %** | **22.0 %** | model and schematic | CI 4f7f5ac |
-| Lowest band frequency | 0.95 GHz | 0.650 / 0.612 | 0.520 / 0.475 | 0.817 / 0.775 | schematic | CI 4f7f5ac |
-| Highest band frequency | 1.3 GHz | 2.156 / 1.771 | 1.774 / 1.440 | 2.622 / 2.171 | schematic | CI 4f7f5ac |
-| Least band overlap | 5 % | 25.0 / 19.6 | 22.0 / 19.2 | 27.3 / 20.9 | schematic | CI 4f7f5ac |
-| Shortest pulse in the band walk | 250 ps | **228.1** / 282.9 | 260.8 / 343.3 | **191.5** / **230.3** | schematic | CI 4f7f5ac |
-| Harmonic start, ratio to the fundamental | 0.97 to 1.03 | 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 | schematic | CI 4f7f5ac |
-| Largest npn13G2 Vce in the ring bench | 1.6 V | 1.586 / 1.376 | **1.606** / 1.402 | 1.573 / 1.359 | schematic | CI 4f7f5ac |
-| Largest voltage on an lv device in the ring bench | 1.32 V | **1.488** / **1.413** | **1.435** / **1.371** | **1.535** / **1.459** | schematic | CI 4f7f5ac |
-| Phase spacing error at 1.25 GHz | 7 ps | 0.039 ps | 0.078 ps | 0.018 ps | schematic | CI 4f7f5ac |
-| Phase spacing error with mismatch, mean + 3 sigma | 7 ps | **2 of 10 samples lose their operating point; the 8 others give 9.26 ps** | | | schematic | CI 4f7f5ac |
-| Buffer delay sigma over 10 seeds | 1.0 ps | **1.32 ps** | | | schematic | CI 4f7f5ac |
-| Static phase error, worst of 0.7, 1.2 and 1.7 V | 60 ps | -3.9 ps | 11.4 ps | -4.3 ps | schematic | CI 4f7f5ac |
-| Static phase error with mismatch, mean -+ 3 sigma | 60 ps | -51.5 to +37.3 ps | | | schematic | CI 4f7f5ac |
-| Unity-gain frequency, least over bands and modes | 3 MHz | 5.09 MHz | 4.95 MHz | 5.25 MHz | model | CI 4f7f5ac |
-| Unity-gain frequency, greatest over bands and modes | 10 MHz | 6.25 MHz | 6.87 MHz | 6.27 MHz | model | CI 4f7f5ac |
-| Phase margin, least over bands and modes | 55 deg | 61.3 deg | 58.1 deg | 61.2 deg | model | CI 4f7f5ac |
-| Cold lock, worse mode | 6 us | 3.89 us | 4.43 us | 4.43 us | model | CI 4f7f5ac |
-| Mode-change relock, worse direction | 4 us | 2.70 us | 3.25 us | 3.25 us | model | CI 4f7f5ac |
-| Random jitter, 100 kHz to 62.5 MHz (estimate) | 4 ps | **6.12 ps** | **6.67 ps** | **5.38 ps** | model | CI 4f7f5ac |
-| Fitted parameters against model/params_tt.json | 5 % | 0.000 % | | | model | CI 4f7f5ac |
-| Logic bench failures | 0 | 0 | | | model and RTL | CI 4f7f5ac |
+| Lock error over the last 16 cycles | 100 ps | 17.7 ps | 68.6 ps | 9.9 ps | schematic | CI 0e1c488 |
+| Reference spur | -32 dBc | -51.7 dBc | -49.9 dBc | -48.3 dBc | schematic | CI 0e1c488 |
+| Power, mode 1 | 60 mW | 54.2 mW | | | schematic | CI 0e1c488 |
+| Largest npn13G2 Vce in the loop, from 1 ns on | 1.6 V | 1.32 V | 1.25 V | 1.39 V | schematic | CI 0e1c488 |
+| late raised after settling | 0 cycles | 0 | 0 | 0 | schematic | CI 0e1c488 |
+| Period jitter, peak to peak (stretch) | 5 ps | 2.26 ps | 2.56 ps | 3.82 ps | schematic | CI 0e1c488 |
+| Model against transistors, phase step | 20 % | 9.6 % | **42.5 %** | **21.9 %** | model and schematic | CI 0e1c488 |
+| Lowest band frequency | 0.95 GHz | 0.652 / 0.596 | 0.526 / 0.468 | 0.820 / 0.760 | schematic | CI 0e1c488 |
+| Highest band frequency | 1.3 GHz | 2.143 / 1.781 | 1.764 / 1.456 | 2.607 / 2.179 | schematic | CI 0e1c488 |
+| Least band overlap | 5 % | 25.4 / 21.9 | 22.8 / 21.5 | 27.4 / 22.3 | schematic | CI 0e1c488 |
+| Shortest pulse in the walk that replays the band search | 250 ps | 314.0 / 330.0 | 332.2 / 367.4 | 336.1 / 296.8 | schematic | CI 0e1c488 |
+| Harmonic start, ratio to the fundamental | 0.97 to 1.03 | 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 | schematic | CI 0e1c488 |
+| Largest npn13G2 Vce in the ring bench | 1.6 V | 1.530 / 1.308 | 1.553 / 1.339 | 1.513 / 1.299 | schematic | CI 0e1c488 |
+| Largest voltage on an lv device in the ring bench | 1.32 V | **1.487** / **1.413** | **1.435** / **1.371** | **1.535** / **1.458** | schematic | CI 0e1c488 |
+| Phase spacing error at 1.25 GHz | 7 ps | 0.015 ps | 0.023 ps | 0.010 ps | schematic | CI 0e1c488 |
+| Phase spacing error with mismatch, mean + 3 sigma | 7 ps | 6.32 ps (all 10 samples) | | | schematic | CI 0e1c488 |
+| Buffer delay sigma over 10 seeds | 1.0 ps | **1.61 ps** | | | schematic | CI 0e1c488 |
+| Static phase error, worst of 0.7, 1.2 and 1.7 V | 60 ps | -3.9 ps | 11.4 ps | -4.3 ps | schematic | CI 0e1c488 |
+| Static phase error with mismatch, mean -+ 3 sigma | 60 ps | -51.5 to +37.3 ps | | | schematic | CI 0e1c488 |
+| Unity-gain frequency, least over bands and modes | 3 MHz | 5.10 MHz | 4.97 MHz | 5.27 MHz | model | CI 0e1c488 |
+| Unity-gain frequency, greatest over bands and modes | 10 MHz | 6.27 MHz | 6.90 MHz | 6.27 MHz | model | CI 0e1c488 |
+| Phase margin, least over bands and modes | 55 deg | 61.3 deg | 58.0 deg | 61.2 deg | model | CI 0e1c488 |
+| Cold lock, worse mode | 6 us | 3.94 us | 4.52 us | 3.94 us | model | CI 0e1c488 |
+| Mode-change relock, worse direction | 4 us | 2.77 us | 3.34 us | 2.77 us | model | CI 0e1c488 |
+| Random jitter, 100 kHz to 62.5 MHz (estimate) | 4 ps | **6.12 ps** | **6.65 ps** | **5.37 ps** | model | CI 0e1c488 |
+| Fitted parameters against model/params_tt.json | 5 % | 0.000 % | | | model | CI 0e1c488 |
+| Logic bench failures | 0 | 0 | | | model and RTL | CI 0e1c488 |
 
 The loop bench starts the open clock once from zero rails (from the full supply at 125 C),
 reads the eight bands in one run on the oscillator parent, and starts the closed loop from
 that state with ring_bias's filter nodes set to their inputs and the detector's reset held, so
-the loop at ff no longer tracks a drifting oscillator and locks (10.0 ps). Collector-emitter
+the loop at ff no longer tracks a drifting oscillator and locks (9.9 ps). Collector-emitter
 voltages are read from 1 ns into the closed loop, because its first 0.2 ns carry the step from
 the search band's state into the preset band (1.756 V at 74 ps at tt, 1.39 V from 0.2 ns on).
-At tt the preset found band 3 at 1.355 V with a ring gain of 448 MHz/V, a pump current of
-93 uA and a small-signal pump gain of 174 uA, from which the bench prints a unity gain of
-5.3 MHz. The agreement runs the model anchored at the open-ring preset and prints the control
-voltage's offset from the transistor loop's settled value on its own (7.6 mV at tt).
+At tt the preset found band 3 at 1.356 V with a ring gain of 446 MHz/V, a pump current of
+93 uA and a small-signal pump gain of 175 uA, from which the bench prints a unity gain of
+5.3 MHz (CI 0e1c488). The agreement runs the model anchored at the open-ring preset and prints the control
+voltage's offset from the transistor loop's settled value on its own (7.1 mV at tt).
 
 The random-jitter figure is an estimate: ngspice has no periodic noise analysis, so
 `model/noise.py` takes the ring's impulse sensitivity from charge kicks in one transient and the
 device noise from `.noise` at points of the cycle. Of the 6.12 ps at tt, the V-to-I, replica and
-vbp amplifier line of ring_bias gives 5.68 ps (86 % of the power), the ring 1.46 ps, vsw and the
-tail reference 1.73 ps, the pump and R1 0.42 ps and the reference 0.02 ps (CI 4f7f5ac). `make
+vbp amplifier line of ring_bias gives 5.67 ps (86 % of the power), the ring 1.46 ps, vsw and the
+tail reference 1.73 ps, the pump and R1 0.42 ps and the reference 0.02 ps (CI 0e1c488). `make
 noise` draws `doc/plots/phase_noise.png` from the fitted loop; the plot in the repository is from
 `make noise` at tt on commit 771a058 (model, 6.12 ps in total).
 
@@ -143,26 +143,26 @@ from PyPI into `build/venv` by `make venv`.
 
 CI (`.ci/run`) builds the environment and runs `make check`. Sign-off time is budgeted like
 power: the whole run is held to 45 minutes on 8 cores, and each bench's `minutes` key is a fuse
-at about twice its longest run under load. The clean-clone CI run of commit 4f7f5ac took 59
-minutes in all, of which the rows took 35 minutes and the faults 23. Its longest runs
+at about twice its longest run under load. The clean-clone CI run of commit 0e1c488 took 44.1
+minutes in all (2648 s), of which the rows took 29.1 minutes and the faults 13.6. Its longest runs
 were:
 
 | Bench | Runs | Longest run, min | Core-minutes |
 |---|---|---|---|
-| model | 3 | 25.9 (ff) | 71.5 |
-| loop | 3 | 16.4 (ff) | 43.0 |
-| logic | 1 | 9.1 | 9.1 |
-| ring | 6 | 10.9 (ff, -40 C) | 53.5 |
-| harmonic | 6 | 4.4 (ff, -40 C) | 23.4 |
-| spacing | 13 | 4.1 (ff) | 43.1 |
+| model | 3 | 18.4 (ff) | 48.4 |
+| loop | 3 | 15.4 (ff) | 42.8 |
+| logic | 1 | 5.7 | 5.7 |
+| ring | 6 | 10.2 (tt, -40 C) | 53.2 |
+| harmonic | 6 | 1.9 (ff, -40 C) | 9.9 |
+| spacing | 13 | 3.6 (tt, sample 6) | 41.5 |
 | pump | 13 | 1.9 (ff) | 22.9 |
-| bufdelay | 10 | under 0.1 | 0.4 |
-| all rows | 55 | | 267.0 |
+| bufdelay | 10 | 0.3 | 2.4 |
+| all rows | 55 | | 226.8 |
 
 The faults rerun the model bench once at tt (row params_match), the pump bench at three corners
-and one logic case, after every row. The ring, loop, model and logic benches still miss their
-budgets a run (`doc/signoff_time.rst`), and the model bench's fault run holds the wall time
-above 45 minutes.
+and one logic case, after every row; the model bench's fault run holds the fault phase. No run
+was stopped by its minutes key. The ring, loop, model and pump benches still miss their budgets
+a run alone (`doc/signoff_time.rst`).
 
 ## Layout of the repository
 
