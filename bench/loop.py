@@ -291,6 +291,14 @@ tran 10p {stop}
 wrdata {output} {vectors}
 .endc"""
 
+# shifters, pump and the held control voltage, shared by the pump and detector decks
+PUMP_PATH = """XLU up upo upob vdda vddl 0 lvlshift
+XLD dn dno dnob vdda vddl 0 lvlshift
+XLP park pk pkb vdda vddl 0 lvlshift
+XCP upo upob dno dnob pk ib_cp vpark vctrl vdda 0 cp
+Vc vctrl 0 {vctrl:.5f}
+"""
+
 PUMP = """
 * supplies and bias
 Vdd vdda 0 {{vdd}}
@@ -301,12 +309,7 @@ XBI vbg ib_cp ib_ring ib_div ib_buf vsw vpark vdda 0 bias
 Vup up 0 0
 Vdn dn 0 0
 Vpark park 0 0
-XLU up upo upob vdda vddl 0 lvlshift
-XLD dn dno dnob vdda vddl 0 lvlshift
-XLP park pk pkb vdda vddl 0 lvlshift
-XCP upo upob dno dnob pk ib_cp vpark vctrl vdda 0 cp
-Vc vctrl 0 {vctrl:.5f}
-
+""" + PUMP_PATH + """
 {options}
 .control
 set num_threads=1
@@ -365,12 +368,7 @@ XPD refc fb up dn vddl 0 pfd
 XLC refc fb up dn late vddl 0 lockchk
 Vup up 0 0
 Vdn dn 0 0
-XLU up upo upob vdda vddl 0 lvlshift
-XLD dn dno dnob vdda vddl 0 lvlshift
-XLP park pk pkb vdda vddl 0 lvlshift
-XCP upo upob dno dnob pk ib_cp vpark vctrl vdda 0 cp
-Vc vctrl 0 {vctrl:.5f}
-XF vctrl 0 lpf
+""" + PUMP_PATH + """XF vctrl 0 lpf
 
 * band shifters
 Vb0 band0 0 {b0}
