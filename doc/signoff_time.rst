@@ -504,3 +504,10 @@ to 1.9 minutes and the logic bench from 9.1 to 5.7, while the ring bench now
 replays the band search and the spacing bench reads all ten samples. The ring
 runs at 125 C, which run without KLU, took 584 s (ff) and 684 s (ss) of CPU in
 hand runs on commit 6f6d843 with seven other runs on the machine.
+
+The clean-clone run of commit 91f74cc, whose decks render byte for byte as
+those of 0e1c488, was green in 2807 s, 46.8 minutes (rows 1825 s, 238.6
+core-minutes; faults 907 s), with the same verdict on every row. It is over
+the 45-minute budget by its fault phase, which the filter fault's model bench
+at tt holds. Its longest runs were model 18.5 minutes (ff), loop 14.0 (ff),
+ring 10.9 (ff, -40 C), logic 5.2, spacing 4.4 (ff), harmonic 2.3 and pump 2.1.

@@ -30,6 +30,7 @@ says. The Run column names the run that made each figure:
 | Run | What it is |
 |---|---|
 | CI 0e1c488 | `.ci/run` of commit 0e1c488 in a clean clone with an empty HOME, on an otherwise idle 8-core machine: green, SIGNOFF OPEN, 44.1 minutes |
+| CI 91f74cc | the same for commit 91f74cc, whose decks render as 0e1c488's (docs and one shared deck constant changed): green, SIGNOFF OPEN, 46.8 minutes, with the same verdict on every row |
 
 The ring rows give -40 / 125 C at each process corner. Bold figures miss their limit and stand
 in `signoff/pending` with their reasons.
@@ -160,7 +161,9 @@ were:
 | all rows | 55 | | 226.8 |
 
 The faults rerun the model bench once at tt (row params_match), the pump bench at three corners
-and one logic case, after every row; the model bench's fault run holds the fault phase. No run
+and one logic case, after every row; the model bench's fault run holds the fault phase. The
+run of commit 91f74cc took 46.8 minutes (2807 s: rows 30.4, faults 15.1, 238.6 core-minutes),
+over the 45-minute budget by the longer fault phase, again the model bench's fault run at tt. No run
 was stopped by its minutes key. The ring, loop, model and pump benches still miss their budgets
 a run alone (`doc/signoff_time.rst`).
 
