@@ -4,27 +4,43 @@
 .param offset=0
 .param window=1.2
 .param walk=0
-.options method=trap reltol=1e-4
+.param lead=1.786n
+.options method=trap reltol=1e-4 rshunt=1e9
+* The bias block's npn13G2 lost the operating point at vctrl 1.7 V without the shunts.
 
 * supplies, pump on its own meter
 Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 Vmeter vdda vdda_cp 0
 
-* ib_cp and vpark stand-ins for the bias block
-Iib vdda ib 10u
-XMib ib ib 0 0 sg13_hv_nmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-Vpark vpark_src 0 1.2
-Rpark vpark_src vpark 1k
+* bias block on its own supply, so the power figures keep to the path
+Vddb vdda_bias 0 {vdd}
+XBI vbg ib_cp ib_ring ib_div ib_buf vsw vpark vdda_bias 0 bias
 
-* ref and fb through 50 ohm, each into a refbuf so that both reach the pfd alike
-* offset is the fb edge time minus the ref edge time at the sources
-Vref ref_src 0 pulse(0 {vddl} {tref} 150p 150p {period/2-150p} {period})
-Vfb fb_src 0 pulse(0 {vddl} {tref+offset} 150p 150p {period/2-150p} {period+walk})
+* Start the bandgap's thermal nodes cold. Sample 1 lost the operating point at 0.7 V without it.
+.nodeset v(xbi.xqa1.t)=0 v(xbi.xqa2.t)=0 v(xbi.xqa3.t)=0 v(xbi.xqa4.t)=0
+.nodeset v(xbi.xqb1.t)=0 v(xbi.xqb2.t)=0 v(xbi.xqb3.t)=0 v(xbi.xqb4.t)=0
+
+* reference through 50 ohm onto its pad, into refbuf
+Vref ref_src 0 pulse(0 {vddl} {tref} 125p 125p {period/2-125p} {period})
 Rref ref_src ref_pad 50
-Rfb fb_src fb_pad 50
+Cpad ref_pad 0 100f
 Xrefbuf ref_pad refclk vddl 0 refbuf
-Xfbbuf fb_pad fbclk vddl 0 refbuf
+
+* fb from div45 in divide-by-5, clocked at 625 MHz through a copy of cml2cmos's output inverter
+* The ck source leads ref by lead, so that at no offset fb meets refclk at the pfd at tt.
+* offset and walk move the fb edges as they would move the sources.
+Vck ck_src 0 pulse({vddl} 0 {tref+offset-lead} 60p 60p {(period+walk)/10-60p} {(period+walk)/5})
+XMckn ck ck_src 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMckp ck ck_src vddl vddl sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Vmode div5 0 {vddl}
+Xdiv ck div5 fbclk vddl 0 div45
+
+* clock buffers for the logic, as in pll
+XBR clk_ref refclk vddl 0 sg13g2_buf_2
+XBF clk_fb fbclk vddl 0 sg13g2_buf_2
+Cwire_clk_ref clk_ref 0 20f
+Cwire_clk_fb clk_fb 0 20f
 
 * detector with its late check, drivers, pump, filter; park held low
 Xpfd refclk fbclk up_lv dn_lv vddl 0 pfd
@@ -32,7 +48,8 @@ Xlockchk refclk fbclk up_lv dn_lv late vddl 0 lockchk
 Xlogic late_b late vddl 0 sg13g2_inv_1
 Xlsup up_lv up upb vdda vddl 0 lvlshift
 Xlsdn dn_lv dn dnb vdda vddl 0 lvlshift
-Xcp up upb dn dnb 0 ib vpark pump_out vdda_cp 0 cp
+Xlspk 0 park parkb vdda vddl 0 lvlshift
+Xcp up upb dn dnb park ib_cp vpark pump_out vdda_cp 0 cp
 Vq pump_out vctrl 0
 Xlpf vctrl 0 lpf
 .ic v(vctrl)={window} v(xlpf.mid)={window} v(qsum)=0
@@ -76,7 +93,7 @@ foreach point 0.7 1.2 1.7
     set qa = "$&q"
     set xb = "$&x"
   end
-  * error read at the pfd inputs, so the refbuf copies add no skew of their own
+  * error read at the pfd inputs
   let hl = v(vddl)[0] / 2
   meas tran ref_edge when v(refclk)=$&hl rise=1 td=25n
   meas tran fb_edge when v(fbclk)=$&hl rise=1 td=25n
