@@ -94,7 +94,8 @@ Vdiv5 div5 0 {{vddl}}
 Vfast fast 0 0
 
 XPLL ref band0 band1 band2 park div5 fast
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 late vdda vddl 0 pll
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 late clk_ref clk_fb
++ vdda vddl 0 pll
 
 * lane samplers
 {samplers}
@@ -109,13 +110,16 @@ XPLL ref band0 band1 band2 park div5 fast
 + {extra_ic}
 """
 
-# A second receiver on its own source measures the reference path's delay in the probe
+# A second receiver on its own source measures the reference path's delay to the clk_ref port
+# in the probe, through a copy of the port's buffer and route
 PROBE_EXTRA = """
 Vref2 src2 0 pulse(0 {vddl} 1n 150p 150p 3.85n 8n)
 Rref2 src2 ref2 50
 Cpad2 ref2 0 0.3p
 XRB2 ref2 ref2o vddl 0 refbuf
 Cref2 ref2o 0 10f
+XBR2 ref2o ref2p vddl 0 sg13g2_buf_2
+Cport2 ref2p 0 20f
 """
 
 # Initial divider states tried in turn until the first feedback edge comes late enough
@@ -131,8 +135,8 @@ START_STATES = ["", "v(xpll.fb)={vddl}", "v(xpll.fb)=0"]
 # loop.
 DETECTOR_RAW = "detector_op.raw"
 PROBE_RAW = "probe_op.raw"
-PROBE_ONLY = r"src2|ref2|ref2o|xrb2\..*"
-TOP_NETS = {"vdda", "vddl", "ref", "band0", "band1", "band2", "park", "late"}
+PROBE_ONLY = r"src2|ref2|ref2o|ref2p|xrb2\..*|xbr2\..*"
+TOP_NETS = {"vdda", "vddl", "ref", "band0", "band1", "band2", "park", "late", "clk_ref", "clk_fb"}
 
 
 def cpu_seconds():
@@ -746,18 +750,18 @@ set wr_vecnames
 set filetype=binary
 save all
 tran 10p {stop}
-wrdata probe.txt v(xpll.fb) v(src2) v(ref2o)
+wrdata probe.txt v(clk_fb) v(src2) v(ref2p)
 write {raw}
 .endc""".replace("{stop}", f"{PROBE_S:.3g}").replace("{raw}", PROBE_RAW)
         name = f"probe{index}"
         run(lambda options: deck("* loop probe", header, cells, body,
                                  control.replace("{options}", options)), folder, name)
         data = measure.read_wrdata(folder / "probe.txt")
-        fb = measure.crossings(data["time"], data["v(xpll.fb)"], vddl / 2)
+        fb = measure.crossings(data["time"], data["v(clk_fb)"], vddl / 2)
         if len(fb) == 0:
             raise RuntimeError("no feedback edge in the probe run")
         source = measure.crossings(data["time"], data["v(src2)"], vddl / 2)
-        received = measure.crossings(data["time"], data["v(ref2o)"], vddl / 2)
+        received = measure.crossings(data["time"], data["v(ref2p)"], vddl / 2)
         if len(source) == 0 or len(received) == 0:
             raise RuntimeError("no reference edge in the probe run")
         if fb[0] >= EARLIEST_FB_S:
@@ -844,14 +848,14 @@ def main():
     stop = loop_stop(delay, args.cycles)
     lines = [".control", "set num_threads=1", "set wr_singlescale",
              "set wr_vecnames",
-             "save v(xpll.refc) v(xpll.fb) v(ph0) v(late) v(xpll.vctrl) i(vdd) i(vddl) "
+             "save v(clk_ref) v(clk_fb) v(ph0) v(late) v(xpll.vctrl) i(vdd) i(vddl) "
              + " ".join(f"v({node})" for node in nodes),
              f"tran 2p {stop:.6g} 0 {MAX_STEP}"]
     for index, (_, collector, emitter) in enumerate(pairs):
         emitter_v = "0" if emitter == "0" else f"v({emitter})"
         lines.append(f"let vce{index} = vecmax((v({collector}) - {emitter_v}) * (time ge {VCE_FROM_S:g}))")
         lines.append(f'echo "vce{index} = $&vce{index}"')
-    lines += ["wrdata loop.txt v(xpll.refc) v(xpll.fb) v(ph0) v(late) v(xpll.vctrl) "
+    lines += ["wrdata loop.txt v(clk_ref) v(clk_fb) v(ph0) v(late) v(xpll.vctrl) "
               "i(vdd) i(vddl)", ".endc"]
     print(f"running the closed loop for {stop * 1e9:.0f} ns with {len(pairs)} npn13G2",
           flush=True)
@@ -860,11 +864,11 @@ def main():
 
     mark = spent("closed loop", mark)
 
-    # phase error at the detector
+    # phase error between the detector's clocks, read at the logic's clock ports
     data = measure.read_wrdata(folder / "loop.txt")
     time = data["time"]
-    ref = measure.crossings(time, data["v(xpll.refc)"], vddl / 2)
-    fb = measure.crossings(time, data["v(xpll.fb)"], vddl / 2)
+    ref = measure.crossings(time, data["v(clk_ref)"], vddl / 2)
+    fb = measure.crossings(time, data["v(clk_fb)"], vddl / 2)
 
     # judge only reference edges whose feedback edge can still fall inside the record
     ref = ref[ref < time[-1] - 0.5 * T_REF]
