@@ -118,7 +118,8 @@ Rref2 src2 ref2 50
 Cpad2 ref2 0 0.3p
 XRB2 ref2 ref2o vddl 0 refbuf
 Cref2 ref2o 0 10f
-XBR2 ref2o ref2p vddl 0 sg13g2_buf_2
+XBR1 ref2n ref2o vddl 0 sg13g2_inv_1
+XBR2 ref2p ref2n vddl 0 sg13g2_inv_2
 Cport2 ref2p 0 20f
 """
 
@@ -135,7 +136,7 @@ START_STATES = ["", "v(xpll.fb)={vddl}", "v(xpll.fb)=0"]
 # loop.
 DETECTOR_RAW = "detector_op.raw"
 PROBE_RAW = "probe_op.raw"
-PROBE_ONLY = r"src2|ref2|ref2o|ref2p|xrb2\..*|xbr2\..*"
+PROBE_ONLY = r"src2|ref2|ref2o|ref2n|ref2p|xrb2\..*|xbr[12]\..*"
 TOP_NETS = {"vdda", "vddl", "ref", "band0", "band1", "band2", "park", "late", "clk_ref", "clk_fb"}
 
 

@@ -93,6 +93,31 @@ bias        vbg ib_cp ib_ring ib_div ib_buf vsw vpark       Feeds every analog b
             vdda vss
 ==========  ==============================================  =====================================
 
+Top level
+---------
+
+``pll`` holds every block above and has these ports, in this order:
+
+=====================  ======  ==================================================
+Port                   Dir     Description
+=====================  ======  ==================================================
+ref                    in      125 MHz reference through 50 ohm
+band0, band1, band2    in      Band code from the logic, CMOS 1.2 V
+park                   in      Parks vctrl at vpark while high
+div5                   in      Divides by 10 (1.25 GHz) when high, else by 8
+fast                   in      Bypasses ring_bias's filters while high
+ph0 to ph15            out     The sixteen phases, CMOS 1.2 V
+late                   out     Late flag of lockchk, to the logic
+clk_ref                out     Reference clock for the logic (refbuf output
+                               through an inv_1 and inv_2 pair, 20 fF of route)
+clk_fb                 out     Feedback clock for the logic (div45 output
+                               through an inv_1 and inv_2 pair, 20 fF of route)
+vdda, vddl, vss        supply  2.5 V, 1.2 V and ground
+=====================  ======  ==================================================
+
+The inverter pairs on clk_ref and clk_fb keep the logic's clock pins and their route
+off the nets that drive the detector.
+
 Wire loads
 ----------
 

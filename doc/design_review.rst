@@ -563,3 +563,22 @@ clean-clone CI run that reads every row.
      - 256 instances fit neither the eight-instance rule nor two a device.
      - Two instances a device in every stage.
      - Row buffer_sigma.
+
+Review of the top level and the detector
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - Serious
+     - ``pll`` kept the logic's two clocks internal, so the logic could not
+       be connected.
+     - Ports clk_ref and clk_fb, each through its own inverter pair.
+     - The loop bench reads its phase errors at those ports.

@@ -353,3 +353,21 @@ sim`` of the loop bench at ss on commit 550cc29, stopped in the closed loop).
 The seed is therefore used below 0 C only. At 125 C the closed loop needs
 dynamic gmin stepping even from the probe's own operating point, so the seed
 saves nothing there.
+
+Logic clocks inside pll
+-----------------------
+
+The logic counts the feedback clock against the reference, but ``pll`` kept
+both as internal nets (``refc`` and ``fb``), so the logic could not be
+connected to the PLL as shipped and the band search and lock flag had nothing
+to count. No bench connected the logic's clocks to ``pll``: the transistor
+benches drive band, park, fast and div5 from sources and read ``xpll.fb``
+inside the instance, and the model bench runs the logic around the loop model.
+The loop bench was changed first to read the detector's clocks from two ports
+of ``pll`` only, and stopped at tt on a port count of 29 against 27. ``pll``
+now has the ports ``clk_ref`` and ``clk_fb``, each driven by its own
+``sg13g2_inv_1`` and ``sg13g2_inv_2`` pair from ``refc`` and ``fb`` into 20 fF
+of route, so that the detector's nets carry only one added inv_1 input each.
+A ``sg13g2_buf_2`` was tried first, but sign-off's cell netlist holds only the
+kit cells that the listed blocks use, and ``pll`` is a parent, so ngspice
+stopped on an unknown subcircuit.

@@ -17,9 +17,11 @@ A 125 MHz reference drives the loop, which divides by 10 (1.25 GHz) or by 8 (1.0
                          bias (bandgap, reference currents, vsw, vpark) feeds every analog block
 ```
 
-The logic (`rtl/`, SystemVerilog) starts the loop, searches the band and watches lock. The
-transistor benches drive its outputs (band, park, fast, div5) directly, and the loop model runs
-the logic itself through ngspice's d_cosim, compiled by Verilator.
+The logic (`rtl/`, SystemVerilog) starts the loop, searches the band and watches lock. It takes its
+clocks from the ports clk_ref and clk_fb of `pll`, each a copy of a detector clock through its own
+inverter pair, so the logic's pins and route do not load the detector. The transistor benches drive
+its outputs (band, park, fast, div5) directly, and the loop model runs the logic itself through
+ngspice's d_cosim, compiled by Verilator.
 
 ## Results
 

@@ -17,8 +17,8 @@ the reference. The top is `pirlane_logic` in `pirlane_logic.sv`.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
-| clk_ref | in | 1 | Reference clock from refbuf |
-| clk_fb | in | 1 | Feedback clock from div45 |
+| clk_ref | in | 1 | Reference clock, the clk_ref port of pll (refbuf output, buffered) |
+| clk_fb | in | 1 | Feedback clock, the clk_fb port of pll (div45 output, buffered) |
 | late | in | 1 | From lockchk, high for a cycle when up or dn stays high alone |
 | rst_n | in | 1 | Asynchronous reset, active low |
 | mode | in | 1 | Mode pin, 1 for 1.25 GHz (divide by 10), 0 for 1.0 GHz (divide by 8) |
