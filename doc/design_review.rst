@@ -582,3 +582,10 @@ Review of the top level and the detector
        be connected.
      - Ports clk_ref and clk_fb, each through its own inverter pair.
      - The loop bench reads its phase errors at those ports.
+   * - E3
+     - Minor
+     - The README gave the closed-loop figures at tt with no band named, and
+       they come from the preset band 3, not from band 2, which the search
+       picks.
+     - The results table names each corner's preset band and voltage.
+     - Reading the docs.

@@ -39,6 +39,7 @@ in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
+| Preset of the closed-loop rows below, band at vctrl | | band 3 at 1.356 V | band 0 at 1.147 V | band 5 at 1.253 V | schematic | loop bench on 0c79c3f |
 | Lock error over the last 16 cycles | 100 ps | 17.7 ps | 68.6 ps | 9.9 ps | schematic | CI 0e1c488 |
 | Reference spur | -32 dBc | -51.7 dBc | -49.9 dBc | -48.3 dBc | schematic | CI 0e1c488 |
 | Power, mode 1 | 60 mW | 54.2 mW | | | schematic | CI 0e1c488 |
@@ -67,16 +68,18 @@ in `signoff/pending` with their reasons.
 | Fitted parameters against model/params_tt.json | 5 % | 0.000 % | | | model | CI 0e1c488 |
 | Logic bench failures | 0 | 0 | | | model and RTL | CI 0e1c488 |
 
-The loop bench starts the open clock once from zero rails (from the full supply at 125 C),
-reads the eight bands in one run on the oscillator parent, and starts the closed loop from
-that state with ring_bias's filter nodes set to their inputs and the detector's reset held, so
-the loop at ff no longer tracks a drifting oscillator and locks (9.9 ps). Collector-emitter
-voltages are read from 1 ns into the closed loop, because its first 0.2 ns carry the step from
-the search band's state into the preset band (1.756 V at 74 ps at tt, 1.39 V from 0.2 ns on).
-At tt the preset found band 3 at 1.356 V with a ring gain of 446 MHz/V, a pump current of
-93 uA and a small-signal pump gain of 175 uA, from which the bench prints a unity gain of
-5.3 MHz (CI 0e1c488). The agreement runs the model anchored at the open-ring preset and prints the control
-voltage's offset from the transistor loop's settled value on its own (7.1 mV at tt).
+The loop bench starts the open clock once from zero rails (from the full supply at 125 C), reads
+the eight bands in one run on the oscillator parent, and starts the closed loop from that state
+with ring_bias's filter nodes set to their inputs and the detector's reset held, so the loop at ff
+no longer tracks a drifting oscillator and locks (9.9 ps). Collector-emitter voltages are read from
+1 ns into the closed loop, because its first 0.2 ns carry the step from the search band's state
+into the preset band (1.756 V at 74 ps at tt, 1.39 V from 0.2 ns on). The preset band is not the
+band that the logic's search picks at tt (band 2, which counts 67 against band 3's 60 in the search
+over `model/params_tt.json`), and the closed loop was not run in band 2. At tt the preset found
+band 3 at 1.356 V with a ring gain of 446 MHz/V, a pump current of 93 uA and a small-signal pump
+gain of 175 uA, from which the bench prints a unity gain of 5.3 MHz (CI 0e1c488). The agreement
+runs the model anchored at the open-ring preset and prints the control voltage's offset from the
+transistor loop's settled value on its own (7.1 mV at tt).
 
 The random-jitter figure is an estimate: ngspice has no periodic noise analysis, so
 `model/noise.py` takes the ring's impulse sensitivity from charge kicks in one transient and the
