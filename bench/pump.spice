@@ -36,9 +36,11 @@ XMckp ck ck_src vddl vddl sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u p
 Vmode div5 0 {vddl}
 Xdiv ck div5 fbclk vddl 0 div45
 
-* clock buffers for the logic, as in pll
-XBR clk_ref refclk vddl 0 sg13g2_buf_2
-XBF clk_fb fbclk vddl 0 sg13g2_buf_2
+* clock ports for the logic, as in pll
+XBR1 refc_n refclk vddl 0 sg13g2_inv_1
+XBR2 clk_ref refc_n vddl 0 sg13g2_inv_2
+XBF1 fb_n fbclk vddl 0 sg13g2_inv_1
+XBF2 clk_fb fb_n vddl 0 sg13g2_inv_2
 Cwire_clk_ref clk_ref 0 20f
 Cwire_clk_fb clk_fb 0 20f
 
@@ -52,7 +54,12 @@ Xlspk 0 park parkb vdda vddl 0 lvlshift
 Xcp up upb dn dnb park ib_cp vpark pump_out vdda_cp 0 cp
 Vq pump_out vctrl 0
 Xlpf vctrl 0 lpf
-.ic v(vctrl)={window} v(xlpf.mid)={window} v(qsum)=0
+
+* vctrl held near the window point through 100 kohm, a few mV off at 125 C
+* An .ic on vctrl made the bias block lose the operating point at ss at 0.7 and 1.7 V.
+Vhold hold 0 {window}
+Rhold hold vctrl 100k
+.ic v(qsum)=0
 
 * charge meter, 1 V per pC
 * The simulator integrates this node under its own error control. Summing i(vq) with

@@ -656,3 +656,126 @@ the larger up inverters. The closed loop itself runs ``ip/pll.spice`` with
 ``cpshift``. That deck must use ``cpshift`` on the up and dn paths, as
 ``ip/pll.spice`` does, before the model's figures and the agreement mean
 anything for this pump.
+
+Feedback from div45 and the bias block
+--------------------------------------
+
+Until commit 94dcacd the pump bench drove ``fbclk`` from a second ``refbuf`` on
+its own 50 ohm source, so the fb edge at the pfd was as fast as the
+reference's, and it took ``ib_cp`` and ``vpark`` from ideal sources. In
+``pll`` fb comes from div45's output stage with 50 fF of wire. The bench now
+drives fb from ``div45`` in divide-by-5, clocked at 625 MHz through a copy of
+the output inverter of ``cml2cmos``, and takes ``ib_cp`` and ``vpark`` from
+``bias`` on its own supply. The reference reaches ``refbuf`` through 50 ohm
+onto a 100 fF pad with 125 ps edges, park passes through its own
+``lvlshift``, and ``refclk`` and ``fbclk`` each carry the logic's clock port
+of ``pll``. At tt the fb edge at the pfd takes 58 ps from 20 to 80 %, against
+41 ps for the reference.
+
+The ck source leads the reference by ``lead`` (1.786 ns), so that at no offset
+fb meets ``refclk`` at the pfd at tt. ``offset`` and ``walk`` move the ck
+source, so the secant search and the 5 ps walk work as before, and the error
+is still read at the pfd pins.
+
+With this bench the row misses. Ten draws at tt (seeds 1 to 10, run
+``pump4_miss10`` of commit 94dcacd, schematic) give:
+
+==============  =========  =========  ===============
+Point           Mean       Sigma      Mean - 3 sigma
+==============  =========  =========  ===============
+0.7 V           -11.3 ps   20.7 ps    -73.5 ps
+1.2 V           -8.1 ps    19.3 ps    -66.0 ps
+1.7 V           -4.4 ps    19.9 ps    -64.2 ps
+Worst (row)     -8.7 ps    23.6 ps    -79.6 ps
+==============  =========  =========  ===============
+
+The nominal error at tt is -9.4, -6.6 and -3.4 ps at the three points, and
+the gains near lock are 161, 157 and 149 uA (``pump_gain_min_ua`` 160.6 uA).
+Each draw errs by about the same amount at all three points, which is what
+timing mismatch ahead of the pump gives. A run takes 274 s of CPU at tt
+against 111 s before, most of it in the extra time points of div45's clock
+edges and in the bias block.
+
+Operating point with the bias block
+-----------------------------------
+
+Each of the ten transients of a run solves its own operating point, and the
+bias block's npn13G2 made that fail three ways:
+
+- At vctrl = 1.7 V at tt the solver lost the operating point in ``xbi.xqa1``.
+  ``rshunt=1e9`` fixed it. At the filter's 1.7 V it leaks 1.7 nA, under 0.1 ps
+  of static error.
+- Sample 1 at tt failed at 0.7 V with NaN at the thermal nodes. A ``.nodeset``
+  of 0 on the eight thermal nodes of the bandgap fixed it, and the bias lines
+  came out as at 1.2 and 1.7 V (``ib_cp`` 0.9113 V).
+- At ss and 125 C the operating point failed at 0.7 and 1.7 V while vctrl was
+  set by ``.ic``. A plain ``op`` of the same deck converged, and so did the
+  transient without the ``.ic`` on vctrl. vctrl is now held by a source at the
+  window point through 100 kohm. The pump's leakage moves vctrl by 11 to 28 mV
+  through 1 Mohm at ss and 125 C, so 100 kohm leaves it within 3 mV, and the
+  holder's current never passes the charge meter.
+
+Attempt 1: paired detector flip-flops and wider shifter inputs
+--------------------------------------------------------------
+
+Each pfd output is now driven by two ``dfrbp_1`` with Q tied, so that the
+clock-to-Q and reset-to-Q mismatch of the flip-flops averages. In ``lvlshift``
+the lv input inverters are twice as wide (4/8 um and 8/16 um at 0.13 um), for
+0.7 of the threshold spread and a faster edge on the hv latch's inputs. The up
+and dn paths stay identical, and ``cp`` is unchanged.
+
+The mismatch runs used the bench of this change with ``sg13g2_buf_2`` clock
+ports on ``refclk`` and ``fbclk`` (input 0.64/1.0 um), before ``pll`` took an
+``inv_1`` and ``inv_2`` pair (input 0.74/1.12 um), about 0.2 fF more on each
+detector net. Seeds 1 to 10 come from ``signoff sim`` (run ``pump4_att1/mc10``)
+and seeds 11 to 20 from the same sample deck with ``.option seed`` set by hand
+to 11 to 20, one ngspice run each, since ``signoff sim`` numbers its samples
+from 1.
+
+==============  ================  ================  ================
+Seeds           Mean              Sigma             Mean -+ 3 sigma
+==============  ================  ================  ================
+1 to 10         -1.6 ps           17.6 ps           -54.3 to +51.0 ps
+11 to 20        -7.2 ps           23.7 ps           -78.2 to +63.8 ps
+1 to 20         -4.4 ps           20.5 ps           -65.9 to +57.0 ps
+==============  ================  ================  ================
+
+Per point over seeds 1 to 10 the sigma fell from 19 to 21 ps to 14 to 16 ps,
+and the mean moved from -8.7 ps to -1.6 ps. The row holds over seeds 1 to 10
+with 5.7 ps of margin, and misses over seeds 11 to 20 and over all twenty, so
+the repair is not enough. Seed 12 reads -61.7 ps
+at 0.7 V and -51.3 ps at 1.2 V. At its operating point ``dump`` sits 20 mV
+above vctrl: the dump buffer must absorb the DC difference between the up
+and dn currents between pulses, and its offset tilts the current split during
+each overlap. Doubling the buffer's currents (tail, mirror and fold devices
+at twice their multipliers) brought that offset to 15 mV in a single
+operating point, so the buffer's own device mismatch carries most of it. That
+change was not run through the bench.
+
+The attempt costs pump gain. At tt the gains near lock fell from 161, 157 and
+149 uA to 146, 147 and 131 uA, and ``pump_gain_min_ua`` from 161 to 135 uA.
+The switch overlap grew from 650 to 745 ps, since the nand2 now resets two
+flip-flops on each side.
+
+With the clock ports of ``pll`` in the bench (commit of this change), the
+nominal figures are:
+
+==========================  ==========  ==========  ==========
+Figure                      tt          ss, 125 C   ff, -40 C
+==========================  ==========  ==========  ==========
+static_pe_ps                -8.38       -10.36      -9.40
+pump_gain (lo, mid, hi)     142, 134,   140, 144,   132, 138,
+                            115 uA      137 uA      135 uA
+pump_gain_min_ua            127.2       129.9       117.5
+switch_overlap_mid_ps       744.9       984.9       567.1
+late_in_lock (lo, mid, hi)  0, 0, 0     0, 0, 0     0, 0, 0
+cp_power_mw                 0.756       0.644       0.894
+path_power_mw               1.341       1.156       1.569
+CPU (s)                     328         268         409
+==========================  ==========  ==========  ==========
+
+Each column is one ``signoff sim signoff/pirlane.toml pump --corner CORNER
+--samples 0`` (runs ``pump4_final_tt``, ``pump4_final_ss`` and
+``pump4_final_ff``), one ngspice thread, user time of the whole command with
+other runs on the machine. A run at ff takes 6.8 minutes of CPU against its
+budget of 2 minutes. The loop bench was not run on this change.
