@@ -582,6 +582,12 @@ Review of the top level and the detector
        be connected.
      - Ports clk_ref and clk_fb, each through its own inverter pair.
      - The loop bench reads its phase errors at those ports.
+   * - E2
+     - Serious
+     - The pump bench drove fb from a second refbuf and ideal bias, which
+       hid a static error with mismatch of -80 ps.
+     - Open. The bench now drives fb from div45 with the bias block.
+     - Row static_pe_mismatch.
    * - E3
      - Minor
      - The README gave the closed-loop figures at tt with no band named, and

@@ -3,10 +3,10 @@
 * junction areas and perimeters are estimates: as=ad=W*0.34u (lv), W*0.40u (hv)
 
 * input buffer
-XMN0 inb in vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the area of 2u, so 0.7 of its threshold spread
-XMP0 inb in vddl vddl sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ twice the nmos for a centred threshold
-XMN7 ind inb vss vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ drives XMN1 and XMP3, 50 fF of hv gate, with a fast edge
-XMP7 ind inb vddl vddl sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ as XMN7
+XMN0 inb in vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small, so a kit cell drives in
+XMP0 inb in vddl vddl sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the nmos for a centred threshold
+XMN7 ind inb vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives XMN1 and XMP3, 50 fF of hv gate
+XMP7 ind inb vddl vddl sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as XMN7
 
 * latch
 * Both outputs are timed from na, so a pulse passes even when it is too short to flip the latch.

@@ -757,8 +757,8 @@ The attempt costs pump gain. At tt the gains near lock fell from 161, 157 and
 The switch overlap grew from 650 to 745 ps, since the nand2 now resets two
 flip-flops on each side.
 
-With the clock ports of ``pll`` in the bench (commit of this change), the
-nominal figures are:
+With the clock ports of ``pll`` in the bench (commit 4975820), the nominal
+figures of attempt 1 are:
 
 ==========================  ==========  ==========  ==========
 Figure                      tt          ss, 125 C   ff, -40 C
@@ -779,3 +779,10 @@ Each column is one ``signoff sim signoff/pirlane.toml pump --corner CORNER
 ``pump4_final_ff``), one ngspice thread, user time of the whole command with
 other runs on the machine. A run at ff takes 6.8 minutes of CPU against its
 budget of 2 minutes. The loop bench was not run on this change.
+
+Attempt 1 is kept out of the product. It passes seeds 1 to 10 by only 5.7 ps,
+misses seeds 11 to 20, and takes up to a fifth of the pump gain, which the
+model bench's fit and the closed loop would follow. ``pfd`` and ``lvlshift``
+are back to their earlier sizes, and the attempt stays in commit 4975820 of
+main's history. The next attempt is the offset of the dump buffer in ``cp``
+(seed 12 above).
