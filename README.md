@@ -31,53 +31,52 @@ says. The Run column names the run that made each figure:
 
 | Run | What it is |
 |---|---|
-| CI 0e1c488 | `.ci/run` of commit 0e1c488 in a clean clone with an empty HOME, on an otherwise idle 8-core machine: green, SIGNOFF OPEN, 44.1 minutes |
-| CI 91f74cc | the same for commit 91f74cc, whose decks render as 0e1c488's (docs and one shared deck constant changed): green, SIGNOFF OPEN, 46.8 minutes, with the same verdict on every row |
+| CI d47a5a9 | `.ci/run` of commit d47a5a9 in a clean clone with an empty HOME, on an otherwise idle 8-core machine: green, SIGNOFF OPEN, 55.9 minutes |
 
 The ring rows give -40 / 125 C at each process corner. Bold figures miss their limit and stand
 in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| Preset of the closed-loop rows below, band at vctrl | | band 3 at 1.356 V | band 0 at 1.147 V | band 5 at 1.253 V | schematic | loop bench on 0c79c3f |
-| Lock error over the last 16 cycles | 100 ps | 17.7 ps | 68.6 ps | 9.9 ps | schematic | CI 0e1c488 |
-| Reference spur | -32 dBc | -51.7 dBc | -49.9 dBc | -48.3 dBc | schematic | CI 0e1c488 |
-| Power, mode 1 | 60 mW | 54.2 mW | | | schematic | CI 0e1c488 |
-| Largest npn13G2 Vce in the loop, from 1 ns on | 1.6 V | 1.32 V | 1.25 V | 1.39 V | schematic | CI 0e1c488 |
-| late raised after settling | 0 cycles | 0 | 0 | 0 | schematic | CI 0e1c488 |
-| Period jitter, peak to peak (stretch) | 5 ps | 2.26 ps | 2.56 ps | 3.82 ps | schematic | CI 0e1c488 |
-| Model against transistors, phase step | 20 % | 9.6 % | **42.5 %** | **21.9 %** | model and schematic | CI 0e1c488 |
-| Lowest band frequency | 0.95 GHz | 0.652 / 0.596 | 0.526 / 0.468 | 0.820 / 0.760 | schematic | CI 0e1c488 |
-| Highest band frequency | 1.3 GHz | 2.143 / 1.781 | 1.764 / 1.456 | 2.607 / 2.179 | schematic | CI 0e1c488 |
-| Least band overlap | 5 % | 25.4 / 21.9 | 22.8 / 21.5 | 27.4 / 22.3 | schematic | CI 0e1c488 |
-| Shortest pulse in the walk that replays the band search | 250 ps | 314.0 / 330.0 | 332.2 / 367.4 | 336.1 / 296.8 | schematic | CI 0e1c488 |
-| Harmonic start, ratio to the fundamental | 0.97 to 1.03 | 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 | schematic | CI 0e1c488 |
-| Largest npn13G2 Vce in the ring bench | 1.6 V | 1.530 / 1.308 | 1.553 / 1.339 | 1.513 / 1.299 | schematic | CI 0e1c488 |
-| Largest voltage on an lv device in the ring bench | 1.32 V | **1.487** / **1.413** | **1.435** / **1.371** | **1.535** / **1.458** | schematic | CI 0e1c488 |
-| Phase spacing error at 1.25 GHz | 7 ps | 0.015 ps | 0.023 ps | 0.010 ps | schematic | CI 0e1c488 |
-| Phase spacing error with mismatch, mean + 3 sigma | 7 ps | 6.32 ps (all 10 samples) | | | schematic | CI 0e1c488 |
-| Buffer delay sigma over 10 seeds | 1.0 ps | **1.61 ps** | | | schematic | CI 0e1c488 |
-| Static phase error, worst of 0.7, 1.2 and 1.7 V | 60 ps | -3.9 ps | 11.4 ps | -4.3 ps | schematic | CI 0e1c488 |
-| Static phase error with mismatch, mean -+ 3 sigma | 60 ps | -51.5 to +37.3 ps | | | schematic | CI 0e1c488 |
-| Unity-gain frequency, least over bands and modes | 3 MHz | 5.10 MHz | 4.97 MHz | 5.27 MHz | model | CI 0e1c488 |
-| Unity-gain frequency, greatest over bands and modes | 10 MHz | 6.27 MHz | 6.90 MHz | 6.27 MHz | model | CI 0e1c488 |
-| Phase margin, least over bands and modes | 55 deg | 61.3 deg | 58.0 deg | 61.2 deg | model | CI 0e1c488 |
-| Cold lock, worse mode | 6 us | 3.94 us | 4.52 us | 3.94 us | model | CI 0e1c488 |
-| Mode-change relock, worse direction | 4 us | 2.77 us | 3.34 us | 2.77 us | model | CI 0e1c488 |
-| Random jitter, 100 kHz to 62.5 MHz (estimate) | 4 ps | **6.12 ps** | **6.65 ps** | **5.37 ps** | model | CI 0e1c488 |
-| Fitted parameters against model/params_tt.json | 5 % | 0.000 % | | | model | CI 0e1c488 |
-| Logic bench failures | 0 | 0 | | | model and RTL | CI 0e1c488 |
+| Preset of the closed-loop rows below, band at vctrl | | band 3 at 1.356 V | band 0 at 1.147 V | band 5 at 1.253 V | schematic | CI d47a5a9 |
+| Lock error over the last 16 cycles, at clk_ref and clk_fb | 100 ps | 13.0 ps | 81.7 ps | 14.8 ps | schematic | CI d47a5a9 |
+| Reference spur | -32 dBc | -51.6 dBc | -50.7 dBc | -48.2 dBc | schematic | CI d47a5a9 |
+| Power, mode 1 | 60 mW | 54.2 mW | | | schematic | CI d47a5a9 |
+| Largest npn13G2 Vce in the loop, from 1 ns on | 1.6 V | 1.32 V | 1.25 V | 1.39 V | schematic | CI d47a5a9 |
+| late raised after settling | 0 cycles | 0 | 0 | 0 | schematic | CI d47a5a9 |
+| Period jitter, peak to peak (stretch) | 5 ps | 2.01 ps | 2.32 ps | 3.92 ps | schematic | CI d47a5a9 |
+| Model against transistors, phase step | 20 % | 11.3 % | **43.6 %** | **22.6 %** | model and schematic | CI d47a5a9 |
+| Lowest band frequency | 0.95 GHz | 0.652 / 0.596 | 0.526 / 0.468 | 0.820 / 0.760 | schematic | CI d47a5a9 |
+| Highest band frequency | 1.3 GHz | 2.143 / 1.781 | 1.764 / 1.456 | 2.607 / 2.179 | schematic | CI d47a5a9 |
+| Least band overlap | 5 % | 25.4 / 21.9 | 22.8 / 21.5 | 27.4 / 22.3 | schematic | CI d47a5a9 |
+| Shortest pulse in the walk that replays the band search | 250 ps | 314.0 / 330.0 | 332.2 / 367.4 | 336.1 / 296.8 | schematic | CI d47a5a9 |
+| Harmonic start, ratio to the fundamental | 0.97 to 1.03 | 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 | schematic | CI d47a5a9 |
+| Largest npn13G2 Vce in the ring bench | 1.6 V | 1.530 / 1.308 | 1.553 / 1.339 | 1.513 / 1.299 | schematic | CI d47a5a9 |
+| Largest voltage on an lv device in the ring bench | 1.32 V | **1.487** / **1.413** | **1.435** / **1.371** | **1.535** / **1.458** | schematic | CI d47a5a9 |
+| Phase spacing error at 1.25 GHz | 7 ps | 0.015 ps | 0.023 ps | 0.010 ps | schematic | CI d47a5a9 |
+| Phase spacing error with mismatch, mean + 3 sigma | 7 ps | 6.32 ps (all 10 samples) | | | schematic | CI d47a5a9 |
+| Buffer delay sigma over 10 seeds | 1.0 ps | **1.61 ps** | | | schematic | CI d47a5a9 |
+| Static phase error, worst of 0.7, 1.2 and 1.7 V | 60 ps | -8.9 ps | -5.4 ps | -7.9 ps | schematic | CI d47a5a9 |
+| Static phase error with mismatch, mean -+ 3 sigma | 60 ps | **-80.3 to +62.8 ps** | | | schematic | CI d47a5a9 |
+| Unity-gain frequency, least over bands and modes | 3 MHz | 5.10 MHz | 4.97 MHz | 5.27 MHz | model | CI d47a5a9 |
+| Unity-gain frequency, greatest over bands and modes | 10 MHz | 6.27 MHz | 6.90 MHz | 6.27 MHz | model | CI d47a5a9 |
+| Phase margin, least over bands and modes | 55 deg | 61.3 deg | 58.0 deg | 61.2 deg | model | CI d47a5a9 |
+| Cold lock, worse mode | 6 us | 3.94 us | 4.52 us | 3.94 us | model | CI d47a5a9 |
+| Mode-change relock, worse direction | 4 us | 2.77 us | 3.34 us | 2.77 us | model | CI d47a5a9 |
+| Random jitter, 100 kHz to 62.5 MHz (estimate) | 4 ps | **6.12 ps** | **6.65 ps** | **5.37 ps** | model | CI d47a5a9 |
+| Fitted parameters against model/params_tt.json | 5 % | 0.000 % | | | model | CI d47a5a9 |
+| Logic bench failures | 0 | 0 | | | model and RTL | CI d47a5a9 |
 
 The loop bench starts the open clock once from zero rails (from the full supply at 125 C), reads
 the eight bands in one run on the oscillator parent, and starts the closed loop from that state
 with ring_bias's filter nodes set to their inputs and the detector's reset held, so the loop at ff
-no longer tracks a drifting oscillator and locks (9.9 ps). Collector-emitter voltages are read from
+no longer tracks a drifting oscillator and locks (14.8 ps). Collector-emitter voltages are read from
 1 ns into the closed loop, because its first 0.2 ns carry the step from the search band's state
 into the preset band (1.756 V at 74 ps at tt, 1.39 V from 0.2 ns on). The preset band is not the
 band that the logic's search picks at tt (band 2, which counts 67 against band 3's 60 in the search
 over `model/params_tt.json`), and the closed loop was not run in band 2. At tt the preset found
 band 3 at 1.356 V with a ring gain of 446 MHz/V, a pump current of 93 uA and a small-signal pump
-gain of 175 uA, from which the bench prints a unity gain of 5.3 MHz (CI 0e1c488). The agreement
+gain of 175 uA, from which the bench prints a unity gain of 5.3 MHz (CI d47a5a9). The agreement
 runs the model anchored at the open-ring preset and prints the control voltage's offset from the
 transistor loop's settled value on its own (7.1 mV at tt).
 
@@ -85,7 +84,7 @@ The random-jitter figure is an estimate: ngspice has no periodic noise analysis,
 `model/noise.py` takes the ring's impulse sensitivity from charge kicks in one transient and the
 device noise from `.noise` at points of the cycle. Of the 6.12 ps at tt, the V-to-I, replica and
 vbp amplifier line of ring_bias gives 5.67 ps (86 % of the power), the ring 1.46 ps, vsw and the
-tail reference 1.73 ps, the pump and R1 0.42 ps and the reference 0.02 ps (CI 0e1c488). `make
+tail reference 1.73 ps, the pump and R1 0.42 ps and the reference 0.02 ps (CI d47a5a9). `make
 noise` draws `doc/plots/phase_noise.png` from the fitted loop; the plot in the repository is from
 `make noise` at tt on commit 771a058 (model, 6.12 ps in total).
 
@@ -149,28 +148,27 @@ from PyPI into `build/venv` by `make venv`.
 
 CI (`.ci/run`) builds the environment and runs `make check`. Sign-off time is budgeted like
 power: the whole run is held to 45 minutes on 8 cores, and each bench's `minutes` key is a fuse
-at about twice its longest run under load. The clean-clone CI run of commit 0e1c488 took 44.1
-minutes in all (2648 s), of which the rows took 29.1 minutes and the faults 13.6. Its longest runs
-were:
+at about twice its longest run under load. The clean-clone CI run of commit d47a5a9 took 55.9
+minutes in all (3353 s), over that budget, of which the rows took 36.7 minutes and the faults
+17.6. Its longest runs were:
 
 | Bench | Runs | Longest run, min | Core-minutes |
 |---|---|---|---|
-| model | 3 | 18.4 (ff) | 48.4 |
-| loop | 3 | 15.4 (ff) | 42.8 |
+| model | 3 | 20.0 (ff) | 52.4 |
+| loop | 3 | 18.4 (ff) | 46.7 |
 | logic | 1 | 5.7 | 5.7 |
-| ring | 6 | 10.2 (tt, -40 C) | 53.2 |
-| harmonic | 6 | 1.9 (ff, -40 C) | 9.9 |
-| spacing | 13 | 3.6 (tt, sample 6) | 41.5 |
-| pump | 13 | 1.9 (ff) | 22.9 |
-| bufdelay | 10 | 0.3 | 2.4 |
-| all rows | 55 | | 226.8 |
+| ring | 6 | 11.3 (tt, -40 C) | 58.6 |
+| harmonic | 6 | 2.4 (ff, -40 C) | 11.2 |
+| spacing | 13 | 4.1 (tt, sample 7) | 45.4 |
+| pump | 13 | 7.0 (ff) | 62.7 |
+| bufdelay | 10 | 0.3 | 2.7 |
+| all rows | 55 | | 285.5 |
 
-The faults rerun the model bench once at tt (row params_match), the pump bench at three corners
-and one logic case, after every row; the model bench's fault run holds the fault phase. The
-run of commit 91f74cc took 46.8 minutes (2807 s: rows 30.4, faults 15.1, 238.6 core-minutes),
-over the 45-minute budget by the longer fault phase, again the model bench's fault run at tt. No run
-was stopped by its minutes key. The ring, loop, model and pump benches still miss their budgets
-a run alone (`doc/signoff_time.rst`).
+The pump bench now drives fb from div45 and takes its bias from the bias block, as `pll` does,
+which took its runs from 1.9 to 7.0 minutes and is most of the rise from the 44.1 minutes of
+commit 0e1c488. The faults rerun the model bench once at tt (row params_match), the pump bench at
+three corners and one logic case, after every row. No run was stopped by its minutes key. The
+ring, loop, model and pump benches still miss their budgets a run alone (`doc/signoff_time.rst`).
 
 ## Layout of the repository
 
