@@ -511,3 +511,18 @@ core-minutes; faults 907 s), with the same verdict on every row. It is over
 the 45-minute budget by its fault phase, which the filter fault's model bench
 at tt holds. Its longest runs were model 18.5 minutes (ff), loop 14.0 (ff),
 ring 10.9 (ff, -40 C), logic 5.2, spacing 4.4 (ff), harmonic 2.3 and pump 2.1.
+
+Pump bench wired as the top level
+---------------------------------
+
+The pump bench now drives fb from ``div45`` and takes ``ib_cp`` and
+``vpark`` from the bias block, as ``pll`` does, so that its static error is
+that of the top level. Each of its ten transients solves the bias block's
+operating point again, and div45's clock adds time points. A run took 111 s of
+CPU at tt before and now takes 228 s at ss and 377 s at ff (hand runs of
+``signoff sim`` on commit d47a5a9's cells, with other runs on the machine),
+against a budget of 120 s. Its ``minutes`` key is 20, five times the old
+budget, because a loaded CI run takes about 2.5 times the CPU alone. In the
+clean-clone CI run of d47a5a9 its longest run took 7.0 minutes and its 13
+runs 62.7 core-minutes, against 1.9 and 22.9 in the run of 0e1c488, and the
+whole run took 55.9 minutes against the budget of 45.
