@@ -111,7 +111,7 @@ XPLL ref band0 band1 band2 park div5 fast
 """
 
 # A second receiver on its own source measures the reference path's delay to the clk_ref port
-# in the probe, through a copy of the port's buffer and route
+# in the probe, through a copy of the port's inverter pair and route
 PROBE_EXTRA = """
 Vref2 src2 0 pulse(0 {vddl} 1n 150p 150p 3.85n 8n)
 Rref2 src2 ref2 50
