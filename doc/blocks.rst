@@ -28,11 +28,14 @@ line is the gate of a diode-connected reference in ``bias`` that carries
 10 uA in every unit device ``sg13_hv_nmos w=2u l=1u``.  A block takes its
 current from a mirror of such unit devices with its source on ``vss``; a
 current of N times 10 uA is N units (``m=N``).  The lines carry no DC current.
+The up and dn mirrors of cp are the exception: they keep the unit's W/L at 16
+times its area, so that the two currents match, and carry about 4 % more than
+ten units.
 
 =========  ==================  ==============================================
 Line       Users               Notes
 =========  ==================  ==============================================
-ib_cp      cp                  93 uA at tt, cpdev bench, schematic
+ib_cp      cp                  97 uA at tt (icp_up in model/params_tt.json), schematic
 ib_ring    ring_bias           Tail reference; filtered inside ring_bias
 ib_div     div2, div2load,     Divider and converter currents
            cml2cmos
@@ -62,7 +65,7 @@ lvlshift    in out outb vdda vddl vss                       ``in`` CMOS 1.2 V; `
                                                             ``in`` and ``outb`` is its
                                                             complement, both CMOS 2.5 V
 cp          up upb dn dnb park ib vpark vctrl vdda vss      up, dn, park CMOS 2.5 V (high is
-                                                            active); Icp about 93 uA into vctrl
+                                                            active); Icp about 97 uA into vctrl
 lpf         vctrl vss                                       R1 in series with C1, C2 across them
 ring_stage  inp inn outp outn vbn vbp b0 b0b b1 b1b b2      CML in and out; band bits CMOS 2.5 V,
             b2b vdda vss                                    b0 is the least significant

@@ -584,9 +584,9 @@ Review of the top level and the detector
      - The loop bench reads its phase errors at those ports.
    * - E2
      - Serious
-     - The pump bench drove fb from a second refbuf and ideal bias, which
-       hid a static error with mismatch of -80 ps.
-     - Open. The bench now drives fb from div45 with the bias block.
+     - The pump bench drove fb from a refbuf with ideal bias, which hid a
+       static error with mismatch of -80 ps.
+     - Larger cp current mirrors and two flip-flops a side in pfd.
      - Row static_pe_mismatch.
    * - E3
      - Minor

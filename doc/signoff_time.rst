@@ -526,3 +526,8 @@ budget, because a loaded CI run takes about 2.5 times the CPU alone. In the
 clean-clone CI run of d47a5a9 its longest run took 7.0 minutes and its 13
 runs 62.7 core-minutes, against 1.9 and 22.9 in the run of 0e1c488, and the
 whole run took 55.9 minutes against the budget of 45.
+
+With two flip-flops a side in ``pfd`` (commit 74a442c) a run took 357 s at
+tt, 304 s at ss and 472 to 512 s at ff (hand runs of ``signoff sim``, with four
+to seven other simulations on the machine), so the ff run costs about a
+quarter more than before. The ``minutes`` key stays at 20.

@@ -11,7 +11,7 @@ XMB4 vcn vcn vss vss sg13_hv_nmos w=1u l=2u as=0.4p ad=0.4p ps=2.8u pd=2.8u $ 10
 * up reference
 * The up and dn currents must match to 1 % or so: over a 650 ps overlap every 1 % of
 * difference is about 4 ps of static error. XMR1, XMD1, XMR4 and XMU1 set that match.
-XMR1 nr ib vss vss sg13_hv_nmos w=8u l=4u m=10 as=3.2p ad=3.2p ps=16.8u pd=16.8u $ the ib unit's W/L at 16 times its area, 100 uA; matches XMD1
+XMR1 nr ib vss vss sg13_hv_nmos w=8u l=4u m=10 as=3.2p ad=3.2p ps=16.8u pd=16.8u $ the ib unit's W/L at 16 times its area, for the up and dn match
 XMR2 vpg vcn nr vss sg13_hv_nmos w=10u l=1u m=6 as=4p ad=4p ps=20.8u pd=20.8u $ as XMD2, so nr sits where nd does
 XMR3 vpg vcp pr vdda sg13_hv_pmos w=10u l=0.45u m=8 as=4p ad=4p ps=20.8u pd=20.8u $ 1.25 uA/um, gm/ID 9
 XMR4 pr vpg vdda vdda sg13_hv_pmos w=24u l=2u m=10 as=9.6p ad=9.6p ps=48.8u pd=48.8u $ 0.4 uA/um, 480 um2 against XMU1

@@ -784,5 +784,119 @@ Attempt 1 is kept out of the product. It passes seeds 1 to 10 by only 5.7 ps,
 misses seeds 11 to 20, and takes up to a fifth of the pump gain, which the
 model bench's fit and the closed loop would follow. ``pfd`` and ``lvlshift``
 are back to their earlier sizes, and the attempt stays in commit 4975820 of
-main's history. The next attempt is the offset of the dump buffer in ``cp``
-(seed 12 above).
+main's history.
+
+Where the spread comes from
+---------------------------
+
+Scratch runs split the spread by block. Each is the pump bench's deck at tt
+with vctrl at 0.7 V and no offset, one transient a draw, with the error read
+as the fb offset at the pfd pins less the net charge per cycle over 160 uA.
+Mismatch stays on in one group of devices and is switched off everywhere else
+with the kit's ``mm_ok=0`` instance parameter. The seeds are 1 to 16 unless
+the table says otherwise. The decks are not kept.
+
+=====================================================  ============
+Devices with mismatch                                  Sigma
+=====================================================  ============
+All                                                    18.7 ps
+pfd flip-flops and nand2 (kit cells)                   12.3 ps
+lvlshift lv input inverters                            3.6 ps
+lvlshift hv devices                                    6.2 ps
+lvlshift hv latch alone                                4.5 ps
+lvlshift hv output nand pair alone                     4.1 ps
+cp, every device                                       12.6 ps
+cp current sources and cascodes                        11.5 ps
+cp XMR1 and XMD1 alone (seeds 1 to 11)                 8.8 ps
+cp XMR4 and XMU1 alone (seeds 1 to 12)                 5.1 ps
+cp cascodes and cascode bias (seeds 1 to 12)           0.4 ps
+cp dump buffer                                         2.4 ps
+cp steering switches, dummies and park                 2.2 ps
+cp up-gate inverters                                   0.5 ps
+=====================================================  ============
+
+The groups add in power to the whole (19.0 ps against 18.7 ps). The pump's
+current sources carry as much of the spread as the detector's flip-flops, and
+the dump buffer little of it, so seed 12's dump offset in attempt 1 was not
+the cause. The up current is a copy of XMR1 through the XMR4 to XMU1 mirror
+and the dn current a copy of XMD1, and over the 650 ps overlap each 1 % of
+difference between them gives about 4 ps of static error. XMR1 and XMD1 were
+ib units of 2u/1u (20 um2 each) and XMR4 and XMU1 120 um2 each.
+
+Attempt 2: larger pump mirrors and paired detector flip-flops
+-------------------------------------------------------------
+
+XMR1 and XMD1 are now 8u/4u, the ib unit's W/L at 16 times its area, and XMR4
+and XMU1 24u/2u, the same W/L at 4 times their area. The pfd takes two
+``dfrbp_1`` a side with Q tied, as in attempt 1, with ``lvlshift`` unchanged.
+In the scratch runs above the cp group falls from 12.6 to 5.1 ps and the
+kit-cell group from 12.3 to 6.7 ps. Four flip-flops a side with a ``nand2_2``
+gave 4.6 ps but moved the nominal error at 0.7 V from -9.4 to +4.9 ps, and two
+a side are enough.
+
+The longer channels move the pump current. The model bench's fit at tt reads
+97.0 uA up and 96.9 uA dn, against 92.9 and 92.8 uA before, and its pump gain
+near lock 172.5 uA against 173.3 uA (``make params`` on commit 74a442c).
+
+Ten draws at tt on the cells of commit 74a442c (run ``att2_mc10``, ``signoff
+sim signoff/pirlane.toml pump --corner tt --samples 10``) and seeds 11 to 20 from the same sample deck with
+``.option seed`` set by hand, one ngspice run each:
+
+==============  ===============  ===============  ===================
+Seeds           Mean (row)       Sigma (row)      Mean -+ 3 sigma
+==============  ===============  ===============  ===================
+1 to 10         +0.6 ps          12.9 ps          -38.0 to +39.3 ps
+11 to 20        -3.6 ps          14.2 ps          -46.3 to +39.1 ps
+1 to 20         -1.5 ps          13.4 ps          -41.7 to +38.7 ps
+==============  ===============  ===============  ===================
+
+Over seeds 1 to 10 the sigma at each of the three window points is 10.5 to
+11.1 ps, against 19 to 21 ps before. Seed 12 is still the worst draw
+(-30.0 ps at 0.7 V).
+
+The nominal figures, one ``signoff sim signoff/pirlane.toml pump --corner
+CORNER --samples 0`` each (runs ``att2_tt``, ``att2_ss`` and ``att2_ff``),
+with other simulations on the machine:
+
+==========================  ==========  ==========  ==========
+Figure                      tt          ss, 125 C   ff, -40 C
+==========================  ==========  ==========  ==========
+static_pe (lo, mid, hi)     -4.0, -1.8, +0.1, +6.6, -3.8, -2.3,
+                            +1.2 ps     +8.8 ps     +0.0 ps
+pump_gain (lo, mid, hi)     179, 209,   181, 189,   135, 139,
+                            182 uA      179 uA      138 uA
+pump_gain_min_ua            155.8       160.4       115.7
+switch_overlap_mid_ps       656.6       854.9       508.0
+late_in_lock (lo, mid, hi)  0, 0, 0     0, 0, 0     0, 0, 0
+cp_power_mw                 0.803       0.739       0.867
+path_power_mw               1.359       1.221       1.509
+CPU (s)                     357         304         512
+==========================  ==========  ==========  ==========
+
+At ff the least 5 ps slope fell from 144 to 116 uA. A hand run of the bench's
+walk alone at ff printed every slope over -20 to +20 ps: 116 to 146 uA, against
+144 to 164 uA on the cells before this change. The gain falls across the whole
+walk with no dip near zero, so no dead zone has formed.
+
+The closed loop on the cells of commit 74a442c, one ``signoff sim
+signoff/pirlane.toml loop --corner CORNER --samples 0`` each, schematic:
+
+==========================  ==============  ==============  ==============
+Figure                      tt              ss, 125 C       ff, -40 C
+==========================  ==============  ==============  ==============
+icp_up_ua, icp_dn_ua        97.0, 97.0      97.5, 97.4      94.7, 94.7
+pump_gain_ua                173.9           221.8           155.5
+lock_err_ps                 16.7 (13.0)     64.1 (81.7)     39.5 (14.8)
+spur_dbc                    -50.8 (-51.6)   -48.6 (-50.7)   -48.0 (-48.2)
+pj_pp_ps                    2.02 (2.01)     2.08 (2.32)     4.40 (3.92)
+agree_pct                   11.8 (11.3)     40.7 (43.6)     23.3 (22.6)
+late_count                  0               0               0
+CPU (s)                     784             806             1082
+==========================  ==============  ==============  ==============
+
+The figures in parentheses are those of CI d47a5a9 on the cells before this
+change. Every row that held still holds. The model agreement, a listed miss,
+moves by under a tenth at each corner (up 4 % at tt and 3 % at ff, down 7 % at
+ss). The lock error at ff rises from 14.8 to 39.5 ps against 100 ps, and the
+pump bench above reads a lower gain at ff than before (least 5 ps slope 116 uA
+against 144 uA).

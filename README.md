@@ -32,6 +32,7 @@ says. The Run column names the run that made each figure:
 | Run | What it is |
 |---|---|
 | CI d47a5a9 | `.ci/run` of commit d47a5a9 in a clean clone with an empty HOME, on an otherwise idle 8-core machine: green, SIGNOFF OPEN, 55.9 minutes |
+| sim 74a442c | `signoff sim signoff/pirlane.toml pump` on the cells of commit 74a442c, one run at each corner and ten samples at tt, with other simulations on the machine |
 
 The ring rows give -40 / 125 C at each process corner. Bold figures miss their limit and stand
 in `signoff/pending` with their reasons.
@@ -56,8 +57,8 @@ in `signoff/pending` with their reasons.
 | Phase spacing error at 1.25 GHz | 7 ps | 0.015 ps | 0.023 ps | 0.010 ps | schematic | CI d47a5a9 |
 | Phase spacing error with mismatch, mean + 3 sigma | 7 ps | 6.32 ps (all 10 samples) | | | schematic | CI d47a5a9 |
 | Buffer delay sigma over 10 seeds | 1.0 ps | **1.61 ps** | | | schematic | CI d47a5a9 |
-| Static phase error, worst of 0.7, 1.2 and 1.7 V | 60 ps | -8.9 ps | -5.4 ps | -7.9 ps | schematic | CI d47a5a9 |
-| Static phase error with mismatch, mean -+ 3 sigma | 60 ps | **-80.3 to +62.8 ps** | | | schematic | CI d47a5a9 |
+| Static phase error, worst of 0.7, 1.2 and 1.7 V | 60 ps | -4.0 ps | 8.8 ps | -3.8 ps | schematic | sim 74a442c |
+| Static phase error with mismatch, mean -+ 3 sigma | 60 ps | -38.0 to +39.3 ps | | | schematic | sim 74a442c |
 | Unity-gain frequency, least over bands and modes | 3 MHz | 5.10 MHz | 4.97 MHz | 5.27 MHz | model | CI d47a5a9 |
 | Unity-gain frequency, greatest over bands and modes | 10 MHz | 6.27 MHz | 6.90 MHz | 6.27 MHz | model | CI d47a5a9 |
 | Phase margin, least over bands and modes | 55 deg | 61.3 deg | 58.0 deg | 61.2 deg | model | CI d47a5a9 |
@@ -106,9 +107,10 @@ Every block's shortest bench was also run once at the corner crossings (slow and
 hot at both supplies, passives against transistors) on earlier cells; `doc/crossings.rst` has
 the results.
 
-The tuning curves (`doc/plots/tuning_curves.png`) and the lock transient
-(`doc/plots/lock_transient.png`) come from the ring and loop benches of an earlier CI run
-(44b2fe5), before the buffer split; `make plots` and `make lock` make them again.
+The tuning curves (`doc/plots/tuning_curves.png`) come from the ring bench of an earlier CI run
+(44b2fe5), before the buffer split. The lock transient (`doc/plots/lock_transient.png`) comes
+from `signoff sim signoff/pirlane.toml loop --corner tt` on the cells of commit 74a442c
+(schematic, lock error 16.7 ps). `make plots` and `make lock` make them again.
 
 The rows that are not met, and the parts that are not built, stand in `signoff/pending`, which CI
 prints with its reasons. Design failures, their fixes and the attempts that missed are in
