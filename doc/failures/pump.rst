@@ -900,3 +900,24 @@ moves by under a tenth at each corner (up 4 % at tt and 3 % at ff, down 7 % at
 ss). The lock error at ff rises from 14.8 to 39.5 ps against 100 ps, and the
 pump bench above reads a lower gain at ff than before (least 5 ps slope 116 uA
 against 144 uA).
+
+The model bench on the same cells (``signoff sim signoff/pirlane.toml model``,
+one run at ss and one at ff, and ``make params`` at tt, model) reads:
+
+==========================  ==============  ==============  ==============
+Figure                      tt              ss, 125 C       ff, -40 C
+==========================  ==============  ==============  ==============
+pump_gain_ua                172.5           221.6           155.5
+ugb_min_mhz                 5.07 (5.10)     5.50 (4.97)     4.64 (5.27)
+ugb_max_mhz                 6.24 (6.27)     7.63 (6.90)     5.48 (6.27)
+pm_min_deg                  61.4 (61.3)     56.0 (58.0)     62.0 (61.2)
+lock_us                     3.94 (3.94)     4.52 (4.52)     3.94 (3.94)
+relock_us                   2.77 (2.77)     3.34 (3.34)     2.77 (2.77)
+rj_ps                       6.13 (6.12)     6.32 (6.65)     5.83 (5.37)
+CPU (s)                     855             1003            1176
+==========================  ==============  ==============  ==============
+
+The figures in parentheses are those of CI d47a5a9. The gain near lock rises
+at ss and falls at ff, so the unity gain moves up at ss and down at ff, and the
+least phase margin at ss (mode 0, band 1) falls to 56.0 degrees against 55.
+The random-jitter estimate at ff rises by 8.6 %, under a tenth of its figure.
