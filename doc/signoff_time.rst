@@ -531,3 +531,9 @@ With two flip-flops a side in ``pfd`` (commit 74a442c) a run took 357 s at
 tt, 304 s at ss and 472 to 512 s at ff (hand runs of ``signoff sim``, with four
 to seven other simulations on the machine), so the ff run costs about a
 quarter more than before. The ``minutes`` key stays at 20.
+
+The clean-clone CI run of commit 3f0a024 was green in 3407 s, 56.8 minutes
+(rows 2410 s and 313.3 core-minutes, faults 909 s), with 23 of the 30 rows met
+and every miss on the pending list. Its pump runs took 71.9 core-minutes and
+at most 7.6 minutes (ff), against 62.7 and 7.0 in the run of d47a5a9, and no
+run was stopped by its minutes key.

@@ -31,63 +31,62 @@ says. The Run column names the run that made each figure:
 
 | Run | What it is |
 |---|---|
-| CI d47a5a9 | `.ci/run` of commit d47a5a9 in a clean clone with an empty HOME, on an otherwise idle 8-core machine: green, SIGNOFF OPEN, 55.9 minutes |
-| sim 74a442c | `signoff sim signoff/pirlane.toml pump` on the cells of commit 74a442c, one run at each corner and ten samples at tt, with other simulations on the machine |
+| CI 3f0a024 | `.ci/run` of commit 3f0a024 in a clean clone with an empty HOME, on an otherwise idle 8-core machine: green, SIGNOFF OPEN, 56.8 minutes |
 
 The ring rows give -40 / 125 C at each process corner. Bold figures miss their limit and stand
 in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| Preset of the closed-loop rows below, band at vctrl | | band 3 at 1.356 V | band 0 at 1.147 V | band 5 at 1.253 V | schematic | CI d47a5a9 |
-| Lock error over the last 16 cycles, at clk_ref and clk_fb | 100 ps | 13.0 ps | 81.7 ps | 14.8 ps | schematic | CI d47a5a9 |
-| Reference spur | -32 dBc | -51.6 dBc | -50.7 dBc | -48.2 dBc | schematic | CI d47a5a9 |
-| Power, mode 1 | 60 mW | 54.2 mW | | | schematic | CI d47a5a9 |
-| Largest npn13G2 Vce in the loop, from 1 ns on | 1.6 V | 1.32 V | 1.25 V | 1.39 V | schematic | CI d47a5a9 |
-| late raised after settling | 0 cycles | 0 | 0 | 0 | schematic | CI d47a5a9 |
-| Period jitter, peak to peak (stretch) | 5 ps | 2.01 ps | 2.32 ps | 3.92 ps | schematic | CI d47a5a9 |
-| Model against transistors, phase step | 20 % | 11.3 % | **43.6 %** | **22.6 %** | model and schematic | CI d47a5a9 |
-| Lowest band frequency | 0.95 GHz | 0.652 / 0.596 | 0.526 / 0.468 | 0.820 / 0.760 | schematic | CI d47a5a9 |
-| Highest band frequency | 1.3 GHz | 2.143 / 1.781 | 1.764 / 1.456 | 2.607 / 2.179 | schematic | CI d47a5a9 |
-| Least band overlap | 5 % | 25.4 / 21.9 | 22.8 / 21.5 | 27.4 / 22.3 | schematic | CI d47a5a9 |
-| Shortest pulse in the walk that replays the band search | 250 ps | 314.0 / 330.0 | 332.2 / 367.4 | 336.1 / 296.8 | schematic | CI d47a5a9 |
-| Harmonic start, ratio to the fundamental | 0.97 to 1.03 | 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 | schematic | CI d47a5a9 |
-| Largest npn13G2 Vce in the ring bench | 1.6 V | 1.530 / 1.308 | 1.553 / 1.339 | 1.513 / 1.299 | schematic | CI d47a5a9 |
-| Largest voltage on an lv device in the ring bench | 1.32 V | **1.487** / **1.413** | **1.435** / **1.371** | **1.535** / **1.458** | schematic | CI d47a5a9 |
-| Phase spacing error at 1.25 GHz | 7 ps | 0.015 ps | 0.023 ps | 0.010 ps | schematic | CI d47a5a9 |
-| Phase spacing error with mismatch, mean + 3 sigma | 7 ps | 6.32 ps (all 10 samples) | | | schematic | CI d47a5a9 |
-| Buffer delay sigma over 10 seeds | 1.0 ps | **1.61 ps** | | | schematic | CI d47a5a9 |
-| Static phase error, worst of 0.7, 1.2 and 1.7 V | 60 ps | -4.0 ps | 8.8 ps | -3.8 ps | schematic | sim 74a442c |
-| Static phase error with mismatch, mean -+ 3 sigma | 60 ps | -38.0 to +39.3 ps | | | schematic | sim 74a442c |
-| Unity-gain frequency, least over bands and modes | 3 MHz | 5.10 MHz | 4.97 MHz | 5.27 MHz | model | CI d47a5a9 |
-| Unity-gain frequency, greatest over bands and modes | 10 MHz | 6.27 MHz | 6.90 MHz | 6.27 MHz | model | CI d47a5a9 |
-| Phase margin, least over bands and modes | 55 deg | 61.3 deg | 58.0 deg | 61.2 deg | model | CI d47a5a9 |
-| Cold lock, worse mode | 6 us | 3.94 us | 4.52 us | 3.94 us | model | CI d47a5a9 |
-| Mode-change relock, worse direction | 4 us | 2.77 us | 3.34 us | 2.77 us | model | CI d47a5a9 |
-| Random jitter, 100 kHz to 62.5 MHz (estimate) | 4 ps | **6.12 ps** | **6.65 ps** | **5.37 ps** | model | CI d47a5a9 |
-| Fitted parameters against model/params_tt.json | 5 % | 0.000 % | | | model | CI d47a5a9 |
-| Logic bench failures | 0 | 0 | | | model and RTL | CI d47a5a9 |
+| Preset of the closed-loop rows below, band at vctrl | | band 3 at 1.356 V | band 0 at 1.147 V | band 5 at 1.253 V | schematic | CI 3f0a024 |
+| Lock error over the last 16 cycles, at clk_ref and clk_fb | 100 ps | 16.7 ps | 64.1 ps | 39.5 ps | schematic | CI 3f0a024 |
+| Reference spur | -32 dBc | -50.8 dBc | -48.6 dBc | -48.0 dBc | schematic | CI 3f0a024 |
+| Power, mode 1 | 60 mW | 54.3 mW | | | schematic | CI 3f0a024 |
+| Largest npn13G2 Vce in the loop, from 1 ns on | 1.6 V | 1.32 V | 1.25 V | 1.39 V | schematic | CI 3f0a024 |
+| late raised after settling | 0 cycles | 0 | 0 | 0 | schematic | CI 3f0a024 |
+| Period jitter, peak to peak (stretch) | 5 ps | 2.02 ps | 2.08 ps | 4.40 ps | schematic | CI 3f0a024 |
+| Model against transistors, phase step | 20 % | 11.8 % | **40.7 %** | **23.3 %** | model and schematic | CI 3f0a024 |
+| Lowest band frequency | 0.95 GHz | 0.652 / 0.596 | 0.526 / 0.468 | 0.820 / 0.760 | schematic | CI 3f0a024 |
+| Highest band frequency | 1.3 GHz | 2.143 / 1.781 | 1.764 / 1.456 | 2.607 / 2.179 | schematic | CI 3f0a024 |
+| Least band overlap | 5 % | 25.4 / 21.9 | 22.8 / 21.5 | 27.4 / 22.3 | schematic | CI 3f0a024 |
+| Shortest pulse in the walk that replays the band search | 250 ps | 314.0 / 330.0 | 332.2 / 367.4 | 336.1 / 296.8 | schematic | CI 3f0a024 |
+| Harmonic start, ratio to the fundamental | 0.97 to 1.03 | 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 | schematic | CI 3f0a024 |
+| Largest npn13G2 Vce in the ring bench | 1.6 V | 1.530 / 1.308 | 1.553 / 1.339 | 1.513 / 1.299 | schematic | CI 3f0a024 |
+| Largest voltage on an lv device in the ring bench | 1.32 V | **1.487** / **1.413** | **1.435** / **1.371** | **1.535** / **1.458** | schematic | CI 3f0a024 |
+| Phase spacing error at 1.25 GHz | 7 ps | 0.015 ps | 0.023 ps | 0.010 ps | schematic | CI 3f0a024 |
+| Phase spacing error with mismatch, mean + 3 sigma | 7 ps | 6.32 ps (all 10 samples) | | | schematic | CI 3f0a024 |
+| Buffer delay sigma over 10 seeds | 1.0 ps | **1.61 ps** | | | schematic | CI 3f0a024 |
+| Static phase error, worst of 0.7, 1.2 and 1.7 V | 60 ps | -4.0 ps | 8.8 ps | -3.8 ps | schematic | CI 3f0a024 |
+| Static phase error with mismatch, mean -+ 3 sigma | 60 ps | -38.0 to +39.3 ps | | | schematic | CI 3f0a024 |
+| Unity-gain frequency, least over bands and modes | 3 MHz | 5.07 MHz | 5.50 MHz | 4.64 MHz | model | CI 3f0a024 |
+| Unity-gain frequency, greatest over bands and modes | 10 MHz | 6.24 MHz | 7.63 MHz | 5.48 MHz | model | CI 3f0a024 |
+| Phase margin, least over bands and modes | 55 deg | 61.4 deg | 56.0 deg | 62.0 deg | model | CI 3f0a024 |
+| Cold lock, worse mode | 6 us | 3.94 us | 4.52 us | 3.94 us | model | CI 3f0a024 |
+| Mode-change relock, worse direction | 4 us | 2.77 us | 3.34 us | 2.77 us | model | CI 3f0a024 |
+| Random jitter, 100 kHz to 62.5 MHz (estimate) | 4 ps | **6.13 ps** | **6.32 ps** | **5.83 ps** | model | CI 3f0a024 |
+| Fitted parameters against model/params_tt.json | 5 % | 0.000 % | | | model | CI 3f0a024 |
+| Logic bench failures | 0 | 0 | | | model and RTL | CI 3f0a024 |
 
 The loop bench starts the open clock once from zero rails (from the full supply at 125 C), reads
 the eight bands in one run on the oscillator parent, and starts the closed loop from that state
 with ring_bias's filter nodes set to their inputs and the detector's reset held, so the loop at ff
-no longer tracks a drifting oscillator and locks (14.8 ps). Collector-emitter voltages are read from
+no longer tracks a drifting oscillator and locks (39.5 ps). Collector-emitter voltages are read from
 1 ns into the closed loop, because its first 0.2 ns carry the step from the search band's state
 into the preset band (1.756 V at 74 ps at tt, 1.39 V from 0.2 ns on). The preset band is not the
 band that the logic's search picks at tt (band 2, which counts 67 against band 3's 60 in the search
 over `model/params_tt.json`), and the closed loop was not run in band 2. At tt the preset found
-band 3 at 1.356 V with a ring gain of 446 MHz/V, a pump current of 93 uA and a small-signal pump
-gain of 175 uA, from which the bench prints a unity gain of 5.3 MHz (CI d47a5a9). The agreement
+band 3 at 1.356 V with a ring gain of 446 MHz/V, a pump current of 97 uA and a small-signal pump
+gain of 174 uA, from which the bench prints a unity gain of 5.3 MHz (CI 3f0a024). The agreement
 runs the model anchored at the open-ring preset and prints the control voltage's offset from the
 transistor loop's settled value on its own (7.1 mV at tt).
 
 The random-jitter figure is an estimate: ngspice has no periodic noise analysis, so
 `model/noise.py` takes the ring's impulse sensitivity from charge kicks in one transient and the
-device noise from `.noise` at points of the cycle. Of the 6.12 ps at tt, the V-to-I, replica and
-vbp amplifier line of ring_bias gives 5.67 ps (86 % of the power), the ring 1.46 ps, vsw and the
-tail reference 1.73 ps, the pump and R1 0.42 ps and the reference 0.02 ps (CI d47a5a9). `make
+device noise from `.noise` at points of the cycle. Of the 6.13 ps at tt, the V-to-I, replica and
+vbp amplifier line of ring_bias gives 5.68 ps (86 % of the power), the ring 1.46 ps, vsw and the
+tail reference 1.73 ps, the pump and R1 0.36 ps and the reference 0.02 ps (CI 3f0a024). `make
 noise` draws `doc/plots/phase_noise.png` from the fitted loop; the plot in the repository is from
-`make noise` at tt on commit 771a058 (model, 6.12 ps in total).
+`make noise` at tt on commit 3f0a024 (model, 6.13 ps in total).
 
 The phase buffer is split into its CML front end (`phcml`) and its CMOS output stage
 (`phcmos`), whose inverters have two instances a device with the first two at twice the minimum
@@ -150,27 +149,27 @@ from PyPI into `build/venv` by `make venv`.
 
 CI (`.ci/run`) builds the environment and runs `make check`. Sign-off time is budgeted like
 power: the whole run is held to 45 minutes on 8 cores, and each bench's `minutes` key is a fuse
-at about twice its longest run under load. The clean-clone CI run of commit d47a5a9 took 55.9
-minutes in all (3353 s), over that budget, of which the rows took 36.7 minutes and the faults
-17.6. Its longest runs were:
+at about twice its longest run under load. The clean-clone CI run of commit 3f0a024 took 56.8
+minutes in all (3407 s), over that budget, of which the rows took 40.2 minutes and the faults
+15.2. Its longest runs were:
 
 | Bench | Runs | Longest run, min | Core-minutes |
 |---|---|---|---|
-| model | 3 | 20.0 (ff) | 52.4 |
-| loop | 3 | 18.4 (ff) | 46.7 |
-| logic | 1 | 5.7 | 5.7 |
-| ring | 6 | 11.3 (tt, -40 C) | 58.6 |
-| harmonic | 6 | 2.4 (ff, -40 C) | 11.2 |
-| spacing | 13 | 4.1 (tt, sample 7) | 45.4 |
-| pump | 13 | 7.0 (ff) | 62.7 |
-| bufdelay | 10 | 0.3 | 2.7 |
-| all rows | 55 | | 285.5 |
+| model | 3 | 21.9 (ff) | 57.8 |
+| loop | 3 | 21.1 (ff) | 53.0 |
+| logic | 1 | 5.8 | 5.8 |
+| ring | 6 | 11.6 (ff, -40 C) | 64.3 |
+| harmonic | 6 | 2.2 (tt, -40 C) | 10.9 |
+| spacing | 13 | 4.0 (ff) | 47.1 |
+| pump | 13 | 7.6 (ff) | 71.9 |
+| bufdelay | 10 | 0.3 | 2.5 |
+| all rows | 55 | | 313.3 |
 
-The pump bench now drives fb from div45 and takes its bias from the bias block, as `pll` does,
-which took its runs from 1.9 to 7.0 minutes and is most of the rise from the 44.1 minutes of
-commit 0e1c488. The faults rerun the model bench once at tt (row params_match), the pump bench at
-three corners and one logic case, after every row. No run was stopped by its minutes key. The
-ring, loop, model and pump benches still miss their budgets a run alone (`doc/signoff_time.rst`).
+The pump bench drives fb from div45 and takes its bias from the bias block, as `pll` does, and
+runs two flip-flops a side in pfd, which took its runs from 1.9 minutes (commit 0e1c488) to 7.6.
+The faults rerun the model bench once at tt (row params_match), the pump bench at three corners
+and one logic case, after every row. No run was stopped by its minutes key. The ring, loop,
+model and pump benches still miss their budgets a run alone (`doc/signoff_time.rst`).
 
 ## Layout of the repository
 
