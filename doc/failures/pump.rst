@@ -806,7 +806,7 @@ lvlshift hv devices                                    6.2 ps
 lvlshift hv latch alone                                4.5 ps
 lvlshift hv output nand pair alone                     4.1 ps
 cp, every device                                       12.6 ps
-cp current sources and cascodes                        11.5 ps
+cp current sources, cascodes and cascode bias          11.5 ps
 cp XMR1 and XMD1 alone (seeds 1 to 11)                 8.8 ps
 cp XMR4 and XMU1 alone (seeds 1 to 12)                 5.1 ps
 cp cascodes and cascode bias (seeds 1 to 12)           0.4 ps
@@ -817,8 +817,8 @@ cp up-gate inverters                                   0.5 ps
 
 The groups add in power to the whole (19.0 ps against 18.7 ps). The pump's
 current sources carry as much of the spread as the detector's flip-flops, and
-the dump buffer little of it, so seed 12's dump offset in attempt 1 was not
-the cause. The up current is a copy of XMR1 through the XMR4 to XMU1 mirror
+the dump buffer little of it, so the dump offset that attempt 1 found at
+seed 12 is not the main source of the spread (seed 12 alone was not split). The up current is a copy of XMR1 through the XMR4 to XMU1 mirror
 and the dn current a copy of XMD1, and over the 650 ps overlap each 1 % of
 difference between them gives about 4 ps of static error. XMR1 and XMD1 were
 ib units of 2u/1u (20 um2 each) and XMR4 and XMU1 120 um2 each.
